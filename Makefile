@@ -1,0 +1,52 @@
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+SIGNOFF := signoff
+CONFIG := signoff/addax.toml
+RUNS := build/runs
+
+.PHONY: all venv lock ring loop-behavioural test pytest signoff pending plots clean
+
+all: venv
+
+# PYTHON ENVIRONMENT
+$(VENV)/done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+venv: $(VENV)/done
+
+# MAIN JOB
+lock: venv
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out $(RUNS)/lock_tt
+
+ring: venv
+	$(SIGNOFF) sim $(CONFIG) ring --corner tt --out $(RUNS)/ring_tt
+
+loop-behavioural: venv
+	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out $(RUNS)/loop_behavioural_tt
+
+plots: venv
+	$(PY) doc/plots/make_plots.py $(RUNS)
+
+# CI
+test: venv
+	$(PY) -m pytest -q tests
+	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(PY) benches/wall_times.py build/signoff/addax; \
+	$(MAKE) --no-print-directory pending; exit $$status
+
+pytest: venv
+	$(PY) -m pytest -q tests
+
+signoff: venv
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "signoff/pending, what is not met or not built yet:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
