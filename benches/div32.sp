@@ -1,0 +1,148 @@
+div32 block bench
+
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+vmeas vcc vccd 0
+ibd vcc ibd dc 50u
+ib16 vcc ib16 dc 50u
+ib32 vcc ib32 dc 50u
+ibw vcc ibw dc 50u
+
+* RING PHASES
+* Phase k lags phase 0 by k/8 of a period, 0.35 V swing below vcc, through the
+* isolation buffer's load resistance.
+.param freq=3.2e9 amp=0.175 rsrc=1k
+vp0 s0p 0 sin({vcc-amp} {amp} {freq} 0 0 0)
+vn0 s0n 0 sin({vcc-amp} {-amp} {freq} 0 0 0)
+vp1 s1p 0 sin({vcc-amp} {amp} {freq} 0 0 -45)
+vn1 s1n 0 sin({vcc-amp} {-amp} {freq} 0 0 -45)
+vp2 s2p 0 sin({vcc-amp} {amp} {freq} 0 0 -90)
+vn2 s2n 0 sin({vcc-amp} {-amp} {freq} 0 0 -90)
+vp3 s3p 0 sin({vcc-amp} {amp} {freq} 0 0 -135)
+vn3 s3n 0 sin({vcc-amp} {-amp} {freq} 0 0 -135)
+r0p s0p inp {rsrc}
+r0n s0n inn {rsrc}
+r1p s1p i1p {rsrc}
+r1n s1n i1n {rsrc}
+r2p s2p i2p {rsrc}
+r2n s2n i2n {rsrc}
+r3p s3p i3p {rsrc}
+r3n s3n i3n {rsrc}
+c0p inp 0 5f
+c0n inn 0 5f
+c1p i1p 0 5f
+c1n i1n 0 5f
+c2p i2p 0 5f
+c2n i2n 0 5f
+c3p i3p 0 5f
+c3n i3n 0 5f
+
+xdut vccd 0 ibd inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn div32
+
+* LOADS
+* d4 drives the pulser's input pair, the others one cml2cmos each.
+xql1 vcc d4p el 0 npn13G2 Nx=1
+xql2 vcc d4n el 0 npn13G2 Nx=1
+rel el 0 10k
+cl4p d4p 0 10f
+cl4n d4n 0 10f
+xc16 vcc vdd 0 ib16 d16p d16n clk cml2cmos
+xc32 vcc vdd 0 ib32 d32p d32n div cml2cmos
+xcw vcc vdd 0 ibw wp wn win cml2cmos
+cclk clk 0 10f
+cdiv div 0 10f
+cwin win 0 10f
+
+* START STATE
+* Count 16 with every retiming latch high, which is a settled state.
+.ic v(xdut.q1p)=2.2 v(xdut.q1n)=2.5 v(xdut.m1p)=2.2 v(xdut.m1n)=2.5
+.ic v(d4p)=2.2 v(d4n)=2.5 v(xdut.m2p)=2.2 v(xdut.m2n)=2.5
+.ic v(xdut.q3p)=2.2 v(xdut.q3n)=2.5 v(xdut.m3p)=2.2 v(xdut.m3n)=2.5
+.ic v(d16p)=2.2 v(d16n)=2.5 v(xdut.m4p)=2.2 v(xdut.m4n)=2.5
+.ic v(xdut.q5p)=2.5 v(xdut.q5n)=2.2 v(xdut.m5p)=2.5 v(xdut.m5n)=2.2
+.ic v(xdut.rmp)=2.5 v(xdut.rmn)=2.2 v(xdut.r0p)=2.5 v(xdut.r0n)=2.2
+.ic v(xdut.smp)=2.5 v(xdut.smn)=2.2 v(xdut.r1p)=2.5 v(xdut.r1n)=2.2
+.ic v(xdut.c1p)=2.5 v(xdut.c1n)=2.2 v(xdut.c2p)=2.5 v(xdut.c2n)=2.2
+.ic v(xdut.c3p)=2.5 v(xdut.c3n)=2.2 v(xdut.c4p)=2.5 v(xdut.c4n)=2.2
+.ic v(xdut.c5p)=2.5 v(xdut.c5n)=2.2
+
+.control
+set num_threads=1
+option method=trap
+let fmax_ghz = 0
+let failed = 0
+
+* The lock point is the phase-0 rising edge that follows the d32 edge. Window
+* figures are in ring periods from the lock point, or from div (the _div ones),
+* at the cml2cmos outputs unless named wcml. Each figure carries its frequency
+* (f32 is 3.2 GHz).
+set tags = ( 32 30 34 42 50 )
+set freqs = ( 3.2e9 3.0e9 3.4e9 4.2e9 5.0e9 )
+let k = 1
+while k <= 5
+  set tag = $tags[$&k]
+  set fhz = $freqs[$&k]
+  alterparam freq=$fhz
+  reset
+  let tper = 1/$fhz
+  let tstep = tper/60
+  let tstop = 100*tper
+  tran $&tstep $&tstop 0 $&tstep
+  let vck0 = v(inp)-v(inn)
+  let vck3 = v(i3p)-v(i3n)
+  let vd4 = v(d4p)-v(d4n)
+  let vd16 = v(d16p)-v(d16n)
+  let vd32 = v(d32p)-v(d32n)
+  let vw = v(wp)-v(wn)
+  let vhalf = mean(v(vdd))/2
+  let vsupply = mean(v(vcc))
+
+  * RATIOS
+  meas tran t4a when vd4=0 rise=12
+  meas tran t4b when vd4=0 rise=22
+  meas tran t16a when vd16=0 rise=3
+  meas tran t16b when vd16=0 rise=5
+  meas tran t32a when vd32=0 rise=2
+  meas tran t32b when vd32=0 rise=3
+  let d4_ratio_f$tag = (t4b-t4a)/10/tper
+  let d16_ratio_f$tag = (t16b-t16a)/2/tper
+  let d32_ratio_f$tag = (t32b-t32a)/tper
+  print d4_ratio_f$tag d16_ratio_f$tag d32_ratio_f$tag
+  let ratio_error = abs(t32b-t32a-32*tper) + abs(t16b-t16a-32*tper) + abs(t4b-t4a-40*tper)
+  if ratio_error < 0.01*tper & failed = 0
+    let fmax_ghz = $fhz/1e9
+  else
+    let failed = 1
+  end
+
+  * WINDOW AND DIV AT THE PFD, AND AT THE CML OUTPUTS
+  if k <= 3
+    let tsearch = t32b-2*tper
+    let tclk = t32b-0.45*tper
+    meas tran tlock when vck0=0 rise=1 td=$&t32b
+    meas tran tck3 when vck3=0 rise=1 td=$&tclk
+    meas tran twr when v(win)=$&vhalf rise=1 td=$&tsearch
+    meas tran twf when v(win)=$&vhalf fall=1 td=$&tsearch
+    meas tran tdiv when v(div)=$&vhalf rise=1 td=$&tsearch
+    meas tran tcr when vw=0 rise=1 td=$&tsearch
+    meas tran tcf when vw=0 fall=1 td=$&tsearch
+    meas tran icc avg i(vmeas) from=$&t32a to=$&t32b
+    let win_width_f$tag = (twf-twr)/tper
+    let win_start_f$tag = (twr-tlock)/tper
+    let win_end_f$tag = (twf-tlock)/tper
+    let div_edge_f$tag = (tdiv-tlock)/tper
+    let win_centre_f$tag = (twr+twf-2*tlock)/2/tper
+    let win_start_div_f$tag = (twr-tdiv)/tper
+    let win_end_div_f$tag = (twf-tdiv)/tper
+    let wcml_start_f$tag = (tcr-tlock)/tper
+    let wcml_end_f$tag = (tcf-tlock)/tper
+    let d32_tcq_ps_f$tag = (t32b-tck3)*1e12
+    let icc_ma_f$tag = icc*1e3
+    let power_mw_f$tag = icc*vsupply*1e3
+    print win_width_f$tag win_start_f$tag win_end_f$tag win_centre_f$tag div_edge_f$tag win_start_div_f$tag win_end_div_f$tag wcml_start_f$tag wcml_end_f$tag d32_tcq_ps_f$tag icc_ma_f$tag power_mw_f$tag
+  end
+  let k = k+1
+end
+print fmax_ghz
+.endc
+.end

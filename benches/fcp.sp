@@ -1,0 +1,171 @@
+fcp block bench: pump currents, mismatch, leakage, preset time
+
+* SUPPLIES AND BIAS
+vcc vcc 0 {vcc}
+vdd vdd 0 {vdd}
+iib vcc ib dc 50u
+vpre vpre 0 dc 1.2
+
+* HELD VTUNE
+* vtune is held by a source and every state is one operating point.
+xdut vcc vdd 0 ib up dn en pre vpre vtune fcp
+vtun vtune 0 dc 1.25
+vsup sup 0 dc 0
+vsdn sdn 0 dc 0
+vsen sen 0 dc 1
+bup up 0 v=v(vdd)*v(sup)
+bdn dn 0 v=v(vdd)*v(sdn)
+ben en 0 v=v(vdd)*v(sen)
+bpre pre 0 v=0
+
+* LOOP FILTER CAPACITOR
+* Own supplies so that the power figure covers the held part alone. The
+* operating point starts with the preset closed, so vtp begins at vpre.
+vcc2 vcc2 0 {vcc}
+vdd2 vdd2 0 {vdd}
+iib2 vcc2 ib2 dc 50u
+xpst vcc2 vdd2 0 ib2 up2 dn2 en2 pre2 vpre vtp fcp
+xcload vtp 0 cap_cmim w=163.3u l=163.3u
+vspre2 spre2 0 pwl(0 1 5n 1 5.05n 0 100n 0 100.05n 1 200n 1 200.05n 0 300n 0 300.05n 1)
+vsdn2 sdn2 0 pwl(0 0 10n 0 10.05n 1 63n 1 63.05n 0)
+vsup2 sup2 0 pwl(0 0 210n 0 210.05n 1 270n 1 270.05n 0)
+bpre2 pre2x 0 v=v(vdd2)*v(spre2)
+bdn2 dn2x 0 v=v(vdd2)*v(sdn2)
+bup2 up2x 0 v=v(vdd2)*v(sup2)
+rpre2 pre2x pre2 50
+rdn2 dn2x dn2 50
+rup2 up2x up2 50
+ben2 en2 0 v=v(vdd2)
+
+.options method=trap reltol=1e-4
+
+.control
+set noaskquit
+
+* IDLE AND LEAKAGE
+* A branch current converges only to reltol of its last value, so these
+* points come first and run with tight tolerances.
+option reltol=1e-6 abstol=1e-15
+alter vtun dc=1.25
+op
+let x = abs(i(vtun))*1e9
+set idle_na = "$&x"
+let x = -(v(vcc)*i(vcc) + v(vdd)*i(vdd))*1e3
+set power_mw = "$&x"
+
+alter vsen dc=0
+alter vtun dc=0.6
+op
+let leak = abs(i(vtun))*1e9
+set leak_lo = "$&leak"
+alter vtun dc=1.25
+op
+let leak = abs(i(vtun))*1e9
+if leak < $leak_lo
+  let leak = $leak_lo
+end
+set leak_mid = "$&leak"
+alter vtun dc=1.9
+op
+let leak = abs(i(vtun))*1e9
+if leak < $leak_mid
+  let leak = $leak_mid
+end
+set leak_na = "$&leak"
+let x = -(v(vcc)*i(vcc) + v(vdd)*i(vdd))*1e6
+set power_off_uw = "$&x"
+option reltol=1e-4 abstol=1e-12
+alter vsen dc=1
+
+* PUMP CURRENTS
+alter vtun dc=0.6
+alter vsup dc=1
+alter vsdn dc=0
+op
+let x = i(vtun)*1e6
+set iup_lo = "$&x"
+alter vsup dc=0
+alter vsdn dc=1
+op
+let x = -i(vtun)*1e6
+set idn_lo = "$&x"
+
+alter vtun dc=1.25
+alter vsup dc=1
+alter vsdn dc=0
+op
+let x = i(vtun)*1e6
+set iup_mid = "$&x"
+alter vsup dc=0
+alter vsdn dc=1
+op
+let x = -i(vtun)*1e6
+set idn_mid = "$&x"
+
+alter vtun dc=1.9
+alter vsup dc=1
+alter vsdn dc=0
+op
+let x = i(vtun)*1e6
+set iup_hi = "$&x"
+alter vsup dc=0
+alter vsdn dc=1
+op
+let x = -i(vtun)*1e6
+set idn_hi = "$&x"
+
+echo "iup_ua_0v6 = $iup_lo"
+echo "iup_ua_1v25 = $iup_mid"
+echo "iup_ua_1v9 = $iup_hi"
+echo "idn_ua_0v6 = $idn_lo"
+echo "idn_ua_1v25 = $idn_mid"
+echo "idn_ua_1v9 = $idn_hi"
+let x = 200*abs($iup_mid - $idn_mid)/($iup_mid + $idn_mid)
+echo "mismatch_pct_1v25 = $&x"
+let imin = $iup_lo
+if $iup_mid < imin
+  let imin = $iup_mid
+end
+if $iup_hi < imin
+  let imin = $iup_hi
+end
+if $idn_lo < imin
+  let imin = $idn_lo
+end
+if $idn_mid < imin
+  let imin = $idn_mid
+end
+if $idn_hi < imin
+  let imin = $idn_hi
+end
+echo "imin_ua = $&imin"
+echo "idle_na = $idle_na"
+echo "leak_na = $leak_na"
+echo "power_mw = $power_mw"
+echo "power_off_uw = $power_off_uw"
+
+* PRESET AND PUMPING ON 40 PF
+alter vsup dc=0
+alter vsdn dc=0
+tran 0.05n 700n
+meas tran v_bottom find v(vtp) at=90n
+meas tran t_up when v(vtp)=1.19 rise=1 td=100n
+meas tran t_dn1 when v(vtp)=1.05 fall=1 td=10n
+meas tran t_dn2 when v(vtp)=0.75 fall=1 td=10n
+meas tran v_top find v(vtp) at=290n
+meas tran t_up1 when v(vtp)=1.35 rise=1 td=210n
+meas tran t_up2 when v(vtp)=1.75 rise=1 td=210n
+meas tran t_down when v(vtp)=1.21 fall=1 td=300n
+let preset_lo_ns = (t_up - 100n)*1e9
+let preset_hi_ns = (t_down - 300n)*1e9
+let iup_cap = 40e-12*0.4/(t_up2 - t_up1)*1e6
+let idn_cap = 40e-12*0.3/(t_dn2 - t_dn1)*1e6
+echo "preset_from_bottom_ns = $&preset_lo_ns"
+echo "preset_from_top_ns = $&preset_hi_ns"
+echo "vtune_bottom_v = $&v_bottom"
+echo "vtune_top_v = $&v_top"
+echo "iup_on_40p_ua = $&iup_cap"
+echo "idn_on_40p_ua = $&idn_cap"
+.endc
+
+.end

@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+CODES = range(64)
+VTUNE_LOW = 0.6
+VTUNE_HIGH = 1.9
+VTUNE_MID = 1.25
+MID_STEP = 0.1                              # Kvco at mid from 1.15 and 1.35 V
+VTUNE_LEVELS = (VTUNE_LOW, VTUNE_MID - MID_STEP, VTUNE_MID + MID_STEP, VTUNE_HIGH)
+
+VTUNE_SETTLE = 6e-9                         # coupled varactor nodes, about 1 ns time constant
+CODE_SETTLE = 0.2e-9
+WIDE_CODE_SETTLE = 0.8e-9                   # bit 3 and up: their plates recover from the switch charge more slowly
+SLOWEST_PERIOD = 0.62e-9                    # code 63 at the slow corner, with margin
+FASTEST_PERIOD = 0.32e-9
+BIT_EDGE = 20e-12
+MAX_STEP = 5e-12
+
+
+# FIGURE ARITHMETIC
+
+def parse_measures(text, names):
+    """Return {name: value} for every name, raising if one is missing or not a number."""
+    found = {}
+    pattern = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", re.MULTILINE)
+    for name, value in pattern.findall(text):
+        found.setdefault(name.lower(), value)
+    values = {}
+    for name in names:
+        raw = found.get(name.lower())
+        if raw is None:
+            raise ValueError(f"measure {name} found nothing")
+        try:
+            number = float(raw)
+        except ValueError:
+            raise ValueError(f"measure {name} is not a number: {raw}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"measure {name} is not finite: {raw}")
+        values[name] = number
+    return values
+
+
+def band_table(rows):
+    """Collect (code, vtune, frequency) rows into {code: {vtune: frequency}}."""
+    table = {}
+    for code, vtune, frequency in rows:
+        if not (frequency > 0 and math.isfinite(frequency)):
+            raise ValueError(f"code {code} at {vtune} V has no frequency")
+        table.setdefault(int(code), {})[round(float(vtune), 3)] = float(frequency)
+    if not table:
+        raise ValueError("no bands measured")
+    codes = sorted(table)
+    if codes != list(range(codes[0], codes[-1] + 1)):
+        raise ValueError("band codes are not contiguous")
+    needed = {round(v, 3) for v in (VTUNE_LOW, VTUNE_HIGH, VTUNE_MID - MID_STEP, VTUNE_MID + MID_STEP)}
+    for code in codes:
+        missing = needed - set(table[code])
+        if missing:
+            raise ValueError(f"code {code} lacks vtune {sorted(missing)}")
+    return table
+
+
+def band_figures(table):
+    """Summary figures of a band table, frequencies in Hz."""
+    low = round(VTUNE_LOW, 3)
+    high = round(VTUNE_HIGH, 3)
+    below = round(VTUNE_MID - MID_STEP, 3)
+    above = round(VTUNE_MID + MID_STEP, 3)
+    codes = sorted(table)
+
+    per_band = {}
+    for code in codes:
+        band = table[code]
+        middle = band.get(round(VTUNE_MID, 3), 0.5 * (band[below] + band[above]))
+        per_band[code] = {
+            "kvco": (band[above] - band[below]) / (above - below),
+            "reach_low": 100.0 * (middle - band[low]) / middle,
+            "reach_high": 100.0 * (band[high] - middle) / middle,
+            "middle": middle,
+        }
+
+    # Adjacent codes: the higher code is the lower band, so its top edge must pass the other's bottom.
+    overlaps = []
+    for code in codes[:-1]:
+        bottom = table[code][low]
+        top_of_next = table[code + 1][high]
+        overlaps.append(200.0 * (top_of_next - bottom) / (top_of_next + bottom))
+
+    if not overlaps:
+        raise ValueError("at least two bands are needed")
+    frequencies = [f for band in table.values() for f in band.values()]
+    return {
+        "fmin_ghz": min(frequencies) / 1e9,
+        "fmax_ghz": max(frequencies) / 1e9,
+        "overlap_pct": min(overlaps),
+        "kvco_mhz_per_v_min": min(b["kvco"] for b in per_band.values()) / 1e6,
+        "kvco_mhz_per_v_max": max(b["kvco"] for b in per_band.values()) / 1e6,
+        "reach_low_pct_min": min(b["reach_low"] for b in per_band.values()),
+        "reach_high_pct_min": min(b["reach_high"] for b in per_band.values()),
+    }, per_band
+
+
+# SCHEDULE
+
+def schedule():
+    """Dwell windows in one transient: vtune outer, codes inner, high codes (slow bands) get longer windows."""
+    points = []
+    t = 2e-9
+    for vtune in VTUNE_LEVELS:
+        vtune_start = t
+        t += VTUNE_SETTLE
+        for code in CODES:
+            period = FASTEST_PERIOD + (SLOWEST_PERIOD - FASTEST_PERIOD) * code / 63
+            start = t + (CODE_SETTLE if code % 8 else WIDE_CODE_SETTLE)
+            points.append({"code": code, "vtune": vtune, "switch": t, "start": start,
+                           "vtune_start": vtune_start})
+            t = start + 1.15 * period
+    return points, t
+
+
+def pwl(pairs):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pairs) + ")"
+
+
+def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
+    vtune_pairs = [(0.0, VTUNE_LEVELS[0])]
+    bit_pairs = [[(0.0, 0.0)] for _ in range(6)]
+    level = VTUNE_LEVELS[0]
+    state = [0] * 6
+    for point in points:
+        if point["vtune"] != level:
+            vtune_pairs += [(point["vtune_start"], level), (point["vtune_start"] + 0.2e-9, point["vtune"])]
+            level = point["vtune"]
+        for bit in range(6):
+            value = (point["code"] >> bit) & 1
+            if value != state[bit]:
+                edge = point["switch"]
+                bit_pairs[bit] += [(edge, state[bit] * vcc), (edge + BIT_EDGE, value * vcc)]
+                state[bit] = value
+
+    lines = [
+        "ring band sweep",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* PHASE BUFFER INPUT, LOCAL COPY",
+        ".subckt ring_bench_load vcc vss inp inn",
+        "xqo1 on inp tailo vss npn13G2 Nx=1",
+        "xqo2 on inp tailo vss npn13G2 Nx=1",
+        "xqo3 op inn tailo vss npn13G2 Nx=1",
+        "xqo4 op inn tailo vss npn13G2 Nx=1",
+        "xqa1 an inp taila vss npn13G2 Nx=1",
+        "xqa2 ap inn taila vss npn13G2 Nx=1",
+        "xrop vcc op vss rppd w=1u l=2.21u",
+        "xron vcc on vss rppd w=1u l=2.21u",
+        "xrap vcc ap vss rppd w=1u l=2.0u",
+        "xran vcc an vss rppd w=1u l=2.0u",
+        "xqto tailo bias eto vss npn13G2 Nx=8",
+        "xreto eto vss vss rppd w=1u l=1.78u",
+        "xqta taila bias eta vss npn13G2 Nx=8",
+        "xreta eta vss vss rppd w=1u l=1.6u",
+        "xqb bias bias eb vss npn13G2 Nx=1",
+        "xrb eb vss vss rppd w=0.5u l=11.5u",
+        "ibias vcc bias 50u",
+        "xwp inp vss cparasitic c=2f",
+        "xwn inn vss cparasitic c=2f",
+        ".ends ring_bench_load",
+        "",
+        "* SUPPLIES AND BIAS",
+        "vcc vcc 0 {vcc}",
+        "vccl vccl 0 {vcc}",
+        "iring vcc ib 50u",
+        "vtune vtune 0 " + pwl(vtune_pairs),
+    ]
+    for bit in range(6):
+        lines.append(f"vb{bit} b{bit} 0 " + pwl(bit_pairs[bit]))
+    lines += [
+        "",
+        "* RING AND LOADS",
+        "xring vcc 0 ib vtune b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring",
+    ]
+    for phase in range(4):
+        if use_phbuf:
+            lines += [f"ibuf{phase} vccl ibuf{phase} 50u",
+                      f"xl{phase} vccl 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf"]
+        else:
+            lines.append(f"xl{phase} vccl 0 p{phase} n{phase} ring_bench_load")
+    lines += [
+        "ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)",
+        "",
+        "* MEASURES",
+        ".options method=trap",
+        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        ".save v(p0) v(p1) v(p2) v(p3) v(n0) v(n1) v(n2) v(n3) i(vcc)",
+    ]
+    # The first rising and falling crossing of each of the four phases after a window opens are eight
+    # consecutive crossings, T/8 apart, so their spread is 7T/8 and the window needs only one period.
+    for index, point in enumerate(points):
+        names = []
+        for phase in range(4):
+            for edge in ("rise", "fall"):
+                name = f"c{index}_{phase}{edge[0]}"
+                names.append(name)
+                lines.append(f".meas tran {name} when v(p{phase})=v(n{phase}) {edge}=1 td={point['start']:.6e}")
+        latest = names[0]
+        earliest = names[0]
+        for name in names[1:]:
+            latest = f"max({latest},{name})"
+            earliest = f"min({earliest},{name})"
+        lines.append(f".meas tran last{index} param='{latest}'")
+        lines.append(f".meas tran period{index} param='8/7*({latest}-{earliest})'")
+    first_window = points[0]["start"]
+    lines += [
+        f".meas tran iring avg i(vcc) from={first_window:.6e} to={points[63]['start']:.6e}",
+        f".meas tran amp max v(p0) from={first_window:.6e} to={points[40]['start']:.6e}",
+        f".meas tran low min v(p0) from={first_window:.6e} to={points[40]['start']:.6e}",
+        ".end",
+        "",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines))
+
+
+# RUN
+
+def sweep():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder = os.environ["SIGNOFF_DIR"]
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
+
+    points, stop = schedule()
+    deck = os.path.join(folder, "ring_sweep.sp")
+    # The phase buffers load the ring when the netlist carries them, else the local copy of their input does.
+    with open(netlist) as handle:
+        use_phbuf = re.search(r"^\s*\.subckt\s+phbuf\b", handle.read(), re.I | re.M) is not None
+    write_deck(deck, header, netlist, vcc, points, stop, use_phbuf)
+
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "ring_sweep.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"simulation interrupted|doAnalyses: TRAN:|timestep too small", log, re.I):
+        print(f"ring bench: ngspice failed at {corner}, see ring_sweep.log", file=sys.stderr)
+        return 1
+
+    # Crossing times print with six digits, about 1 ps this late in the run, so the periods are worked out
+    # inside ngspice and read from there.
+    names = [f"{kind}{index}" for index in range(len(points)) for kind in ("period", "last")]
+    try:
+        values = parse_measures(log, names + ["iring", "amp", "low"])
+        rows = []
+        for index, point in enumerate(points):
+            window_end = points[index + 1]["switch"] if index + 1 < len(points) else stop
+            if values[f"last{index}"] > window_end:
+                raise ValueError(f"code {point['code']} at {point['vtune']} V ran past its window")
+            rows.append((point["code"], point["vtune"], 1.0 / values[f"period{index}"]))
+        table = band_table(rows)
+        figures, per_band = band_figures(table)
+    except ValueError as error:
+        print(f"ring bench: {error}", file=sys.stderr)
+        return 1
+
+    with open(os.path.join(folder, "ring_bands.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vtune_v", "frequency_ghz"])
+        for code, vtune, frequency in rows:
+            writer.writerow([code, vtune, f"{frequency / 1e9:.6f}"])
+
+    with open(os.path.join(folder, "ring_bench.log"), "w") as handle:
+        handle.write(f"corner {corner}, vcc {vcc} V, load {'phbuf' if use_phbuf else 'local copy of the phbuf input'}\n")
+        handle.write(f"ring supply current {-values['iring'] * 1e3:.3f} mA, power {-values['iring'] * vcc * 1e3:.2f} mW\n")
+        handle.write(f"phase 0 single-ended swing, codes 0 to 40 at 0.6 V: {values['amp'] - values['low']:.3f} V\n")
+        handle.write("code  f_low_ghz  f_mid_ghz  f_high_ghz  kvco_mhz_per_v  reach_low_pct  reach_high_pct\n")
+        for code in sorted(table):
+            band = per_band[code]
+            handle.write(f"{code:4d}  {table[code][VTUNE_LOW] / 1e9:9.4f}  {band['middle'] / 1e9:9.4f}  "
+                         f"{table[code][VTUNE_HIGH] / 1e9:10.4f}  {band['kvco'] / 1e6:14.1f}  "
+                         f"{band['reach_low']:13.2f}  {band['reach_high']:14.2f}\n")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+def main():
+    started = time.time()
+    try:
+        return sweep()
+    finally:
+        print(f"ring bench wall time {time.time() - started:.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

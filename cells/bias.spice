@@ -1,0 +1,106 @@
+.subckt bias vcc vss en vbg ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_div ib_c2c0 ib_c2c1 ib_c2c2 ib_ss ib_tx ib_pul ib_cp ib_gate ib_spine
+
+* BROKAW CORE
+* q1 is four emitters at the centre of a 6 x 6 array and q2 the 32 around them, 1 uA an emitter.
+* Every emitter is its own instance because the kit draws the area of each one alone (10% sigma),
+* and with one emitter for q1 the mismatch moved vbg by 1.6% sigma.
+xq1a c1 core e1 vss npn13G2 Nx=1
+xq1b c1 core e1 vss npn13G2 Nx=1
+xq1c c1 core e1 vss npn13G2 Nx=1
+xq1d c1 core e1 vss npn13G2 Nx=1
+xq2_00 pref core e2 vss npn13G2 Nx=1
+xq2_01 pref core e2 vss npn13G2 Nx=1
+xq2_02 pref core e2 vss npn13G2 Nx=1
+xq2_03 pref core e2 vss npn13G2 Nx=1
+xq2_04 pref core e2 vss npn13G2 Nx=1
+xq2_05 pref core e2 vss npn13G2 Nx=1
+xq2_06 pref core e2 vss npn13G2 Nx=1
+xq2_07 pref core e2 vss npn13G2 Nx=1
+xq2_08 pref core e2 vss npn13G2 Nx=1
+xq2_09 pref core e2 vss npn13G2 Nx=1
+xq2_10 pref core e2 vss npn13G2 Nx=1
+xq2_11 pref core e2 vss npn13G2 Nx=1
+xq2_12 pref core e2 vss npn13G2 Nx=1
+xq2_13 pref core e2 vss npn13G2 Nx=1
+xq2_14 pref core e2 vss npn13G2 Nx=1
+xq2_15 pref core e2 vss npn13G2 Nx=1
+xq2_16 pref core e2 vss npn13G2 Nx=1
+xq2_17 pref core e2 vss npn13G2 Nx=1
+xq2_18 pref core e2 vss npn13G2 Nx=1
+xq2_19 pref core e2 vss npn13G2 Nx=1
+xq2_20 pref core e2 vss npn13G2 Nx=1
+xq2_21 pref core e2 vss npn13G2 Nx=1
+xq2_22 pref core e2 vss npn13G2 Nx=1
+xq2_23 pref core e2 vss npn13G2 Nx=1
+xq2_24 pref core e2 vss npn13G2 Nx=1
+xq2_25 pref core e2 vss npn13G2 Nx=1
+xq2_26 pref core e2 vss npn13G2 Nx=1
+xq2_27 pref core e2 vss npn13G2 Nx=1
+xq2_28 pref core e2 vss npn13G2 Nx=1
+xq2_29 pref core e2 vss npn13G2 Nx=1
+xq2_30 pref core e2 vss npn13G2 Nx=1
+xq2_31 pref core e2 vss npn13G2 Nx=1
+xr2 e2 e1 vss rppd w=1u l=52u          ; VT ln8 over 13.4k sets 4 uA a side
+xr1 e1 vss vss rppd w=1u l=178u        ; ratio to r2 trimmed for the flattest core voltage over temperature
+
+* core load, sized like the output mirrors so both collectors sit near 1.25 V
+xm1 c1 c1 vcc vcc sg13_hv_pmos w=2u l=2u
+xm2 pref c1 vcc vcc sg13_hv_pmos w=2u l=2u
+
+* REFERENCE CURRENT
+* The collector of q2 drives the mirror gates directly, so the 15 output gates
+* are the dominant pole of the core loop and no separate compensation is needed.
+* The SiGe core is flat near 1.04 V (the model's ea is 1.056 eV), so a tap lifts vbg to 1.2 V.
+xmref top pref vcc vcc sg13_hv_pmos w=4u l=2u        ; 10 uA, 1/5 of an output
+xrtop top core vss rppd w=1u l=62u
+xrref core vss vss rppd w=1u l=406u                  ; core voltage over this sets every output
+
+* OUTPUT MIRRORS
+* 20u/2u at 2.5 uA/um keeps vsg near 1.25 V and the current within 0.5% from 0.4 to 1.5 V out
+xmo_ring ib_ring pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_buf0 ib_buf0 pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_buf1 ib_buf1 pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_buf2 ib_buf2 pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_buf3 ib_buf3 pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_div ib_div pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_c2c0 ib_c2c0 pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_c2c1 ib_c2c1 pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_c2c2 ib_c2c2 pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_ss ib_ss pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_tx ib_tx pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_pul ib_pul pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_cp ib_cp pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_gate ib_gate pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+xmo_spine ib_spine pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
+
+* VBG BUFFER
+* Single-stage follower, stable for any load, and it slews a 40 pF preset at 20 uA either way.
+xqa ca top tail vss npn13G2 Nx=1
+xqb vbg vbg tail vss npn13G2 Nx=1
+xrtail tail vss vss rppd w=1u l=86u        ; 20 uA with the emitters near 0.45 V
+xma ca ca vcc vcc sg13_hv_pmos w=4u l=2u
+xmb vbg ca vcc vcc sg13_hv_pmos w=4u l=2u
+
+* START-UP
+* ys is high until core passes about 0.6 V, and xms1 then stops pulling the mirror gates down.
+xms2 ys enb vcc vcc sg13_hv_pmos w=0.5u l=20u        ; 1.2 uA, the only standing start-up current
+xms3 ys core vss vss sg13_hv_nmos w=1u l=0.5u
+xms1 pref ys vss vss sg13_hv_nmos w=0.5u l=4u        ; weak, so the outputs do not surge at start-up
+
+* ENABLE
+xmi_p enb en vcc vcc sg13_hv_pmos w=0.5u l=0.5u
+xmi_n enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmoff pref en vcc vcc sg13_hv_pmos w=1u l=0.5u
+xmys ys enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmvbg vbg enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* WIRE LOADS
+xcw_pref pref vss cparasitic c=20f
+xcw_core core vss cparasitic c=5f
+xcw_top top vss cparasitic c=3f
+xcw_c1 c1 vss cparasitic c=3f
+xcw_vbg vbg vss cparasitic c=10f
+xcw_ys ys vss cparasitic c=2f
+xcw_enb enb vss cparasitic c=2f
+
+.ends bias
