@@ -28,8 +28,9 @@ ring: venv
 loop-behavioural: venv
 	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out $(RUNS)/loop_behavioural_tt
 
+# generated PNGs: from the tt runs of the last signoff run
 plots: venv
-	$(PY) doc/plots/make_plots.py $(RUNS)
+	$(PY) doc/plots/make_plots.py build/signoff/addax/spec/ring/tt/ring_bands.csv build/signoff/addax/spec/loop/tt/offsets.csv
 
 # CI
 test: venv

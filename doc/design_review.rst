@@ -31,22 +31,22 @@ First review
      - A dead zone built of gate delays spreads about 2:1 over corners (0.51 T fast at 96 MHz, 1.05 T slow at 104 MHz).
      - blocker
      - The dead zone is a window built by the divider from ring edges, 1.5 ring periods wide, and the PFD gates its pump outputs off inside it (see S4).
-     - ``pfd`` bench at tt: dead zone either side, in ring periods.
+     - Project rows ``pfd_deadzone_low`` and ``pfd_deadzone_high`` on the ``pfd`` bench at every corner (-0.80 and +0.70 ring periods at tt, ``make test``). The divider's own window position is checked by its ``div32`` block bench, and its drift at slow and fast is listed as ``div32_window_corners``.
    * - R4
      - Handover deadlock. A sampler null just outside the dead zone beat a weak FLL, ``far`` never cleared and the part ended in ``cal_fail``.
      - blocker
      - The FLL acquires alone, then ``ss_en`` rises. The FLL pump is at least 0.4 mA and stays enabled behind its dead zone, and the transconductor is clamped at ±30 µA.
-     - ``loop`` bench, started with the reference edge inside the window and off the sampler's null. The start at the worst null alignment is pending, together with the model's cold start over 16 start phases.
+     - ``loop`` bench: the FLL and sampler are both enabled, and the first reference edge sits inside the window with the sampler's instant 35 ps past its null. The start at the worst null alignment (``worst_null_start``) and the model's cold start over 16 start phases are pending.
    * - R5
      - A five-bit bank can't span the corners (at most 1.69:1 against the 1.64:1 needed before extraction).
      - blocker
      - Six-bit bank, at least 2:1 at typical, codes 1 to 62 used for lock.
-     - ``ring`` bench: ``fmin_ghz``, ``fmax_ghz`` and ``overlap_pct`` at every corner.
+     - ``ring`` bench with the real phase buffers as load: ``fmin_ghz``, ``fmax_ghz`` and ``overlap_pct`` at every corner (2.31 to 4.97 GHz with 5.5% overlap at tt).
    * - R6
      - The binary search can stop a whole step from the band's middle, near a vtune rail, and drift then uses up what is left.
      - major
      - Neighbour comparison after the search, and at least 7% vtune span a band.
-     - ``ring`` bench: each band's reach either side of its middle. The drift at a fixed code over temperature and the logic bench's neighbour cases are pending.
+     - ``ring`` bench: each band's reach either side of its middle (at least 2.8% at every corner). The drift at a fixed code over temperature (``ring_drift``) and the logic bench's neighbour cases are pending.
    * - R7
      - Relock budget counted only the best path, and leakage rails vtune over a long outage (6.2 µs against 5).
      - major
@@ -66,7 +66,7 @@ First review
      - Tap spacing under per-instance bipolar mismatch, and dummies missing from the power table.
      - major
      - Pairs ahead of the taps are built of several separately instanced devices a side. Every phase has its own buffer with an isolation output, and all four isolation outputs carry a load alike.
-     - ``loop`` bench power with all four isolation buffers in place. The spine bench with 20 mismatch samples is pending.
+     - Every phase buffer in ``addax_core`` has its isolation output, and all four drive the divider's equal input followers. The loop's power on transistors alone and the spine bench with 20 mismatch samples are pending.
    * - R11
      - CI could not finish in 30 minutes.
      - major
@@ -104,7 +104,7 @@ Second review
      - The ÷4 clock can't time a dead zone of ±0.75 ring periods, because its edges are two ring periods apart, and a fallback to gate delays shrinks the window below one crossing at the fast corner.
      - blocker
      - The divider retimes its last state with latches clocked by ring phases and builds the window from ring edges a quarter period apart. The PFD takes that window as ``win``.
-     - ``pfd`` bench at tt, and the divider's own bench printing the window's edges in ring periods.
+     - The ``pfd_deadzone`` rows at every corner, and the ``div32`` block bench, which prints the window's edges in ring periods.
    * - S5
      - The spine bench could pass the spacing row without mismatch in the ring, buffers and gate, where those add about as much as the spine.
      - major
