@@ -49,16 +49,6 @@ def run_ngspice(deck, folder, name):
     return log
 
 
-def printed(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if not found:
-        raise BenchError(f"no value of {name} in the log")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise BenchError(f"{name} = {found[-1]} is no number") from None
-
-
 # DECKS
 
 class Setup:

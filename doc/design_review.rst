@@ -36,7 +36,7 @@ First review
      - Handover deadlock. A sampler null just outside the dead zone beat a weak FLL, ``far`` never cleared and the part ended in ``cal_fail``.
      - blocker
      - The FLL acquires alone, then ``ss_en`` rises. The FLL pump is at least 0.4 mA and stays enabled behind its dead zone, and the transconductor is clamped at ±30 µA.
-     - ``loop`` bench: the FLL and sampler are both enabled, and the first reference edge sits inside the window with the sampler's instant 35 ps past its null. The start at the worst null alignment (``worst_null_start``) and the model's cold start over 16 start phases are pending.
+     - ``loop`` bench: the FLL and sampler are both enabled, and the first reference edge sits inside the window, 90 to 95 ps from the point where the loop settles (``lock_start`` at every corner). The start at the worst null alignment (``worst_null_start``) and the model's cold start over 16 start phases are pending.
    * - R5
      - A five-bit bank can't span the corners (at most 1.69:1 against the 1.64:1 needed before extraction).
      - blocker
@@ -71,7 +71,7 @@ First review
      - CI could not finish in 30 minutes.
      - major
      - A 0.8 µs transistor loop run, short block benches, and circuit faults aimed at the short benches.
-     - ``make test`` prints each command bench's wall time after ``signoff run``.
+     - ``make test`` prints each command bench's wall time after ``signoff run``. The loop on transistors alone would take about 90 minutes a corner, so CI runs the settling run instead, which still takes 35 to 50 minutes a corner (``ci_time`` on the pending list).
 
 Second review
 -------------

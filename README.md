@@ -16,11 +16,30 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`.
 
 ## Results
 
-Status of this release: the loop is first-cut transistors, simulated as schematic with estimated wire loads. Nothing is drawn yet. The figures come from the runs named in each row.
+This is a first cut. Every block is transistors on the kit, simulated as schematic with estimated wire loads, and nothing is drawn yet. The closed loop in CI is the settling run that the specification allows where the loop on transistors alone takes too long: the ring and the divider are replaced by stand-ins fitted to the ring at the same corner (a band search and a quadratic fit of frequency against vtune, measured on the transistor ring loaded by the real phase buffers), and every other block of the loop is transistors. The loop on transistors alone, gate, spine and taps included (1,937 devices), does not yet reach an operating point in ngspice and would take about 90 minutes a corner, so it is on the pending list.
 
-RESULTS_TABLE
+All figures are schematic with estimated wire loads, from `signoff run` on a clean clone of this project (CI's `make test`), at the three corners of the locked limits.
 
-Every row of the specification that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints.
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| band_low (GHz) | at most 3.0 | 2.312 | 1.830 | 2.866 | ring bench, transistors |
+| band_high (GHz) | at least 3.4 | 4.969 | 3.738 | 6.324 | ring bench, transistors |
+| band_overlap (%) | at least 2 | 5.50 | 4.79 | 5.86 | ring bench, transistors |
+| lock_start (ps) | at least 20 | 93.8 | 95.2 | 90.6 | loop bench, settling run |
+| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 32.0002 | 32.0003 | 32.0000 | loop bench, settling run |
+| lock_wander_tt, lock_wander (ps) | at most 1 | 0.862 | 1.266 (unmet) | 0.066 | loop bench, settling run |
+| settle (ns) | stretch, no limit | 360 | 400 | 290 | loop bench, settling run |
+| pfd_deadzone_low (ring periods, project row) | -0.85 to -0.65 | -0.805 | -0.851 (unmet) | -0.747 | pfd bench, transistors |
+| pfd_deadzone_high (ring periods, project row) | 0.65 to 0.85 | 0.701 | 0.651 | 0.701 | pfd bench, transistors |
+
+The settling run picks band 33 at tt, 12 at slow and 55 at fast, and the loop settles with vtune at 1.21, 1.26 and 1.36 V. The ring's Kvco at the picked band is 191, 188 and 181 MHz/V. A settling run takes 35 to 50 minutes a corner on one core (2261, 2086 and 3014 s), and the ring bench 4.5 to 6 minutes. The rows of the model, the logic, the gate and spine benches, spur and power are not measured yet.
+
+Every row of the specification that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The plots in `doc/plots` are drawn by `doc/plots/make_plots.py` (`make plots`) from the tt runs of the ring and loop benches.
+
+| Plot | What it shows |
+|---|---|
+| `doc/plots/ring_tuning_tt.png` | All 64 bands against vtune at tt, ring loaded by the phase buffers (schematic) |
+| `doc/plots/lock_transient_tt.png` | Reference-to-ring timing and vtune at each reference edge, settling run at tt |
 
 ## Use
 
@@ -31,7 +50,7 @@ Two commands on a fresh machine:
 | `make lock` | The main job: the closed loop on transistors at the typical corner, with its figures (`build/runs/lock_tt`) |
 | `make test` | What CI runs: the pytest tests, `signoff run` on `signoff/addax.toml` at every corner, each bench's wall time, and the pending list |
 
-`make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, and `make plots` redraws the figures in `doc/plots` from those runs.
+`make lock` exits non-zero while rows at tt are still open (the model's, spur and power), as `signoff sim` does. `make test` takes about 55 minutes on 8 cores, over the 30 minutes that CI aims at, because each corner's settling run takes 35 to 50 minutes. `make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, and `make plots` redraws the figures in `doc/plots` from those runs.
 
 ## Tools
 
