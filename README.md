@@ -47,13 +47,13 @@ Two commands on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the closed loop on transistors at the typical corner, with its figures (`build/runs/lock_tt`) |
+| `make lock` | The main job: the closed loop at the typical corner, as the settling run (fitted ring and divider, every other loop block on transistors), with its figures (`build/runs/lock_tt`) |
 | `make test` | What CI runs: the pytest tests, `signoff run` on `signoff/addax.toml` at every corner, each bench's wall time, and the pending list |
 
-`make lock` exits non-zero while rows at tt are still open (the model's, spur and power), as `signoff sim` does. `make test` takes about 55 minutes on 8 cores, over the 30 minutes that CI aims at, because each corner's settling run takes 35 to 50 minutes. `make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, and `make plots` redraws the figures in `doc/plots` from those runs.
+`make lock` exits non-zero while rows at tt are still open (the model's, spur and power), as `signoff sim` does. `make test` takes about 55 minutes on 8 cores, over the 30 minutes that CI aims at, because each corner's settling run takes 35 to 50 minutes. `make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, and `make plots` redraws the figures in `doc/plots` from the tt runs of the last `make test`.
 
 ## Tools
 
 The project needs the machine's `signoff` command, the project's sign-off. It judges every row of `signoff/addax.limits.toml` (the locked limits) through `signoff/addax.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-It also needs ngspice with the kit's OSDI models, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy, SciPy, Matplotlib and pytest, which `make venv` installs from PyPI into `.venv`. Every package that the specification names is served.
+It also needs ngspice with the kit's OSDI models, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest, which `make venv` installs from PyPI into `.venv`. SciPy, which the specification names for the model, is served and will be installed with the model.

@@ -18,4 +18,4 @@ Four causes were found by taking blocks out one at a time:
 - The PFD has a gated keeper on its dynamic node (see the pfd cell), which is also a real fix for leakage at 125 °C.
 - The loop bench uses no initial conditions. It starts the oscillator with a 30 ps current into one state, and presets vtune through the pump's own preset switch.
 - The bench holds `fcp_en` low with the preset, which also holds the PFD in reset, and raises it at 2 ns, as the logic's own sequence does.
-- The balanced ring and divider are still open for the whole transistor deck. The closed loop in CI is therefore the settling run with the ring and the divider fitted from the ring at the same corner, which the specification allows where the transistor run is too long. The run on transistors alone is listed as open in the pending list.
+- The balanced ring and divider are still open for the whole transistor deck. With the keeper, no initial conditions, and both `fcp_en` and `ss_en` held low through the operating point, the whole deck at tt still failed gmin and source stepping (two scratch runs of the loop bench's transistor mode, 80 s each). The same deck with the ring and divider fitted converges, so the ring's and the divider's balanced DC point, feeding the CML-to-CMOS receivers at their thresholds, is what is left. The closed loop in CI is therefore the settling run with the ring and the divider fitted from the ring at the same corner, which the specification allows where the transistor run is too long. The run on transistors alone is listed as open in the pending list.
