@@ -50,7 +50,7 @@ Two commands on a fresh machine:
 | `make lock` | The main job: the closed loop at the typical corner, as the settling run (fitted ring and divider, every other loop block on transistors), with its figures (`build/runs/lock_tt`) |
 | `make test` | What CI runs: the pytest tests, `signoff run` on `signoff/addax.toml` at every corner, each bench's wall time, and the pending list |
 
-`make lock` exits non-zero while rows at tt are still open (the model's, spur and power), as `signoff sim` does. `make test` takes about 55 minutes on 8 cores, over the 30 minutes that CI aims at, because each corner's settling run takes 35 to 50 minutes. `make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, and `make plots` redraws the figures in `doc/plots` from the tt runs of the last `make test`.
+`make lock` exits non-zero while rows at tt are still open (the model's, spur and power), as `signoff sim` does. `make test` took 47 minutes on 8 cores on a clean clone, over the 30 minutes that CI aims at, because each corner's settling run takes 34 to 50 minutes. `make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, and `make plots` redraws the figures in `doc/plots` from the tt runs of the last `make test`.
 
 ## Tools
 
