@@ -70,7 +70,8 @@ class Setup:
     def head(self, title):
         lines = [f"* {title} at {self.corner}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         if self.mode == "behavioural":
-            lines.append(f'.include "{ROOT}/benches/behavioural/addax_core.spice"')
+            lines += [f'.include "{ROOT}/benches/behavioural/addax_core.spice"',
+                      f'.include "{ROOT}/benches/behavioural/ring_fitted.spice"']
         elif self.mode == "transistor":
             lines += [f'.include "{ROOT}/cells/addax_core.spice"', f'.include "{ROOT}/cells/addax.spice"',
                       f'.include "{ROOT}/benches/lane_load.spice"']
@@ -87,9 +88,7 @@ class Setup:
         A short current into one state or output does it. Initial conditions are never used here: forcing a node,
         even vtune, left the whole loop's operating point unsolved (the kit's self-heating HBTs went to NaN).
         """
-        if self.mode == "behavioural":
-            return ["ikick 0 xdut.x pulse(0 1m 0 1p 1p 10p 1)"]
-        if self.mode == "settling":
+        if self.mode != "transistor":
             return ["ikick 0 xdut.xring.x pulse(0 1m 0 1p 1p 10p 1)"]
         return ["ikick 0 xdut.xcore.r0p pwl(0 0 10p 0 20p 200u 50p 200u 60p 0)"]
 
@@ -205,11 +204,8 @@ def loop_deck(setup, band, vtune, first_edge, stop, raw, saves, step, edges=0):
     lines = setup.head("closed loop")
     lines += setup.logic(band)
     period = 1 / REF_HZ
-    if first_edge is None:
-        lines.append("vref refsrc 0 0")
-    else:
-        cycles = f" {edges}" if edges else ""
-        lines.append(f"vref refsrc 0 pulse(0 {setup.vdd} {first_edge:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e}{cycles})")
+    cycles = f" {edges}" if edges else ""
+    lines.append(f"vref refsrc 0 pulse(0 {setup.vdd} {first_edge:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e}{cycles})")
     lines.append("rref refsrc ref 50")
     taps = " ".join(f"t{lane}_{phase}{side}" for lane in range(4) for phase in range(4) for side in "pn")
     if setup.mode == "behavioural":
@@ -249,16 +245,16 @@ def ring_edges(data, setup, edge="rise"):
 # RUN
 
 def preset(setup):
-    """Band, vtune, Kvco and, for the settling run, the fitted ring."""
+    """Band and vtune and, for the settling run, the fitted ring."""
     if setup.mode == "behavioural":
-        return 32, MID_TUNE, 170e6
+        return 32, MID_TUNE
     band, tried = pick_band(setup)
     print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
     fit, vtune = fit_band(setup, band)
     print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V", file=sys.stderr)
     if setup.mode == "settling":
         fitted_core(setup, fit)
-    return band, vtune, fit["kvco"]
+    return band, vtune
 
 
 def main():
@@ -269,7 +265,7 @@ def main():
     started = time.time()
     setup = Setup(args.mode)
     saves = list(dict.fromkeys(["v(ref)", "v(vtune)", *probes(setup), "i(vcc)", "i(vdd)"]))
-    band, vtune, _ = preset(setup)
+    band, vtune = preset(setup)
 
     # Pre-run: one reference edge late in the run gives the sampler clock's delay; before it the ring runs free.
     run_ngspice(loop_deck(setup, band, vtune, PRE_EDGE, PRE_EDGE + 1e-9, "pre.raw", saves, "4p", edges=1), setup.folder, "pre")
@@ -290,8 +286,7 @@ def main():
     run_ngspice(loop_deck(setup, band, vtune, first_edge, args.stop, "loop.raw", saves, "6p"), setup.folder, "loop")
     data = waves.read_raw(setup.folder / "loop.raw")
     report(data, setup, band, vtune, free)
-    print(f"wall time: {time.time() - started:.0f} s, corner {setup.corner}, mode {setup.mode}", file=sys.stderr)
-    print(f"wall time: {time.time() - started:.0f} s")
+    print(f"wall time: {time.time() - started:.0f} s, corner {setup.corner}, mode {setup.mode}")
 
 
 def sampler_timing(data, setup):
