@@ -11,24 +11,45 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import waves  # noqa: E402
+from benches.ring_bench import parse_measures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 100e6
 RATIO = 32
 TARGET_HZ = REF_HZ * RATIO
-LAST = 20                 # reference cycles judged at the end
-START_OFFSET = 35e-12     # sampling instant after the settling crossing at the first edge
-PRE_EDGE = 10e-9          # the pre-run's single reference edge
+PERIOD = 1 / TARGET_HZ
+LAST = 20                 # reference cycles judged at the end of the settling run
+PRE_EDGE = 10e-9          # the settling pre-run's single reference edge
 MID_TUNE = 1.25
 FIT_TUNES = [0.6, 0.95, 1.25, 1.55, 1.9]
-STOP = 0.6e-6
+STOP = 0.8e-6             # the settling run's longest, if it never settles
+CHECK_CYCLES = 5          # reference cycles between the settling run's checks
+WIDE_CYCLES = 3           # reference cycles with the lock window after the judged ones
 SETTLE_TOLERANCE = 1e-12
+START_MARGIN = 0.03       # ring periods inside the farther acquisition edge
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)")
 
-# logic outputs held after the handover: FLL and sampler enabled, preset released, clear low
-HELD = {"en": 1, "ss_en": 1, "pfd_clr": 0, "gate_en": 1}
+# logic outputs held after the handover: FLL and sampler enabled, acquisition window, preset released
+HELD = {"en": 1, "ss_en": 1, "pfd_clr": 0, "gate_en": 1, "wide": 0}
 PRESET_END = 2e-9
 GM_CODE = 3
+
+# divider stand-in: input bridge, counter and output bridge together, and the window's gates on top,
+# measured on the stand-in alone at 3.2 GHz
+STAND_IN_LAG = 14e-12
+WINDOW_GATES = {"open": 2e-12, "close": 3e-12}
+FIRST_COUNT = 22
+DIVIDER_FIGURES = ["fit_d32_ps", "fit_wopen_acq_ps", "fit_wclose_acq_ps", "fit_wopen_lock_ps",
+                   "fit_wclose_lock_ps", "fit_d4_after_d32_ps", "fit_d16_after_d32_ps"]
+
+# ten-cycle run on transistors alone
+RAMP = 2e-9
+KICK = 22e-9              # the bias is up by 20 ns
+PROBE_EDGE = 34e-9        # single reference edge that times the sampler's clock and the PFD's reference path
+PLACE = 40e-9             # the run stops here while the first reference edge is placed
+TEN = 10
+START_ERROR = 0.1         # ring periods between the first sampling instant and its null
+SPUR_CYCLES = 5
 
 
 class BenchError(RuntimeError):
@@ -37,24 +58,70 @@ class BenchError(RuntimeError):
 
 # NGSPICE
 
+def failed_lines(log):
+    return [line.strip() for line in log.split("\n") if ERRORS.match(line)]
+
+
 def run_ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line.strip() for line in log.split("\n") if ERRORS.match(line)]
+    bad = failed_lines(log)
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}; see {folder / (name + '.log')}")
     return log
 
 
-# DECKS
+class Session:
+    """One interactive ngspice on a pipe, so a run can stop, be measured, have its sources moved and go on."""
+
+    def __init__(self, deck, folder, name):
+        self.path = folder / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log = open(folder / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+
+    def command(self, text):
+        self.count += 1
+        mark = f"addax_session_mark_{self.count}"
+        self.process.stdin.write(f"{text}\necho {mark}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}; see {self.path.with_suffix('.log')}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            lines.append(line)
+        self.log.flush()
+        bad = failed_lines("".join(lines))
+        if bad:
+            raise BenchError(f"ngspice failed during {text.splitlines()[0]!r}: {bad[:2]}")
+        return "".join(lines)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+
+# SETUP
 
 class Setup:
     """Corner, files and the held logic levels that every deck of one run shares.
 
-    mode is "settling" (ring and divider behavioural, fitted to the ring at this corner), "transistor" (every block,
+    mode is "settling" (ring and divider behavioural, fitted at this corner), "transistor" (every block,
     gate, spine and loaded taps) or "behavioural" (the development loop).
     """
 
@@ -73,40 +140,45 @@ class Setup:
             lines += [f'.include "{ROOT}/benches/behavioural/addax_core.spice"',
                       f'.include "{ROOT}/benches/behavioural/ring_fitted.spice"']
         elif self.mode == "transistor":
-            lines += [f'.include "{ROOT}/cells/addax_core.spice"', f'.include "{ROOT}/cells/addax.spice"',
+            lines += [f'.include "{self.folder / "addax_core_probed.spice"}"', f'.include "{ROOT}/cells/addax.spice"',
                       f'.include "{ROOT}/benches/lane_load.spice"']
         else:
             lines += [f'.include "{self.folder / "addax_core_fitted.spice"}"', f'.include "{ROOT}/benches/lane_load.spice"',
                       f'.include "{ROOT}/benches/behavioural/ring_fitted.spice"',
                       f'.include "{ROOT}/benches/behavioural/div32_fitted.spice"']
-        lines += [f"vcc vcc 0 {self.vcc}", f"vdd vdd 0 {self.vdd}"]
         return lines
 
-    def kick(self):
-        """Start the oscillator at full swing, the same way in every run.
+    def logic(self, band, gm_code):
+        """Held logic levels, after the preset that the settling run begins with.
 
-        A short current into one state or output does it. Initial conditions are never used here: forcing a node,
-        even vtune, left the whole loop's operating point unsolved (the kit's self-heating HBTs went to NaN).
-        """
-        if self.mode != "transistor":
-            return ["ikick 0 xdut.xring.x pulse(0 1m 0 1p 1p 10p 1)"]
-        return ["ikick 0 xdut.xcore.r0p pwl(0 0 10p 0 20p 200u 50p 200u 60p 0)"]
-
-    def logic(self, band):
-        """Held logic levels, after the preset that the run begins with.
-
-        As in the logic's own sequence, vtune is preset with the FLL disabled, which also holds the PFD in reset,
-        so the operating point has vtune at the preset and no pending PFD edge. At PRESET_END the preset is
-        released and the FLL enabled, which is the state just after the handover.
+        As in the logic's own sequence, vtune is preset with the FLL and the PFD disabled, so the operating
+        point has vtune at the preset and no pending PFD edge. At PRESET_END the preset is released and the
+        FLL enabled, which is the state just after the handover.
         """
         levels = dict(HELD)
         levels |= {f"b{bit}": band >> bit & 1 for bit in range(6)}
-        levels |= {f"g{bit}": GM_CODE >> bit & 1 for bit in range(3)}
-        lines = [f"vlogic_{name} {name} 0 {self.vdd if level else 0}" for name, level in levels.items()]
+        levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(3)}
+        lines = [f"vcc vcc 0 {self.vcc}", f"vdd vdd 0 {self.vdd}"]
+        lines += [f"vlogic_{name} {name} 0 {self.vdd if level else 0}" for name, level in levels.items()]
         step = f"{PRESET_END:.3e} {{0}} {PRESET_END + 50e-12:.3e} {{1}}"
-        return lines + [f"vlogic_vt_pre vt_pre 0 pwl(0 {self.vdd} {step.format(self.vdd, 0)})",
-                        f"vlogic_fcp_en fcp_en 0 pwl(0 0 {step.format(0, self.vdd)})"]
+        lines += [f"vlogic_vt_pre vt_pre 0 pwl(0 {self.vdd} {step.format(self.vdd, 0)})"]
+        lines += [f"vlogic_{name} {name} 0 pwl(0 0 {step.format(0, self.vdd)})" for name in ("fcp_en", "pfd_en")]
+        return lines
 
+
+def block_figures(setup, bench, names):
+    """Figures of one of the project's block benches, run at this corner on the same netlist."""
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    deck = "\n".join([f"* {bench} block bench at {setup.corner}", f'.include "{setup.header}"',
+                      f'.include "{setup.netlist}"', body])
+    log = run_ngspice(deck, setup.folder, f"block_{bench}")
+    try:
+        return parse_measures(log, names)
+    except ValueError as error:
+        raise BenchError(f"{bench} block bench: {error}") from None
+
+
+# BAND PICK
 
 def band_deck(setup, band, tunes):
     """Ring with its four phase buffers, loaded as in the loop, at one code and several vtune values."""
@@ -122,7 +194,8 @@ def band_deck(setup, band, tunes):
               "xq1 vcc op e1 vss npn13G2", "xq2 vcc on e2 vss npn13G2", "xq3 vcc ap e3 vss npn13G2", "xq4 vcc an e4 vss npn13G2",
               "xr1 e1 vss vss rppd w=0.5u l=8u", "xr2 e2 vss vss rppd w=0.5u l=8u",
               "xr3 e3 vss vss rppd w=0.5u l=8u", "xr4 e4 vss vss rppd w=0.5u l=8u", ".ends band_load"]
-    lines += ["ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)", ".control", f"foreach tune {' '.join(map(str, tunes))}",
+    lines += ["ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)", ".control", "set num_threads=1",
+              f"foreach tune {' '.join(map(str, tunes))}",
               "alter vtune dc=$tune", "tran 2p 5n", "let d = v(p0) - v(n0)", "meas tran t1 when d=0 rise=3",
               "meas tran t2 when d=0 rise=9", "meas tran swing pp v(p0) from=3n to=5n", "let freq = 6/(t2 - t1)",
               "echo point $&freq $&swing", "end", ".endc", ".end"]
@@ -173,141 +246,134 @@ def fit_band(setup, band):
     return {"fcenter": centre, "kvco": slope, "kcurve": curve, "swing": float(np.median(swings))}, min(inside, key=lambda v: abs(v - MID_TUNE))
 
 
-def fitted_core(setup, fit):
-    """The loop's own netlist with the ring and the divider swapped for their fitted stand-ins.
+# DIVIDER STAND-IN
 
-    The band shifters go with the ring. The pump's preset switch takes its level from the bench (vpre_bench), so
-    that the run starts at the vtune that the fitted ring needs for the target, where the product presets to vbg
-    and leaves the rest to the FLL.
+def divider_stand_in(figures, period=PERIOD, lag=STAND_IN_LAG, first=FIRST_COUNT):
+    """Counter settings and delays that put every stand-in edge where the div32 bench saw it.
+
+    Each edge is a time after the phase-0 rising crossing that d32 is counted from. A counter whose
+    initial count is n lower rises n ring periods later, and its delay cell adds the rest.
     """
+    missing = [name for name in DIVIDER_FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"div32 bench lacks {', '.join(missing)}")
+    d32 = figures["fit_d32_ps"] * 1e-12
+    if not 0 <= d32 < period:
+        raise BenchError(f"fit_d32_ps {figures['fit_d32_ps']} lies outside one ring period")
+    edges = {
+        "d32": (d32, 32),
+        "acq_open": (d32 + figures["fit_wopen_acq_ps"] * 1e-12, 32),
+        "acq_close": (d32 + figures["fit_wclose_acq_ps"] * 1e-12, 32),
+        "lock_open": (d32 + figures["fit_wopen_lock_ps"] * 1e-12, 32),
+        "lock_close": (d32 + figures["fit_wclose_lock_ps"] * 1e-12, 32),
+        "d4": (d32 + figures["fit_d4_after_d32_ps"] * 1e-12, 4),
+        "d16": (d32 + figures["fit_d16_after_d32_ps"] * 1e-12, 16),
+    }
+    for side in ("acq", "lock"):
+        if not edges[f"{side}_open"][0] < d32 < edges[f"{side}_close"][0]:
+            raise BenchError(f"the {side} window does not hold the d32 edge: {figures}")
+    params = {}
+    for name, (after, modulus) in edges.items():
+        after -= lag + WINDOW_GATES.get(name.split("_")[-1], 0.0)
+        cycles = math.floor(after / period)
+        params[f"{name}_count"] = (first - cycles) % modulus
+        params[f"{name}_delay"] = max(after - cycles * period, 1e-12)
+    return params
+
+
+def core_netlist(setup, ring_fit=None, divider=None):
+    """The loop's own netlist with an ammeter on the FLL pump's output.
+
+    With fits it becomes the settling run's core: the ring and divider swap for their fitted stand-ins,
+    the band shifters go with the ring, and the pump's preset switch takes its level from the bench
+    (vpre_bench), so that the run starts at the vtune that the fitted ring needs for the target.
+    """
+    fitted = ring_fit is not None
+    name = "addax_core_fitted" if fitted else "addax_core"
     lines = []
     for line in (ROOT / "cells" / "addax_core.spice").read_text().split("\n"):
         words = line.split()
-        if line.startswith(".subckt addax_core "):
-            line = line.replace("addax_core", "addax_core_fitted", 1) + " vpre_bench"
+        if line.startswith(".subckt addax_core ") and fitted:
+            line = line.replace("addax_core", name, 1) + " vpre_bench"
         elif line.startswith(".ends addax_core"):
-            line = ".ends addax_core_fitted"
-        elif line.startswith("xlv_b"):
-            continue
-        elif words[:1] == ["xring"]:
-            line = " ".join(words[:-1] + ["ring_fitted"] + [f"{name}={value:.6g}" for name, value in fit.items()])
-        elif words[:1] == ["xdiv"]:
-            line = " ".join(words[:-1] + ["div32_fitted"])
+            line = f".ends {name}"
         elif words[:1] == ["xfcp"]:
-            line = " ".join(words[:-3] + ["vpre_bench"] + words[-2:])
+            vpre = "vpre_bench" if fitted else words[-3]
+            line = " ".join(words[:-3] + [vpre, "vtune_fll", words[-1]]) + "\nvfll vtune_fll vtune 0"
+        elif fitted and line.startswith("xlv_b"):
+            continue
+        elif fitted and words[:1] == ["xring"]:
+            line = " ".join(words[:-1] + ["ring_fitted"] + [f"{key}={value:.6g}" for key, value in ring_fit.items()])
+        elif fitted and words[:1] == ["xdiv"]:
+            line = " ".join(words[:-1] + ["div32_fitted"] + [f"{key}={value:.6g}" for key, value in divider.items()])
         lines.append(line)
-    (setup.folder / "addax_core_fitted.spice").write_text("\n".join(lines))
+    (setup.folder / f"{'addax_core_fitted' if fitted else 'addax_core_probed'}.spice").write_text("\n".join(lines))
 
 
-def loop_deck(setup, band, vtune, first_edge, stop, raw, saves, step, edges=0):
-    """The closed loop. edges = 0 gives a periodic reference from first_edge; a count gives that many edges only."""
-    lines = setup.head("closed loop")
-    lines += setup.logic(band)
+# SETTLING RUN DECKS
+
+def loop_deck(setup, band, gm_code, vtune, first_edge, stop, raw, saves, step, edges=0):
+    """The settling run. edges = 0 gives a periodic reference from first_edge; a count gives that many edges only.
+    With no stop the deck has no control part, for a session; wide is then parked until the session moves it."""
+    lines = setup.logic(band, gm_code)
+    if stop is None and setup.mode == "settling":
+        lines = [line for line in lines if not line.startswith("vlogic_wide ")]
+        lines.append(f"vlogic_wide wide 0 pulse(0 {setup.vdd} 1 50p 50p 1 2)")
+    lines = setup.head("closed loop") + lines
     period = 1 / REF_HZ
     cycles = f" {edges}" if edges else ""
     lines.append(f"vref refsrc 0 pulse(0 {setup.vdd} {first_edge:.6e} 50p 50p {period / 2 - 50e-12:.6e} {period:.6e}{cycles})")
     lines.append("rref refsrc ref 50")
-    taps = " ".join(f"t{lane}_{phase}{side}" for lane in range(4) for phase in range(4) for side in "pn")
     if setup.mode == "behavioural":
         lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en ss_en pfd_clr vtune "
                   "c0p c0n c1p c1n c2p c2n c3p c3n far ssok clk_logic addax_core", "cloadref ref 0 5f"]
-    elif setup.mode == "settling":
-        lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en ss_en pfd_clr vtune "
+    else:
+        lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en pfd_en ss_en wide pfd_clr vtune "
                   "c0p c0n c1p c1n c2p c2n c3p c3n far ssok clk_logic ib_gate ib_spine vpre_bench addax_core_fitted",
                   f"vpre_bench vpre_bench 0 {vtune:.5f}"]
         lines += [f"xgate_in{phase} vcc 0 c{phase}p c{phase}n lane_load" for phase in range(4)]
         lines += ["xsink_gate ib_gate 0 ib_sink", "xsink_spine ib_spine 0 ib_sink",
                   ".subckt ib_sink ib vss", "xq ib ib e vss npn13G2", "xr e vss vss rppd w=0.5u l=14u", ".ends ib_sink"]
-    else:
-        lines += [f"xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en ss_en pfd_clr gate_en vtune far ssok "
-                  f"clk_logic {taps} addax"]
-        lines += [f"xlane{lane}_{phase} vcc 0 t{lane}_{phase}p t{lane}_{phase}n lane_load" for lane in range(4) for phase in range(4)]
-    lines += setup.kick()
-    lines += [".options method=trap reltol=1e-3", ".control", "set filetype=binary", f"save {' '.join(saves)}",
-              f"tran {step} {stop:.6e} 0 {step}", f"write {raw} {' '.join(saves)}", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += ["ikick 0 xdut.xring.x pulse(0 1m 0 1p 1p 10p 1)"]
+    lines += [".options method=trap reltol=1e-3 klu" if setup.mode == "settling" else ".options method=trap reltol=1e-3"]
+    if stop is not None:
+        lines += [".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(saves)}",
+                  f"tran {step} {stop:.6e} 0 {step}", f"write {raw} {' '.join(saves)}", ".endc"]
+    return "\n".join(lines + [".end"]) + "\n"
 
 
 def probes(setup):
-    """Phase 0 at the phase buffer's output, the sampler's clock and the divider edge at the PFD."""
+    """Phase 0 at the phase buffer, phase 0 at the sampler's input, the sampler's clock, the divider edge at the
+    PFD, the PFD's delayed reference, the window as its gates see it, and the FLL pump's output current."""
     if setup.mode == "transistor":
-        return "v(xdut.c0p)", "v(xdut.c0n)", "v(xdut.xcore.sclk)", "v(xdut.xcore.div)"
+        core = "xdut.xcore."
+        return {"p": "v(xdut.c0p)", "n": "v(xdut.c0n)", "ap": f"v({core}a0p)", "an": f"v({core}a0n)",
+                "clock": f"v({core}sclk)", "div": f"v({core}div)", "refd": f"v({core}xpfd.refd)",
+                "window": f"v({core}xpfd.wind)", "fll": f"i(v.{core}vfll)"}
     if setup.mode == "settling":
-        return "v(c0p)", "v(c0n)", "v(xdut.sclk)", "v(xdut.div)"
-    return "v(c0p)", "v(c0n)", "v(ref)", "v(ref)"
+        return {"p": "v(c0p)", "n": "v(c0n)", "ap": "v(xdut.a0p)", "an": "v(xdut.a0n)", "clock": "v(xdut.sclk)",
+                "div": "v(xdut.div)", "refd": "v(xdut.xpfd.refd)", "window": "v(xdut.xpfd.wind)",
+                "fll": "i(v.xdut.vfll)", "d32p": "v(xdut.d32p)", "d32n": "v(xdut.d32n)",
+                "inp": "v(xdut.a0p)", "inn": "v(xdut.a0n)"}
+    return {"p": "v(c0p)", "n": "v(c0n)", "clock": "v(ref)", "div": "v(ref)"}
+
+
+def save_names(setup):
+    names = ["v(ref)", "v(vtune)", "i(vcc)", "i(vdd)"] + list(probes(setup).values())
+    return [name.replace("i(v.", "v.").replace(")", "#branch") if name.startswith("i(v.") else name
+            for name in dict.fromkeys(names)]
 
 
 def ring_edges(data, setup, edge="rise"):
-    plus, minus = probes(setup)[:2]
-    return waves.crossings(data["time"], data[plus] - data[minus], edge=edge)
+    return waves.crossings(data["time"], data[probes(setup)["p"]] - data[probes(setup)["n"]], edge=edge)
 
 
-# RUN
-
-def preset(setup):
-    """Band and vtune and, for the settling run, the fitted ring."""
-    if setup.mode == "behavioural":
-        return 32, MID_TUNE
-    band, tried = pick_band(setup)
-    print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
-    fit, vtune = fit_band(setup, band)
-    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V", file=sys.stderr)
-    if setup.mode == "settling":
-        fitted_core(setup, fit)
-    return band, vtune
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--mode", choices=["settling", "transistor", "behavioural"], default="settling")
-    parser.add_argument("--stop", type=float, default=STOP)
-    args = parser.parse_args()
-    started = time.time()
-    setup = Setup(args.mode)
-    saves = list(dict.fromkeys(["v(ref)", "v(vtune)", *probes(setup), "i(vcc)", "i(vdd)"]))
-    band, vtune = preset(setup)
-
-    # Pre-run: one reference edge late in the run gives the sampler clock's delay; before it the ring runs free.
-    run_ngspice(loop_deck(setup, band, vtune, PRE_EDGE, PRE_EDGE + 1e-9, "pre.raw", saves, "4p", edges=1), setup.folder, "pre")
-    data = waves.read_raw(setup.folder / "pre.raw")
-    rising = ring_edges(data, setup)
-    settled = rising[(rising > PRESET_END + 1e-9) & (rising < PRE_EDGE)]
-    free = (len(settled) - 1) / (settled[-1] - settled[0])
-    print(f"pre-run: band {band}, vtune {vtune:.4f} V, ring {free / 1e9:.5f} GHz", file=sys.stderr)
-    clock_delay, divider = sampler_timing(data, setup)
-
-    # The first reference edge goes to the first divider edge, offset so that the sampler's instant sits
-    # START_OFFSET after the falling crossing of phase 0 on which the loop settles.
-    falling = ring_edges(data, setup, "fall")
-    crossing = falling[np.argmin(np.abs(falling - (divider + clock_delay)))]
-    first_edge = crossing - clock_delay + START_OFFSET
-    print(f"sampler clock delay {clock_delay * 1e12:.1f} ps, divider edge {divider * 1e9:.4f} ns, "
-          f"first ref edge {first_edge * 1e9:.4f} ns", file=sys.stderr)
-    run_ngspice(loop_deck(setup, band, vtune, first_edge, args.stop, "loop.raw", saves, "6p"), setup.folder, "loop")
-    data = waves.read_raw(setup.folder / "loop.raw")
-    report(data, setup, band, vtune, free)
-    print(f"wall time: {time.time() - started:.0f} s, corner {setup.corner}, mode {setup.mode}")
-
-
-def sampler_timing(data, setup):
-    """Delay from the reference edge to the sampler's clock, and the first divider edge at the PFD after start-up."""
-    if setup.mode == "behavioural":
-        return 0.0, PRE_EDGE - 2e-9
-    time_axis = data["time"]
-    ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2)
-    clock = waves.crossings(time_axis, data[probes(setup)[2]], level=setup.vcc / 2)
-    divider = waves.crossings(time_axis, data[probes(setup)[3]], level=setup.vdd / 2)
-    divider = divider[divider > 2e-9]
-    if ref.size != 1 or clock.size < 1 or divider.size < 1:
-        raise BenchError(f"pre-run found {ref.size} ref, {clock.size} sampler clock and {divider.size} divider edges")
-    return float(clock[clock > ref[0]][0] - ref[0]), float(divider[0])
-
+# FIGURE ARITHMETIC
 
 def lock_figures(ring, ref):
     """Start error, ratio, wander, settling and the settled offset of ref edges against ring edges."""
-    period = 1 / TARGET_HZ
     offset, at = waves.offsets(ring, ref)
-    offset = waves.unwrap_offsets(offset, period)
+    offset = waves.unwrap_offsets(offset, PERIOD)
     if offset.size < LAST + 2:
         raise BenchError(f"only {offset.size} reference edges inside the run")
     final = float(np.mean(offset[-LAST:]))
@@ -320,29 +386,370 @@ def lock_figures(ring, ref):
     }, at, offset
 
 
-def report(data, setup, band, vtune, free):
+def window_edges(ref_delayed, opens, closes):
+    """Window edges against each delayed reference edge, in ring periods: the open edge before it and the
+    close edge after it. A reference edge outside every window has no pair and fails."""
+    opens = np.asarray(opens, dtype=float)
+    closes = np.asarray(closes, dtype=float)
+    low, high = [], []
+    for moment in np.atleast_1d(ref_delayed):
+        before = opens[opens <= moment]
+        after = closes[closes >= moment]
+        if before.size == 0 or after.size == 0 or (after[0] - before[-1]) > 2 * PERIOD:
+            raise BenchError(f"the delayed reference edge at {moment * 1e9:.4f} ns lies outside the window")
+        later_open = opens[(opens > before[-1]) & (opens < after[0])]
+        if later_open.size:
+            raise BenchError(f"the delayed reference edge at {moment * 1e9:.4f} ns lies outside the window")
+        low.append((before[-1] - moment) / PERIOD)
+        high.append((after[0] - moment) / PERIOD)
+    return np.array(low), np.array(high)
+
+
+def cycle_charges(time_axis, current, edges):
+    """Charge a branch current carries in each interval between consecutive edges (ngspice sign reversed,
+    so positive charge flows out of the source's positive node into the circuit)."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or edges[0] < time_axis[0] or edges[-1] > time_axis[-1]:
+        raise BenchError("the charge intervals lie outside the run")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time_axis) * 0.5 * (current[1:] + current[:-1]))])
+    return -np.diff(np.interp(edges, time_axis, charge))
+
+
+def sampling_errors(sample_instants, falling):
+    """Each sampling instant minus the falling crossing of phase 0 nearest to it: the sampler's own phase error."""
+    falling = np.asarray(falling, dtype=float)
+    instants = np.asarray(sample_instants, dtype=float)
+    if falling.size < 2 or instants.size == 0 or instants[0] < falling[0] or instants[-1] > falling[-1]:
+        raise BenchError("the sampling instants lie outside the ring's run")
+    index = np.searchsorted(falling, instants)
+    before, after = falling[index - 1], falling[index]
+    return np.where(instants - before <= after - instants, instants - before, instants - after)
+
+
+def correction(errors):
+    """Share of the first error removed by the last one; negative when the loop made it worse."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 2 or errors[0] == 0:
+        raise BenchError("a correction needs a first error that is not zero and a later one")
+    return float(1 - errors[-1] / errors[0])
+
+
+# SETTLING RUN
+
+def settling_run(setup, stop):
+    band, tried = pick_band(setup)
+    print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
+    fit, vtune = fit_band(setup, band)
+    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V", file=sys.stderr)
+    divider_figures = block_figures(setup, "div32", DIVIDER_FIGURES)
+    divider = divider_stand_in(divider_figures)
+    print(f"div32 bench: {divider_figures}", file=sys.stderr)
+    core_netlist(setup, fit, divider)
+    saves = save_names(setup)
+    probe = probes(setup)
+
+    # Pre-run: one reference edge gives the sampler clock's delay and the PFD's reference path, and the
+    # windows around the first divider edges give the start. Before it the ring runs free at the target.
+    run_ngspice(loop_deck(setup, band, GM_CODE, vtune, PRE_EDGE, PRE_EDGE + 1.5e-9, "pre.raw", saves, "4p", edges=1),
+                setup.folder, "pre")
+    data = waves.read_raw(setup.folder / "pre.raw")
+    time_axis = data["time"]
+    rising = ring_edges(data, setup)
+    settled = rising[(rising > PRESET_END + 1e-9) & (rising < PRE_EDGE)]
+    free = (len(settled) - 1) / (settled[-1] - settled[0])
+    ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2)
+    clock = waves.crossings(time_axis, data[probe["clock"]], level=setup.vcc / 2)
+    refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2)
+    if ref.size != 1 or clock[clock > ref[0]].size < 1 or refd[refd > ref[0]].size < 1:
+        raise BenchError(f"pre-run found {ref.size} ref, {clock.size} sampler clock and {refd.size} delayed ref edges")
+    clock_delay = clock[clock > ref[0]][0] - ref[0]
+    ref_delay = refd[refd > ref[0]][0] - ref[0]
+    fit_error = divider_fit_error(data, probe, time_axis, divider_figures)
+    print(f"pre-run: ring {free / 1e9:.5f} GHz, sampler clock {clock_delay * 1e12:.1f} ps and PFD reference "
+          f"{ref_delay * 1e12:.1f} ps after ref, stand-in d32 {fit_error * 1e12:+.1f} ps off the div32 bench", file=sys.stderr)
+
+    opens = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="rise")
+    closes = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="fall")
+    opens = opens[opens > PRESET_END + 1e-9]
+    if opens.size == 0 or closes[closes > opens[0]].size == 0:
+        raise BenchError("pre-run found no whole window after the preset")
+    window_open, window_close = opens[0], closes[closes > opens[0]][0]
+    falling = waves.crossings(time_axis, data[probe["ap"]] - data[probe["an"]], edge="fall")
+
+    # The null nearest the window's centre, in reference time, and the farther window edge from it.
+    centre = 0.5 * (window_open + window_close)
+    nulls = falling - clock_delay
+    null = nulls[np.argmin(np.abs(nulls + ref_delay - centre))]
+    low = window_open - ref_delay - null
+    high = window_close - ref_delay - null
+    farther = low + START_MARGIN * PERIOD if abs(low) > abs(high) else high - START_MARGIN * PERIOD
+    first_edge = null + farther
+    print(f"window {low / PERIOD:+.3f} to {high / PERIOD:+.3f} ring periods about the estimated null; "
+          f"first ref edge at {first_edge * 1e9:.4f} ns, {farther / PERIOD:+.3f} periods off it", file=sys.stderr)
+
+    data, wide_at = run_until_settled(setup, loop_deck(setup, band, GM_CODE, vtune, first_edge, None, None, saves, "6p"),
+                                      saves, first_edge, stop)
+    figures = settling_figures(data, setup, wide_at)
+    return {"band_code": band, "gm_code": GM_CODE, "vtune_preset_v": vtune, "free_ghz": free / 1e9,
+            "divider_fit_error_ps": fit_error * 1e12, "start_window_t": farther / PERIOD} | figures
+
+
+def settled(offset):
+    """The last LAST offsets all lie within the settling tolerance of their mean."""
+    offset = waves.unwrap_offsets(offset, PERIOD)
+    if offset.size < LAST + 2:
+        return False
+    tail = offset[-LAST:]
+    return bool(np.max(np.abs(tail - tail.mean())) <= SETTLE_TOLERANCE)
+
+
+def run_until_settled(setup, deck, saves, first_edge, stop):
+    """Run in steps of CHECK_CYCLES reference cycles until the last LAST cycles are settled or stop is reached,
+    then raise wide for WIDE_CYCLES more, as the logic does on lock."""
+    saved = " ".join(saves)
+    session = Session(deck, setup.folder, "loop")
+    try:
+        moment = first_edge + (LAST + 2.6) / REF_HZ
+        session.command(f"set num_threads=1\nset filetype=binary\nsave {saved}\nstop when time > {moment:.6e}\n"
+                        f"tran 6p {stop + (WIDE_CYCLES + 1) / REF_HZ:.6e} 0 6p")
+        while True:
+            session.command(f"write loop.raw {saved}")
+            data = waves.read_raw(setup.folder / "loop.raw")
+            ring = ring_edges(data, setup)
+            ref = waves.crossings(data["time"], data["v(ref)"], level=setup.vdd / 2, edge="rise")
+            offset, _ = waves.offsets(ring, ref)
+            if settled(offset) or moment >= stop:
+                break
+            moment += CHECK_CYCLES / REF_HZ
+            session.command(f"delete all\nstop when time > {moment:.6e}\nresume")
+        wide_at = ref[-1] + 0.5 / REF_HZ
+        ending = wide_at + (WIDE_CYCLES + 0.1) / REF_HZ
+        session.command(f"alter @vlogic_wide[pulse] = [ 0 {setup.vdd} {wide_at:.6e} 50p 50p 1 2 ]\n"
+                        f"delete all\nstop when time > {ending:.6e}\nresume")
+        session.command(f"write loop.raw {saved}")
+    finally:
+        session.close()
+    print(f"settling run ended at {ending * 1e9:.1f} ns, lock window from {wide_at * 1e9:.1f} ns", file=sys.stderr)
+    return waves.read_raw(setup.folder / "loop.raw"), wide_at
+
+
+def divider_fit_error(data, probe, time_axis, figures):
+    """The stand-in's d32 crossing after its phase-0 crossing, against the div32 bench's."""
+    phase0 = waves.crossings(time_axis, data[probe["inp"]] - data[probe["inn"]], edge="rise")
+    d32 = waves.crossings(time_axis, data[probe["d32p"]] - data[probe["d32n"]], edge="rise")
+    d32 = d32[d32 > PRESET_END]
+    if d32.size == 0:
+        raise BenchError("pre-run found no d32 edge")
+    before = phase0[phase0 < d32[0]]
+    if before.size == 0:
+        raise BenchError("pre-run found no phase-0 edge before d32")
+    return (d32[0] - before[-1]) - figures["fit_d32_ps"] * 1e-12
+
+
+def settling_figures(data, setup, wide_at):
+    probe = probes(setup)
     time_axis = data["time"]
     ring = ring_edges(data, setup)
     ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2, edge="rise")
-    lock, at, offset = lock_figures(ring, ref)
-    first = int(np.searchsorted(ring, ref[-LAST - 1]))
+    judged = ref[ref < wide_at]
+    lock, at, offset = lock_figures(ring, judged)
+    refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2, edge="rise")
+    opens = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="rise")
+    closes = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="fall")
+    acquisition = refd[(refd > judged[-LAST - 1]) & (refd < wide_at)]
+    locked = refd[refd > wide_at + 1 / REF_HZ]
+    if acquisition.size < LAST - 1 or locked.size == 0:
+        raise BenchError(f"{acquisition.size} delayed reference edges in the judged cycles, {locked.size} with the lock window")
+    acq_low, acq_high = window_edges(acquisition, opens, closes)
+    lock_low, lock_high = window_edges(locked, opens, closes)
+    charges = cycle_charges(time_axis, data[probe["fll"]], judged[-LAST - 1:])
+
+    first = int(np.searchsorted(ring, judged[-LAST - 1]))
     whole = ring[first:first + LAST * RATIO + 1]
-    start, stop = ref[-LAST - 1], ref[-1]
-    power = sum(waves.mean_power(time_axis, volts, data[f"i({name})"], start, stop)
+    power = sum(waves.mean_power(time_axis, volts, data[f"i({name})"], judged[-LAST - 1], judged[-1])
                 for name, volts in (("vcc", setup.vcc), ("vdd", setup.vdd)))
     with open(setup.folder / "offsets.csv", "w") as table:
         table.write("time_s,offset_s,vtune_v\n")
         for moment, value in zip(at, offset):
             table.write(f"{moment:.6e},{value:.6e},{np.interp(moment, time_axis, data['v(vtune)']):.6f}\n")
-    # Power and spur are the transistors' own. A run with a fitted ring gives them under other names, which no row reads.
-    prefix = "" if setup.mode == "transistor" else f"{setup.mode}_"
-    figures = {"band_code": band, "vtune_preset_v": vtune, "free_ghz": free / 1e9} | lock | {
-        "vtune_final_v": float(np.interp(ref[-1], time_axis, data["v(vtune)"])),
-        f"{prefix}spur_dbc": waves.spur_dbc(whole, REF_HZ, harmonics=3),
-        f"{prefix}power_mw": power * 1e3,
+    # Power and spur here lack the ring, divider, gate and spine, so they go under names that no row reads.
+    return lock | {
+        "vtune_final_v": float(np.interp(judged[-1], time_axis, data["v(vtune)"])),
+        "acq_edge_lo_t": float(np.max(acq_low)), "acq_edge_hi_t": float(np.min(acq_high)),
+        "lock_edge_lo_t": float(np.max(lock_low)), "lock_edge_hi_t": float(np.min(lock_high)),
+        "fll_charge_fc": float(np.max(np.abs(charges))) * 1e15,
+        "settling_spur_dbc": waves.spur_dbc(whole, REF_HZ, harmonics=3),
+        "settling_power_mw": power * 1e3,
     }
+
+
+# TRANSISTOR RUN
+
+def transistor_deck(setup, band, gm_code, vtune):
+    """Every block, gate, spine and loaded taps from a supply ramp, with both filter nodes at the preset.
+
+    Every held-high logic input ramps with the supplies. The reference is parked a second away and the
+    PFD and sampling path are off until the session places the reference after the probe edge.
+    """
+    lines = setup.head("transistor loop")
+    ramp = f"pwl(0 0 {RAMP:.3e} {{}})"
+    lines += [f"vcc vcc 0 {ramp.format(setup.vcc)}", f"vdd vdd 0 {ramp.format(setup.vdd)}"]
+    levels = dict(HELD) | {"vt_pre": 0, "fcp_en": 1}
+    levels |= {f"b{bit}": band >> bit & 1 for bit in range(6)}
+    levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(3)}
+    for name in ("ss_en", "pfd_en"):
+        levels.pop(name, None)
+        lines.append(f"vlogic_{name} {name} 0 pulse(0 {setup.vdd} 1 50p 50p 1 2)")
+    lines += [f"vlogic_{name} {name} 0 {ramp.format(setup.vdd) if level else 0}" for name, level in levels.items()]
+    half = 0.5 / REF_HZ - 50e-12
+    lines += [f"vprobe refprobe 0 pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + 50e-12:.4e} {setup.vdd} "
+              f"{PROBE_EDGE + half:.4e} {setup.vdd} {PROBE_EDGE + half + 50e-12:.4e} 0)",
+              f"vref refsrc refprobe pulse(0 {setup.vdd} 1 50p 50p {half:.4e} {1 / REF_HZ:.4e})", "rref refsrc ref 50"]
+    taps = " ".join(f"t{lane}_{phase}{side}" for lane in range(4) for phase in range(4) for side in "pn")
+    lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en pfd_en ss_en wide pfd_clr gate_en vtune "
+              f"far ssok clk_logic {taps} addax"]
+    lines += [f"xlane{lane}_{phase} vcc 0 t{lane}_{phase}p t{lane}_{phase}n lane_load" for lane in range(4) for phase in range(4)]
+    lines += [f"ikick 0 xdut.xcore.r0p pwl(0 0 {KICK:.3e} 0 {KICK + 10e-12:.4e} 200u {KICK + 40e-12:.4e} 200u {KICK + 50e-12:.4e} 0)"]
+    lines += [f".ic v(vtune)={vtune:.5f} v(xdut.xcore.xlf.z)={vtune:.5f}", ".options method=trap reltol=1e-3 klu", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_run(setup):
+    band, tried = pick_band(setup)
+    fit, vtune = fit_band(setup, band)
+    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V", file=sys.stderr)
+    sampler = block_figures(setup, "sampler", ["clock_delay_ps"])
+    sample_delay = sampler["clock_delay_ps"] * 1e-12
+    core_netlist(setup)
+    probe = probes(setup)
+    saves = " ".join(save_names(setup))
+    stop = PLACE + 2e-9 + (TEN + 0.6) / REF_HZ
+
+    session = Session(transistor_deck(setup, band, GM_CODE, vtune), setup.folder, "transistor")
+    try:
+        session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
+                        f"tran 6p {stop:.6e} 0 6p uic")
+        session.command(f"write pre.raw {saves}")
+        data = waves.read_raw(setup.folder / "pre.raw")
+        placed = place_reference(data, setup, sample_delay, fit)
+        on = max(placed["first_edge"] - 2e-9, PLACE + 0.2e-9)
+        session.command("\n".join([
+            f"alter @vref[pulse] = [ 0 {setup.vdd} {placed['first_edge']:.6e} 50p 50p {0.5 / REF_HZ - 50e-12:.4e} {1 / REF_HZ:.4e} ]",
+            f"alter @vlogic_ss_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
+            f"alter @vlogic_pfd_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
+            "delete all", "resume"]))
+        session.command(f"write loop.raw {saves}")
+    finally:
+        session.close()
+    data = waves.read_raw(setup.folder / "loop.raw")
+    if data["time"][-1] < stop * 0.999:
+        raise BenchError(f"the run ended at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f}")
+    return {"band_code": band, "gm_code": GM_CODE, "vtune_preset_v": vtune} | placed | ten_cycle_figures(data, setup, sample_delay)
+
+
+def place_reference(data, setup, sample_delay, fit):
+    """First reference edge, START_ERROR periods late on the null that the first window after PLACE centres."""
+    probe = probes(setup)
+    time_axis = data["time"]
+    ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2)
+    clock = waves.crossings(time_axis, data[probe["clock"]], level=setup.vcc / 2)
+    refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2)
+    if ref.size < 1 or clock[clock > ref[0]].size < 1 or refd[refd > ref[0]].size < 1:
+        raise BenchError(f"the probe edge gave {ref.size} ref, {clock.size} sampler clock and {refd.size} delayed ref edges")
+    sample = clock[clock > ref[0]][0] - ref[0] + sample_delay
+    ref_delay = refd[refd > ref[0]][0] - ref[0]
+    falling = waves.crossings(time_axis, data[probe["ap"]] - data[probe["an"]], edge="fall")
+    falling = falling[falling > KICK + 5e-9]
+    if falling.size < 16:
+        raise BenchError(f"the ring gave {falling.size} falling crossings before {PLACE * 1e9:.0f} ns")
+    ring_period = float(np.mean(np.diff(falling[-9:])))
+    opens = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="rise")
+    closes = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="fall")
+    opens = opens[opens > KICK + 5e-9]
+    closes = closes[closes > opens[0]] if opens.size else closes[:0]
+    if opens.size == 0 or closes.size == 0:
+        raise BenchError("no whole window after the probe edge")
+
+    # The window repeats every 32 ring periods; the one after PLACE carries the start.
+    centre = 0.5 * (opens[0] + closes[0])
+    centre += math.ceil((PLACE + 3e-9 - centre) / (RATIO * ring_period)) * RATIO * ring_period
+    reach = np.arange(1, int((centre + 2e-9 - falling[-1]) / ring_period) + 2)
+    future = falling[-1] + reach * ring_period
+    nulls = future - sample
+    null = nulls[np.argmin(np.abs(nulls + ref_delay - centre))]
+    return {"first_edge": float(null + START_ERROR * ring_period),
+            "free_ghz": 1e-9 / ring_period, "free_vs_fit_pct": 100 * (1 / ring_period / TARGET_HZ - 1),
+            "ref_path_ps": ref_delay * 1e12, "sample_path_ps": sample * 1e12}
+
+
+def ten_cycle_figures(data, setup, sample_delay):
+    probe = probes(setup)
+    time_axis = data["time"]
+    ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2, edge="rise")
+    ref = ref[ref > PLACE]
+    clock = waves.crossings(time_axis, data[probe["clock"]], level=setup.vcc / 2, edge="rise")
+    instants = np.array([clock[clock > moment][0] for moment in ref]) + sample_delay
+    falling = waves.crossings(time_axis, data[probe["ap"]] - data[probe["an"]], edge="fall")
+    if ref.size < TEN + 1:
+        raise BenchError(f"{ref.size} reference edges in the run proper, fewer than {TEN + 1}")
+    errors = sampling_errors(instants[:TEN + 1], falling)
+    ring = ring_edges(data, setup)
+    span = waves.phase_at(ring, ref[[0, TEN]])
+
+    refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2, edge="rise")
+    refd = np.array([refd[refd > moment][0] for moment in ref[:TEN + 1]])
+    opens = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="rise")
+    closes = waves.crossings(time_axis, data[probe["window"]], level=setup.vdd / 2, edge="fall")
+    low, high = window_edges(refd, opens, closes)
+    # A reference edge that is late by e on its null puts the null e earlier than the delayed edge.
+    low, high = low + errors / PERIOD, high + errors / PERIOD
+
+    start, stop = ref[TEN - SPUR_CYCLES], ref[TEN]
+    first = int(np.searchsorted(ring, start))
+    whole = ring[first:first + SPUR_CYCLES * RATIO + 1]
+    power = sum(waves.mean_power(time_axis, volts, data[f"i({name})"], start, stop)
+                for name, volts in (("vcc", setup.vcc), ("vdd", setup.vdd)))
+    with open(setup.folder / "errors.csv", "w") as table:
+        table.write("time_s,error_s,vtune_v\n")
+        for moment, value in zip(ref, errors):
+            table.write(f"{moment:.6e},{value:.6e},{np.interp(moment, time_axis, data['v(vtune)']):.6f}\n")
+    return {
+        "start_err_ps": abs(errors[0]) * 1e12, "end_err_ps": abs(errors[-1]) * 1e12,
+        "cycles_per_ref": float(span[1] - span[0]) / TEN, "correction": correction(errors),
+        "acq_edge_lo_t": float(np.max(low)), "acq_edge_hi_t": float(np.min(high)),
+        "spur_dbc": waves.spur_dbc(whole, REF_HZ, harmonics=3, trend=2),
+        "power_mw": power * 1e3,
+    }
+
+
+# RUN
+
+def behavioural_run(setup, stop):
+    saves = save_names(setup)
+    run_ngspice(loop_deck(setup, 32, GM_CODE, MID_TUNE, 2e-9, stop, "loop.raw", saves, "6p"), setup.folder, "loop")
+    data = waves.read_raw(setup.folder / "loop.raw")
+    ring = ring_edges(data, setup)
+    ref = waves.crossings(data["time"], data["v(ref)"], level=setup.vdd / 2, edge="rise")
+    return lock_figures(ring, ref)[0]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=["settling", "transistor", "behavioural"], default="settling")
+    parser.add_argument("--stop", type=float, default=STOP)
+    args = parser.parse_args()
+    started = time.time()
+    setup = Setup(args.mode)
+    if args.mode == "settling":
+        figures = settling_run(setup, args.stop)
+    elif args.mode == "transistor":
+        figures = transistor_run(setup)
+    else:
+        figures = behavioural_run(setup, args.stop)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"wall time: {time.time() - started:.0f} s, corner {setup.corner}, mode {setup.mode}", file=sys.stderr)
 
 
 if __name__ == "__main__":

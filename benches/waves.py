@@ -136,10 +136,11 @@ def settle_time(times, values, final, tolerance):
 
 # SPECTRUM AND POWER
 
-def spur_dbc(edges, offset_hz, harmonics=1):
+def spur_dbc(edges, offset_hz, harmonics=1, trend=1):
     """Largest phase-modulation sideband at multiples of offset_hz, from edge times over whole offset periods.
 
-    Each edge's deviation from a straight line through all edges is the phase error.
+    Each edge's deviation from a polynomial of degree trend through all edges is the phase error; a
+    straight line removes the frequency, and a second degree also the drift of a loop still settling.
     A tone of peak deviation beta radians gives sidebands of (beta / 2) squared against the carrier.
     """
     edges = np.asarray(edges, dtype=float)
@@ -150,9 +151,9 @@ def spur_dbc(edges, offset_hz, harmonics=1):
     if periods < 1 or abs(periods - round(periods)) > 0.05:
         raise MeasureError(f"the edges span {periods:.3f} periods of the offset, not a whole number")
     index = np.arange(edges.size)
-    slope, intercept = np.polyfit(index, edges, 1)
-    deviation = edges - (slope * index + intercept)
-    carrier = 1.0 / slope
+    line = np.polyfit(index, edges, trend)
+    deviation = edges - np.polyval(line, index)
+    carrier = 1.0 / np.polyval(np.polyder(line), index.mean())
     worst = -math.inf
     for harmonic in range(1, harmonics + 1):
         tone = np.exp(-2j * math.pi * harmonic * offset_hz * (edges[:-1] - edges[0]))

@@ -186,3 +186,18 @@ def test_raw_from_ngspice(tmp_path):
     data = waves.read_raw(tmp_path / "rc.raw")
     half = waves.crossings(data["time"], data["v(out)"], level=0.5)[0]
     assert half == pytest.approx(1e-9 * math.log(2), rel=0.01)
+
+
+def test_spur_with_a_settling_drift_removed():
+    ring = 3.2e9
+    index = np.arange(5 * 32 + 1)
+    ideal = index / ring
+    drift = 60e-12 * (index / index[-1]) ** 2
+    tone = 0.1e-12 * np.sin(2 * math.pi * 100e6 * ideal)
+    clean = waves.spur_dbc(ideal + tone, 100e6, trend=2)
+    drifting = waves.spur_dbc(ideal + tone + drift, 100e6, trend=2)
+    beta = 2 * math.pi * ring * 0.1e-12
+    assert clean == pytest.approx(20 * math.log10(beta / 2), abs=0.5)
+    assert drifting == pytest.approx(clean, abs=1.0)
+    # a straight line leaves the drift in and reads it as a spur
+    assert waves.spur_dbc(ideal + tone + drift, 100e6, trend=1) > clean + 6

@@ -1,45 +1,70 @@
-.subckt div32_fitted vcc vss ib inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn
-.param swing=0.3 rout=1k first=22
+.subckt div32_fitted vcc vss ib wide inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn
+.param swing=0.3 rout=100
++ d32_count=22 d32_delay=100p
++ acq_open_count=23 acq_open_delay=100p acq_close_count=21 acq_close_delay=100p
++ lock_open_count=23 lock_open_delay=100p lock_close_count=21 lock_close_delay=100p
++ d4_count=2 d4_delay=100p d16_count=6 d16_delay=100p
 
-* QUADRATURE CLOCKS
-* c0 rises with phase 0, c90 a quarter period later, and so on.
+* RING EDGES
+* Every output is a divided phase-0 rising edge, counted by its own divider and delayed by the rest
+* of its fitted time. A divider whose initial count is n lower rises n ring periods later.
 b0 q0 vss v = v(inp) - v(inn)
-b2 q2 vss v = v(i2p) - v(i2n)
-b4 q4 vss v = v(inn) - v(inp)
-b6 q6 vss v = v(i2n) - v(i2p)
-aclk [q0 q2 q4 q6] [c0 c90 c180 c270] div32_fitted_adc
+aclk [q0] [c0] div32_fitted_adc
 .model div32_fitted_adc adc_bridge(in_low=-1m in_high=1m rise_delay=1e-12 fall_delay=1e-12)
+bwide qw vss v = v(wide) - v(vcc)/2
+awide [qw] [wsel] div32_fitted_adc
 
 * COUNTERS
-ad4 c0 h4 div32_fitted_by4
-ad16 c0 h16 div32_fitted_by16
-ad32 c0 h0 div32_fitted_by32
-.model div32_fitted_by4 d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model div32_fitted_by16 d_fdiv(div_factor=16 high_cycles=8 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
-.model div32_fitted_by32 d_fdiv(div_factor=32 high_cycles=16 i_count={first} rise_delay=1e-12 fall_delay=1e-12)
+a32 c0 h32 div32_fitted_by32
+aao c0 hao div32_fitted_acq_open
+aac c0 hac div32_fitted_acq_close
+alo c0 hlo div32_fitted_lock_open
+alc c0 hlc div32_fitted_lock_close
+a4 c0 h4 div32_fitted_by4
+a16 c0 h16 div32_fitted_by16
+.model div32_fitted_by32 d_fdiv(div_factor=32 high_cycles=16 i_count={d32_count} rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_acq_open d_fdiv(div_factor=32 high_cycles=16 i_count={acq_open_count} rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_acq_close d_fdiv(div_factor=32 high_cycles=16 i_count={acq_close_count} rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_lock_open d_fdiv(div_factor=32 high_cycles=16 i_count={lock_open_count} rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_lock_close d_fdiv(div_factor=32 high_cycles=16 i_count={lock_close_count} rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_by4 d_fdiv(div_factor=4 high_cycles=2 i_count={d4_count} rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_by16 d_fdiv(div_factor=16 high_cycles=8 i_count={d16_count} rise_delay=1e-12 fall_delay=1e-12)
 
-* RETIMING BY QUARTER PERIODS
-* d32 is h5, and the window runs from h2 to h8, 1.5 periods centred on the d32 edge.
-ar1 h0 c90 null null h1 nh1 div32_fitted_ff
-ar2 h1 c180 null null h2 nh2 div32_fitted_ff
-ar3 h2 c270 null null h3 nh3 div32_fitted_ff
-ar4 h3 c0 null null h4r nh4r div32_fitted_ff
-ar5 h4r c90 null null h5 nh5 div32_fitted_ff
-ar6 h5 c180 null null h6 nh6 div32_fitted_ff
-ar7 h6 c270 null null h7 nh7 div32_fitted_ff
-ar8 h7 c0 null null h8 nh8 div32_fitted_ff
-awin [h2 nh8] win div32_fitted_and
-.model div32_fitted_ff d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model div32_fitted_and d_and(rise_delay=1e-12 fall_delay=1e-12)
-ainv4 h4 h4b div32_fitted_inv
-ainv16 h16 h16b div32_fitted_inv
-ainv32 h5 h5b div32_fitted_inv
-ainvw win winb div32_fitted_inv
+* FITTED DELAYS
+ad32 h32 e32 div32_fitted_d32
+aao2 hao eao div32_fitted_ao
+aac2 hac eac div32_fitted_ac
+alo2 hlo elo div32_fitted_lo
+alc2 hlc elc div32_fitted_lc
+ad4 h4 e4 div32_fitted_d4
+ad16 h16 e16 div32_fitted_d16
+.model div32_fitted_d32 d_buffer(rise_delay={d32_delay} fall_delay={d32_delay})
+.model div32_fitted_ao d_buffer(rise_delay={acq_open_delay} fall_delay={acq_open_delay})
+.model div32_fitted_ac d_buffer(rise_delay={acq_close_delay} fall_delay={acq_close_delay})
+.model div32_fitted_lo d_buffer(rise_delay={lock_open_delay} fall_delay={lock_open_delay})
+.model div32_fitted_lc d_buffer(rise_delay={lock_close_delay} fall_delay={lock_close_delay})
+.model div32_fitted_d4 d_buffer(rise_delay={d4_delay} fall_delay={d4_delay})
+.model div32_fitted_d16 d_buffer(rise_delay={d16_delay} fall_delay={d16_delay})
+
+* WINDOWS
+* Each window is high from its open edge to its close edge, and wide picks the lock window.
+ainvac eac nac div32_fitted_inv
+ainvlc elc nlc div32_fitted_inv
+ainvw wsel nwsel div32_fitted_inv
+aacq [eao nac nwsel] wacq div32_fitted_and3
+alock [elo nlc wsel] wlock div32_fitted_and3
+awin [wacq wlock] win div32_fitted_or
 .model div32_fitted_inv d_inverter(rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_and3 d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model div32_fitted_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 
 * CML OUTPUTS
-adac [h4 h4b h16 h16b h5 h5b win winb] [s4p s4n s16p s16n s32p s32n swp swn] div32_fitted_dac
-.model div32_fitted_dac dac_bridge(out_low={vcc - swing} out_high={vcc} t_rise=25p t_fall=25p)
+ainv4 e4 n4 div32_fitted_inv
+ainv16 e16 n16 div32_fitted_inv
+ainv32 e32 n32 div32_fitted_inv
+ainvwin win nwin div32_fitted_inv
+adac [e4 n4 e16 n16 e32 n32 win nwin] [s4p s4n s16p s16n s32p s32n swp swn] div32_fitted_dac
+.model div32_fitted_dac dac_bridge(out_low={vcc - swing} out_high={vcc} t_rise=20p t_fall=20p)
 ro4p s4p d4p {rout}
 ro4n s4n d4n {rout}
 ro16p s16p d16p {rout}
@@ -51,6 +76,8 @@ rown swn wn {rout}
 rib ib vss 20k
 ri1p i1p vss 1meg
 ri1n i1n vss 1meg
+ri2p i2p vss 1meg
+ri2n i2n vss 1meg
 ri3p i3p vss 1meg
 ri3n i3n vss 1meg
 .ends div32_fitted
