@@ -1,0 +1,60 @@
+import json
+
+BAND_CODES = 64
+
+# Frequency scale of the band tables against tt, taken from the ring bench's band ends.
+CORNER_SCALE = {"tt": 1.0, "slow": 0.79, "fast": 1.27}
+
+
+def first_cut_bands():
+    low, mid, high = [], [], []
+    for code in range(BAND_CODES):
+        if code <= 33:
+            centre = 4.97e9 * (3.2e9 / 4.97e9) ** (code / 33)
+        else:
+            centre = 3.2e9 * (2.31e9 / 3.2e9) ** ((code - 33) / 30)
+        slope = 190e6 * (centre / 3.2e9) ** 2
+        centre += slope * 0.04
+        low.append(centre - slope * 0.65 * 1.05)
+        mid.append(centre)
+        high.append(centre + slope * 0.65 * 0.95)
+    return low, mid, high
+
+
+def defaults(corner="tt"):
+    low, mid, high = first_cut_bands()
+    scale = CORNER_SCALE[corner]
+    return {
+        "corner": corner,
+        "ref_hz": 100e6,
+        "ratio": 32,
+        "vtune_low": 0.6,
+        "vtune_mid": 1.25,
+        "vtune_high": 1.9,
+        "band_low_hz": [f * scale for f in low],
+        "band_mid_hz": [f * scale for f in mid],
+        "band_high_hz": [f * scale for f in high],
+        "sampler_gain_v_per_rad": 0.31,
+        "gm_a_per_v": [40e-6 + 120e-6 * code / 7 for code in range(8)],
+        "clamp_a": 30e-6,
+        "pulse_s": 1.25e-9,
+        "fcp_a": 0.45e-3,
+        "r1_ohm": 4.0e3,
+        "c1_f": 36e-12,
+        "c2_f": 1.8e-12,
+        "window_acq_t": [-0.3, 0.3],
+        "window_lock_t": [-0.75, 0.75],
+        "ssok_deg": 60,
+    }
+
+
+def scaled(source, factor):
+    result = dict(source)
+    for key in ("band_low_hz", "band_mid_hz", "band_high_hz"):
+        result[key] = [f * factor for f in source[key]]
+    return result
+
+
+def load(path):
+    with open(path) as handle:
+        return json.load(handle)
