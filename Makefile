@@ -31,6 +31,7 @@ loop-behavioural: venv
 # generated PNGs: from the tt runs of the last signoff run
 plots: venv
 	$(PY) doc/plots/make_plots.py build/signoff/addax/spec/ring/tt/ring_bands.csv build/signoff/addax/spec/loop/tt/offsets.csv
+	$(PY) doc/plots/phase_noise.py build/signoff/addax/spec/model/tt/model_results.json "model bench, tt"
 
 # CI
 test: venv

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import waves  # noqa: E402
 from benches.ring_bench import parse_measures  # noqa: E402
+from model import gain_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 100e6
@@ -32,7 +33,6 @@ ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) a
 # logic outputs held after the handover: FLL and sampler enabled, acquisition window, preset released
 HELD = {"en": 1, "ss_en": 1, "pfd_clr": 0, "gate_en": 1, "wide": 0}
 PRESET_END = 2e-9
-GM_CODE = 3
 
 # divider stand-in: input bridge, counter and output bridge together, and the window's gates on top,
 # measured on the stand-in alone at 3.2 GHz
@@ -441,7 +441,8 @@ def settling_run(setup, stop):
     band, tried = pick_band(setup)
     print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
     fit, vtune = fit_band(setup, band)
-    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V", file=sys.stderr)
+    gm_code = gain_table.gm_code(gain_table.GM_TABLE, band)
+    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
     divider_figures = block_figures(setup, "div32", DIVIDER_FIGURES)
     divider = divider_stand_in(divider_figures)
     print(f"div32 bench: {divider_figures}", file=sys.stderr)
@@ -451,7 +452,7 @@ def settling_run(setup, stop):
 
     # Pre-run: one reference edge gives the sampler clock's delay and the PFD's reference path, and the
     # windows around the first divider edges give the start. Before it the ring runs free at the target.
-    run_ngspice(loop_deck(setup, band, GM_CODE, vtune, PRE_EDGE, PRE_EDGE + 1.5e-9, "pre.raw", saves, "4p", edges=1),
+    run_ngspice(loop_deck(setup, band, gm_code, vtune, PRE_EDGE, PRE_EDGE + 1.5e-9, "pre.raw", saves, "4p", edges=1),
                 setup.folder, "pre")
     data = waves.read_raw(setup.folder / "pre.raw")
     time_axis = data["time"]
@@ -488,10 +489,10 @@ def settling_run(setup, stop):
     print(f"window {low / PERIOD:+.3f} to {high / PERIOD:+.3f} ring periods about the estimated null; "
           f"first ref edge at {first_edge * 1e9:.4f} ns, {farther / PERIOD:+.3f} periods off it", file=sys.stderr)
 
-    data, wide_at = run_until_settled(setup, loop_deck(setup, band, GM_CODE, vtune, first_edge, None, None, saves, "6p"),
+    data, wide_at = run_until_settled(setup, loop_deck(setup, band, gm_code, vtune, first_edge, None, None, saves, "6p"),
                                       saves, first_edge, stop)
     figures = settling_figures(data, setup, wide_at)
-    return {"band_code": band, "gm_code": GM_CODE, "vtune_preset_v": vtune, "free_ghz": free / 1e9,
+    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune, "free_ghz": free / 1e9,
             "divider_fit_error_ps": fit_error * 1e12, "start_window_t": farther / PERIOD} | figures
 
 
@@ -618,7 +619,8 @@ def transistor_deck(setup, band, gm_code, vtune):
 def transistor_run(setup):
     band, tried = pick_band(setup)
     fit, vtune = fit_band(setup, band)
-    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V", file=sys.stderr)
+    gm_code = gain_table.gm_code(gain_table.GM_TABLE, band)
+    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
     sampler = block_figures(setup, "sampler", ["clock_delay_ps"])
     sample_delay = sampler["clock_delay_ps"] * 1e-12
     core_netlist(setup)
@@ -626,7 +628,7 @@ def transistor_run(setup):
     saves = " ".join(save_names(setup))
     stop = PLACE + 2e-9 + (TEN + 0.6) / REF_HZ
 
-    session = Session(transistor_deck(setup, band, GM_CODE, vtune), setup.folder, "transistor")
+    session = Session(transistor_deck(setup, band, gm_code, vtune), setup.folder, "transistor")
     try:
         session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
                         f"tran 6p {stop:.6e} 0 6p uic")
@@ -645,7 +647,7 @@ def transistor_run(setup):
     data = waves.read_raw(setup.folder / "loop.raw")
     if data["time"][-1] < stop * 0.999:
         raise BenchError(f"the run ended at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f}")
-    return {"band_code": band, "gm_code": GM_CODE, "vtune_preset_v": vtune} | placed | ten_cycle_figures(data, setup, sample_delay)
+    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | placed | ten_cycle_figures(data, setup, sample_delay)
 
 
 def place_reference(data, setup, sample_delay, fit):
@@ -727,7 +729,7 @@ def ten_cycle_figures(data, setup, sample_delay):
 
 def behavioural_run(setup, stop):
     saves = save_names(setup)
-    run_ngspice(loop_deck(setup, 32, GM_CODE, MID_TUNE, 2e-9, stop, "loop.raw", saves, "6p"), setup.folder, "loop")
+    run_ngspice(loop_deck(setup, 32, 3, MID_TUNE, 2e-9, stop, "loop.raw", saves, "6p"), setup.folder, "loop")
     data = waves.read_raw(setup.folder / "loop.raw")
     ring = ring_edges(data, setup)
     ref = waves.crossings(data["time"], data["v(ref)"], level=setup.vdd / 2, edge="rise")

@@ -1,8 +1,10 @@
 pulser bench: pulse width in ring periods from d4, with ref sliding across the d4 period
 
 * SUPPLIES
-vcc vcc 0 {vcc}
-vdd vdd 0 {vdd}
+* Ramped from zero with uic, because at the fast corner the operating point fails (the transconductor's
+* HBTs go to NaN in their self-heating).
+vcc vcc 0 pwl(0 0 1n {vcc})
+vdd vdd 0 pwl(0 0 1n {vdd})
 vblk vcc vccblk 0
 vblkd vdd vddblk 0
 
@@ -40,8 +42,10 @@ xtx vcc 0 ib2 hi hi lo cm cm hi pulse vt sstx
 
 .control
 set noaskquit
-tran 2p 125n 0 5p
-let half = v(vcc)[0]/2
+tran 2p 125n 0 5p uic
+let vcc_end = v(vcc)[length(v(vcc))-1]
+let vdd_end = v(vdd)[length(v(vdd))-1]
+let half = vcc_end/2
 let wmin = 1
 let wmax = 0
 let k = 2
@@ -95,7 +99,7 @@ meas tran icc avg i(vblk) from=10n to=70n
 meas tran idd avg i(vblkd) from=10n to=70n
 let current_ua = icc*1e6
 let idd_ua = idd*1e6
-let power_mw = (icc*v(vcc)[0] + idd*v(vdd)[0])*1e3
+let power_mw = (icc*vcc_end + idd*vdd_end)*1e3
 echo "current_ua = $&current_ua"
 echo "idd_ua = $&idd_ua"
 echo "power_mw = $&power_mw"

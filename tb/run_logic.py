@@ -66,7 +66,7 @@ def main():
         missing = [name for name in names if name not in data["figures"] or name in data["unmeasured"]]
         for name in names:
             if name not in missing:
-                print(f"{name} = {data['figures'][name]:.4g}")
+                print(f"{name} = {data['figures'][name]:.6g}")
         if missing:
             print(f"logic bench: never reached the event for {', '.join(missing)}", file=sys.stderr)
             return 2

@@ -1,0 +1,23 @@
+# model: the gm table left the loop outside its bandwidth row
+
+## What failed
+
+We computed the sampled-form crossover at the four lock points of each corner (96 and 104 MHz, both ends of the lock window) from the ring and block figures that the model bench measures. The first two rows come from development runs of the bench's measurement functions at tt, slow and fast, and the last row from the model bench itself at each corner with the proposed table.
+
+| gm table (entries 0 to 7) | tt (MHz) | slow (MHz) | fast (MHz) | Spread of the loop-gain product |
+|---|---|---|---|---|
+| 0 everywhere | 2.88 to 3.80 | 1.80 to 2.57 | 3.05 to 4.31 | 2.57 |
+| 5, 5, 4, 4, 3, 3, 2, 2 (first register defaults) | 5.11 to 7.49 | 3.64 to 5.32 | 4.75 to 6.81 | 2.16 |
+| 4, 4, 4, 1, 1, 1, 0, 1 (proposed) | 3.75 to 5.00 | 3.37 to 4.93 | 3.59 to 4.45 | 1.52 |
+
+The margin stayed between 56 and 62 degrees in every case, and was 58.8 degrees at worst with the proposed table.
+
+## Cause
+
+- The transconductor's gm is 109 to 284 uS over its eight codes at tt, well above the 40 to 160 uS of the first-cut figures.
+- The band that the search picks tells the corner (codes near 9 to 15 at slow, 30 to 37 at tt, 50 to 59 at fast), but the first defaults stepped gm down evenly with the code, as if Kvco followed the code within one corner.
+- Inside one band, Kvco changes by up to 1.4:1 between the two ends of the lock window (153 to 214 MHz/V in band 15 at slow), which no table indexed by band can take out. The sampler's gain falls from 0.32 V/rad at tt to 0.22 V/rad at slow.
+
+## Fix
+
+`model/gain_table.py` proposes the table from the corners' own figures. Each entry aims the product of its reachable bands at 4.2 MHz, which lies near the geometric middle of the 3 to 6 MHz row. The table kept in `GM_TABLE` is (4, 4, 4, 1, 1, 1, 0, 1), with a spread of 1.52:1 over the twelve lock points of the three corners against the 1.6:1 budget. With the figures of the final fast run the rule gives 1 for entry 6, which spreads the product 1.59:1, so the entry stays at 0. The register block's reset defaults and the logic bench must carry the same table.
