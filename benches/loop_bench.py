@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import waves  # noqa: E402
 from benches.ring_bench import parse_measures  # noqa: E402
-from model import gain_table  # noqa: E402
+from model import gain_table, step  # noqa: E402
+from model.continuous import OperatingPoint  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REF_HZ = 100e6
@@ -623,6 +624,7 @@ def transistor_run(setup):
     print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
     sampler = block_figures(setup, "sampler", ["clock_delay_ps"])
     sample_delay = sampler["clock_delay_ps"] * 1e-12
+    point = model_point(setup, fit, vtune, gm_code)
     core_netlist(setup)
     probe = probes(setup)
     saves = " ".join(save_names(setup))
@@ -647,7 +649,23 @@ def transistor_run(setup):
     data = waves.read_raw(setup.folder / "loop.raw")
     if data["time"][-1] < stop * 0.999:
         raise BenchError(f"the run ended at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f}")
-    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | placed | ten_cycle_figures(data, setup, sample_delay)
+    figures, errors = ten_cycle_figures(data, setup, sample_delay)
+    _, predicted = step.phase_step_response(point, errors[0], cycles=errors.size)
+    print("model against transistors, ps: " + ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(predicted, errors)),
+          file=sys.stderr)
+    figures["model_err_pct"] = step.largest_difference_pct(predicted, errors, errors[0])
+    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | placed | figures
+
+
+def model_point(setup, fit, vtune, gm_code):
+    """The model's lock point for this run: the block benches' gains and filter, and the fitted ring's Kvco."""
+    from benches import model_bench
+
+    blocks = model_bench.measure_blocks(setup)
+    return OperatingPoint(ref_hz=REF_HZ, ring_hz=TARGET_HZ, kvco_hz_per_v=fit["kvco"] + 2 * fit["kcurve"] * (vtune - MID_TUNE),
+                          gm_a_per_v=blocks["gm_a_per_v"][gm_code], sampler_gain_v_per_rad=blocks["sampler_gain_v_per_rad"],
+                          pulse_s=blocks["pulse_s"], r1_ohm=blocks["r1_ohm"], c1_f=blocks["c1_f"], c2_f=blocks["c2_f"],
+                          clamp_a=blocks["clamp_a"], pulse_delay_s=blocks["pulse_delay_s"])
 
 
 def place_reference(data, setup, sample_delay, fit):
@@ -722,7 +740,7 @@ def ten_cycle_figures(data, setup, sample_delay):
         "acq_edge_lo_t": float(np.max(low)), "acq_edge_hi_t": float(np.min(high)),
         "spur_dbc": waves.spur_dbc(whole, REF_HZ, harmonics=3, trend=2),
         "power_mw": power * 1e3,
-    }
+    }, errors
 
 
 # RUN
@@ -757,6 +775,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, waves.MeasureError, KeyError, IndexError) as error:
+    except (BenchError, ValueError, KeyError, IndexError) as error:
         print(f"loop bench failed: {error!r}", file=sys.stderr)
         sys.exit(1)
