@@ -76,6 +76,8 @@ option method=trap
 * OPERATING POINT
 op
 let vbg_v = v(vbg)
+let vcc_v = v(vcc)
+set supply = "$&vcc_v"
 let i_all = vector(15)
 let i_all[0] = i(vs_ring)
 let i_all[1] = i(vs_buf0)
@@ -145,6 +147,41 @@ let t_vbg2 = vecmax(time*(vbg_err gt 0.005)*after_en)
 let t_ib2 = vecmax(time*(ib_err gt 0.01)*after_en)
 let restart_us = max(t_vbg2, t_ib2)*1e6 - 9.5
 print restart_us
+
+* POWER-UP FROM ZERO
+* As in the whole transistor deck, vcc and en ramp from zero in 2 ns and the transient starts
+* without an operating point. An output counts as started from the last moment it sat below 90%
+* of its operating point, and one still below at the end of the window fails the figure.
+alter @vcc[pwl] = [ 0 0 2n $supply ]
+alter @ven[pwl] = [ 0 0 2n $supply ]
+tran 6p 250n 0 6p uic
+let n_end = length(time) - 1
+let t_start = 0
+let started = 1
+let level_err = 0
+let k = 0
+foreach pin ring buf0 buf1 buf2 buf3 div c2c0 c2c1 c2c2 ss tx pul cp gate spine
+  let ratio = i(vs_$pin)/op1.i_all[k]
+  let t_start = max(t_start, vecmax(time*(ratio lt 0.9)))
+  let started = started*(ratio[n_end] ge 0.9)
+  let level_err = max(level_err, abs(ratio[n_end] - 1))
+  let k = k + 1
+end
+let vbg_ratio = v(vbg)/op1.vbg_v
+let vbg_started = vbg_ratio[n_end] ge 0.9
+if started
+  let start_ns = t_start*1e9
+  let start_level_pct = 100*level_err
+  print start_ns start_level_pct
+else
+  echo "start-up: an output is still below 90% at the end of the window"
+end
+if vbg_started
+  let vbg_start_ns = vecmax(time*(vbg_ratio lt 0.9))*1e9
+  print vbg_start_ns
+else
+  echo "start-up: vbg is still below 90% at the end of the window"
+end
 
 * SHUT DOWN
 alter ven dc = 0

@@ -87,12 +87,47 @@ xms2 ys enb vcc vcc sg13_hv_pmos w=0.5u l=20u        ; 1.2 uA, the only standing
 xms3 ys core vss vss sg13_hv_nmos w=1u l=0.5u
 xms1 pref ys vss vss sg13_hv_nmos w=0.5u l=4u        ; weak, so the outputs do not surge at start-up
 
+* POWER-UP KICK
+* The supply ramp couples yk up, and yk falls as core nears its final level. Nothing holds yk up
+* at DC, so the operating point and a restart after en see only the start-up above.
+* While yk is high, a kick pulls the mirror gates down until one output copy carries about half
+* its current, and a replica diode over xrhold then holds pref near its final level for the core.
+xcyk vcc yk cap_cmim w=12u l=12u                            ; couples yk up with the supply ramp
+xmyk_leak yk vcc vss vss sg13_hv_nmos w=0.5u l=20u          ; weak, so that yk outlasts the kick
+xmyk_core yk core vss vss sg13_hv_nmos w=2u l=1u
+xmyk_en yk enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmyn_p yk_n yk vcc vcc sg13_hv_pmos w=0.5u l=0.5u
+xmyn_n yk_n yk vss vss sg13_hv_nmos w=0.5u l=0.5u
+xmyd_p yk_d yk_n vcc vcc sg13_hv_pmos w=1u l=0.5u
+xmyd_n yk_d yk_n vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* kick
+xmsense sense pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5     ; one output copy
+xcsense sense vss cap_cmim w=4u l=4u                        ; keeps sense low through the supply ramp
+xmsink sense yk vss vss sg13_hv_nmos w=1u l=8u              ; sense trips near half the output current
+xmkick_p kick sense yk vcc sg13_hv_pmos w=1u l=0.5u
+xmkick_n kick sense vss vss sg13_hv_nmos w=1u l=0.5u
+xmkick pref kick vss vss sg13_hv_nmos w=4u l=0.5u           ; about 0.6 mA into 2.5 pF of mirror gates
+
+* hold
+* The replica has its own gate node, so that nothing but the pass device couples into pref when
+* the hold lets go. The pass device sits in its own well because its source is only near 1.1 V.
+* xrhold sets the held current, which ends between 5% below and 25% above final over the corners.
+xmhold replica replica vcc vcc sg13_hv_pmos w=80u l=2u ng=20      ; four output copies
+xmpass pref yk_n replica replica sg13_hv_pmos w=20u l=0.5u
+xrhold replica hold_r vss rppd w=2u l=42u                         ; 5.4 kohm, 200 uA through the replica
+xmhold_off hold_r yk_d vss vss sg13_hv_nmos w=10u l=0.5u          ; opens after xmpass
+
 * ENABLE
 xmi_p enb en vcc vcc sg13_hv_pmos w=0.5u l=0.5u
 xmi_n enb en vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmoff pref en vcc vcc sg13_hv_pmos w=1u l=0.5u
 xmys ys enb vss vss sg13_hv_nmos w=0.5u l=0.5u
 xmvbg vbg enb vss vss sg13_hv_nmos w=0.5u l=0.5u
+
+* park the kick nodes, which float with en low and stall the operating point at slow and -40 C
+xmpark_sense sense en vcc vcc sg13_hv_pmos w=0.5u l=0.5u
+xmpark_replica replica en vcc vcc sg13_hv_pmos w=0.5u l=0.5u
 
 * WIRE LOADS
 xcw_pref pref vss cparasitic c=20f
@@ -102,5 +137,12 @@ xcw_c1 c1 vss cparasitic c=3f
 xcw_vbg vbg vss cparasitic c=10f
 xcw_ys ys vss cparasitic c=2f
 xcw_enb enb vss cparasitic c=2f
+xcw_yk yk vss cparasitic c=2f
+xcw_yk_n yk_n vss cparasitic c=2f
+xcw_yk_d yk_d vss cparasitic c=2f
+xcw_sense sense vss cparasitic c=3f
+xcw_kick kick vss cparasitic c=2f
+xcw_replica replica vss cparasitic c=5f
+xcw_hold_r hold_r vss cparasitic c=2f
 
 .ends bias

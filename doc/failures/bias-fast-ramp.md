@@ -10,4 +10,4 @@ The start-up device (0.5/4 um) pulls the gates of the 15 output mirrors, about 1
 
 ## Fix
 
-Not fixed. A 4/0.5 um, 1/1 um or 2/1 um start-up device started the core in time but settled at vbg 1.7 V and 1.1 to 2.4 mA for at least 150 ns, so the start-up needs a proper turn-off path before it can be made stronger. The architecture gives 1.3 us for bias and qualification, so the slow start is within the cold-start budget. The loop bench does not depend on it because it starts from the operating point.
+A power-up kick and hold now pull the mirror gates down on the supply ramp alone and let go once an output copy carries about half its current (notes bias-kick-latch, bias-hold-release and bias-kick-dc-sweep). The last output reaches 90% 4.5, 6.0 and 3.7 ns after a 2 ns ramp at tt, slow and fast (bias bench, `start_ns`, held by the row `bias_start`).
