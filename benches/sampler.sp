@@ -1,4 +1,4 @@
-sampler bench: gain, offset, droop and window threshold on a 3.2 GHz phase 0
+sampler bench: gain, offset, droop, window threshold and sampling instant on a 3.2 GHz phase 0
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vcc}
@@ -8,29 +8,37 @@ vblkd vdd vddblk 0
 iib vcc ib 50u
 
 * PHASE 0 AUX
-* A 3.2 GHz sine of the ring's amplitude behind the 585 ohm aux loads.
-* Its falling differential crossing sits at 156.25 ps in every period.
-vsp sp 0 sin(2.325 0.16 3.2g 0 0 0)
-vsn sn 0 sin(2.325 0.16 3.2g 0 0 180)
+* A 3.2 GHz sine of the ring's amplitude behind the 585 ohm aux loads, centred
+* 175 mV below vcc as the isolation pair sits. Its falling differential
+* crossing is at 156.25 ps in every period. The common mode steps to the
+* bottom and then the top of the swing for the last four samples.
+vcm cm 0 pwl(0 {vcc-0.175} 195.9693n {vcc-0.175} 196.9693n {vcc-0.335} 212.1432n {vcc-0.335} 213.1432n {vcc-0.015})
+vsp sp cm sin(0 0.16 3.2g 0 0 0)
+vsn sn cm sin(0 0.16 3.2g 0 0 180)
 xrsp sp inp 0 rppd w=1u l=2.0u
 xrsn sn inn 0 rppd w=1u l=2.0u
 
 * CLOCK
-* Each rising edge samples at a known lag of the ring, in degrees:
-* -20 -10 0 10 20 for the gain, then 40 to 80 and -40 to -80 for the window.
-vclk clkx 0 pwl(0 0 10.1486n 0 10.1986n 2.5 15.1486n 2.5 15.1986n 0 20.1399n 0
-+ 20.1899n 2.5 25.1399n 2.5 25.1899n 0 30.1313n 0 30.1813n 2.5 35.1313n 2.5
-+ 35.1813n 0 40.1226n 0 40.1726n 2.5 45.1226n 2.5 45.1726n 0 50.1139n 0
-+ 50.1639n 2.5 55.1139n 2.5 55.1639n 0 60.0965n 0 60.1465n 2.5 65.0965n 2.5
-+ 65.1465n 0 70.0878n 0 70.1378n 2.5 75.0878n 2.5 75.1378n 0 80.0835n 0
-+ 80.1335n 2.5 85.0835n 2.5 85.1335n 0 90.0792n 0 90.1292n 2.5 95.0792n 2.5
-+ 95.1292n 0 100.0748n 0 100.1248n 2.5 105.0748n 2.5 105.1248n 0 110.0705n 0
-+ 110.1205n 2.5 115.0705n 2.5 115.1205n 0 120.0618n 0 120.1118n 2.5 125.0618n 2.5
-+ 125.1118n 0 130.1660n 0 130.2160n 2.5 135.1660n 2.5 135.2160n 0 140.1747n 0
-+ 140.2247n 2.5 145.1747n 2.5 145.2247n 0 150.1790n 0 150.2290n 2.5 155.1790n 2.5
-+ 155.2290n 0 160.1833n 0 160.2333n 2.5 165.1833n 2.5 165.2333n 0 170.1877n 0
-+ 170.2377n 2.5 175.1877n 2.5 175.2377n 0 180.1920n 0 180.2420n 2.5 185.1920n 2.5
-+ 185.2420n 0 190.2007n 0 190.2507n 2.5 195.2007n 2.5 195.2507n 0)
+* Each rising edge samples at a known lag of the ring, in degrees: -20 -10 0
+* 10 20 for the gain, 40 to 80 and -40 to -80 for the window, then -15 and 15
+* at the bottom and at the top of the swing. A first hold at 1 ns charges the
+* boost capacitors, which the operating point leaves short.
+vclk clkx 0 pwl(0 0 1n 0 1.05n {vcc} 4.95n {vcc} 5n 0 10.1486n 0 10.1986n {vcc}
++ 15.1486n {vcc} 15.1986n 0 20.1399n 0 20.1899n {vcc} 25.1399n {vcc} 25.1899n 0 30.1313n 0
++ 30.1813n {vcc} 35.1313n {vcc} 35.1813n 0 40.1226n 0 40.1726n {vcc} 45.1226n {vcc}
++ 45.1726n 0 50.1139n 0 50.1639n {vcc} 55.1139n {vcc} 55.1639n 0 60.0965n 0 60.1465n {vcc}
++ 65.0965n {vcc} 65.1465n 0 70.0878n 0 70.1378n {vcc} 75.0878n {vcc} 75.1378n 0 80.0835n 0
++ 80.1335n {vcc} 85.0835n {vcc} 85.1335n 0 90.0792n 0 90.1292n {vcc} 95.0792n {vcc}
++ 95.1292n 0 100.0748n 0 100.1248n {vcc} 105.0748n {vcc} 105.1248n 0 110.0705n 0
++ 110.1205n {vcc} 115.0705n {vcc} 115.1205n 0 120.0618n 0 120.1118n {vcc} 125.0618n {vcc}
++ 125.1118n 0 130.1660n 0 130.2160n {vcc} 135.1660n {vcc} 135.2160n 0 140.1747n 0
++ 140.2247n {vcc} 145.1747n {vcc} 145.2247n 0 150.1790n 0 150.2290n {vcc} 155.1790n {vcc}
++ 155.2290n 0 160.1833n 0 160.2333n {vcc} 165.1833n {vcc} 165.2333n 0 170.1877n 0
++ 170.2377n {vcc} 175.1877n {vcc} 175.2377n 0 180.1920n 0 180.2420n {vcc} 185.1920n {vcc}
++ 185.2420n 0 190.2007n 0 190.2507n {vcc} 195.2007n {vcc} 195.2507n 0 200.1443n 0
++ 200.1943n {vcc} 205.1443n {vcc} 205.1943n 0 210.1182n 0 210.1682n {vcc} 215.1182n {vcc}
++ 215.1682n 0 220.1443n 0 220.1943n {vcc} 225.1443n {vcc} 225.1943n 0 230.1182n 0
++ 230.1682n {vcc} 235.1182n {vcc} 235.1682n 0)
 rclk clkx clk 200
 
 * SAMPLER
@@ -49,8 +57,9 @@ xtx vcc 0 ib2 hi hi lo outp outn hi lo vt sstx
 .options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 set noaskquit
-tran 2p 199n 0 4p
+tran 2p 231.8432n 0 4p
 let dout = v(outp) - v(outn)
 meas tran v0 avg dout from=11.4736n to=11.7861n
 meas tran w0 avg dout from=14.6611n to=14.9736n
@@ -109,6 +118,86 @@ meas tran s17 find v(ssok) at=187.2170n
 meas tran v18 avg dout from=191.5257n to=191.8382n
 meas tran w18 avg dout from=194.7132n to=195.0257n
 meas tran s18 find v(ssok) at=197.2257n
+meas tran v19 avg dout from=201.4693n to=201.7818n
+meas tran v20 avg dout from=211.4432n to=211.7557n
+meas tran v21 avg dout from=221.4693n to=221.7818n
+meas tran v22 avg dout from=231.4432n to=231.7557n
+
+* SAMPLING INSTANT
+* At each level two samples bracket the null. The clk pin's 50% crossing and
+* the falling zero crossing of the switch input (f2p - f2n) are found for
+* each, and the null is interpolated in clock-to-crossing time. The sentinels
+* stay in place when a crossing is not found, and no figure is printed then.
+let half_cc = v(vcc)[0]/2
+let df2 = v(xdut.f2p) - v(xdut.f2n)
+let din = v(inp) - v(inn)
+let period = 312.5p
+let tc1 = -1
+let tx1 = -1
+meas tran tc1 when v(clk)=$&half_cc rise=1 from=20.0649n
+meas tran tx1 when df2=0 fall=1 from=19.7656n
+let tc3 = -1
+let tx3 = -1
+meas tran tc3 when v(clk)=$&half_cc rise=1 from=40.0476n
+meas tran tx3 when df2=0 fall=1 from=39.7656n
+let tc19 = -1
+let tx19 = -1
+meas tran tc19 when v(clk)=$&half_cc rise=1 from=200.0693n
+meas tran tx19 when df2=0 fall=1 from=199.7656n
+let tc20 = -1
+let tx20 = -1
+meas tran tc20 when v(clk)=$&half_cc rise=1 from=210.0432n
+meas tran tx20 when df2=0 fall=1 from=209.7656n
+let tc21 = -1
+let tx21 = -1
+meas tran tc21 when v(clk)=$&half_cc rise=1 from=220.0693n
+meas tran tx21 when df2=0 fall=1 from=219.7656n
+let tc22 = -1
+let tx22 = -1
+meas tran tc22 when v(clk)=$&half_cc rise=1 from=230.0432n
+meas tran tx22 when df2=0 fall=1 from=229.7656n
+let tp1 = -1
+meas tran tp1 when din=0 fall=1 from=19.7656n
+
+let times = vector(13)
+let times[0] = tc1
+let times[1] = tx1
+let times[2] = tc3
+let times[3] = tx3
+let times[4] = tc19
+let times[5] = tx19
+let times[6] = tc20
+let times[7] = tx20
+let times[8] = tc21
+let times[9] = tx21
+let times[10] = tc22
+let times[11] = tx22
+let times[12] = tp1
+let found = vecmin(times) gt 0
+if found
+  let d1 = tc1 - tx1 - period
+  let d3 = tc3 - tx3 - period
+  let delay_mid = -(d1 - v1*(d3 - d1)/(v3 - v1))
+  let d19 = tc19 - tx19 - period
+  let d20 = tc20 - tx20 - period
+  let delay_low = -(d19 - v19*(d20 - d19)/(v20 - v19))
+  let d21 = tc21 - tx21 - period
+  let d22 = tc22 - tx22 - period
+  let delay_high = -(d21 - v21*(d22 - d21)/(v22 - v21))
+  let spread = max(max(delay_low, delay_mid), delay_high) - min(min(delay_low, delay_mid), delay_high)
+  let clock_delay_ps = delay_mid*1e12
+  let toff_spread_ps = spread*1e12
+  let toff_low_ps = delay_low*1e12
+  let toff_high_ps = delay_high*1e12
+  let input_delay_ps = (tx1 - tp1)*1e12
+  echo "clock_delay_ps = $&clock_delay_ps"
+  echo "toff_spread_ps = $&toff_spread_ps"
+  echo "toff_low_ps = $&toff_low_ps"
+  echo "toff_high_ps = $&toff_high_ps"
+  echo "input_delay_ps = $&input_delay_ps"
+else
+  echo "sampler bench: a clock edge or a zero crossing was not found"
+end
 
 * GAIN AND OFFSET
 let deg = pi/180

@@ -7,34 +7,70 @@ xppb pb pb vcc vcc sg13_hv_pmos w=2u l=1u
 
 * LEVEL SHIFT
 * An emitter follower and a diode take the CML level down by two Vbe, to
-* about 0.8 V, where a plain 2.5 V gate gives the switch 1.7 V of drive. One
-* 100 uA sink serves both, and it must exceed the hold load times the ring's
-* slew (about 20 fF x 3.4 V/ns) or the falling side of the crossing slews.
+* about 0.8 V. The falling side of the crossing is limited by the sink, so
+* the sink runs at 175 uA while tracking and drops to 25 uA in hold, which
+* keeps the average at the former 100 uA.
 xqfp vcc inp f1p vss npn13G2 Nx=1
 xqfn vcc inn f1n vss npn13G2 Nx=1
 xqdp f1p f1p f2p vss npn13G2 Nx=1
 xqdn f1n f1n f2n vss npn13G2 Nx=1
-xnfp f2p ib vss vss sg13_hv_nmos w=8u l=1u ng=8             ; 100 uA
-xnfn f2n ib vss vss sg13_hv_nmos w=8u l=1u ng=8
+xnfp f2p ib vss vss sg13_hv_nmos w=2u l=1u ng=2             ; 25 uA
+xnfn f2n ib vss vss sg13_hv_nmos w=2u l=1u ng=2
+xntp f2p ib fsp vss sg13_hv_nmos w=12u l=1u ng=12           ; 150 uA in track
+xntn f2n ib fsn vss sg13_hv_nmos w=12u l=1u ng=12
+xnsw1 fsp clkb vss vss sg13_hv_nmos w=4u l=0.45u
+xnsw2 fsn clkb vss vss sg13_hv_nmos w=4u l=0.45u
 
 * CLOCK
-* The dummies run from a second inverter, so they close only after the
-* switches have opened and open only after the switches have closed.
+* The gate discharge takes clk itself, so the sampling instant waits for no
+* inverter. clkb switches the track sink and clocks the latch, and clkdm
+* clocks the dummies and the bottom-plate reset. Until the dummies close, the
+* hold nodes sit about 0.4 V low, so the clkdm inverters are sized to follow
+* clk within about 50 ps. A clkdm 300 ps late cost 12% of the gain at tt.
 xpck clkb clk vcc vcc sg13_hv_pmos w=4u l=0.45u
-xnck clkb clk vss vss sg13_hv_nmos w=4u l=0.45u
-xpcd clkdm clkb vcc vcc sg13_hv_pmos w=2u l=0.45u
-xncd clkdm clkb vss vss sg13_hv_nmos w=1u l=0.45u
+xnck clkb clk vss vss sg13_hv_nmos w=3u l=0.45u
+xpcd clkdm clkb vcc vcc sg13_hv_pmos w=6u l=0.45u
+xncd clkdm clkb vss vss sg13_hv_nmos w=2u l=0.45u
 
-* SWITCHES AND HOLD
-xnsp f2p clkb hp vss sg13_hv_nmos w=3u l=0.45u              ; 800 ohm on
-xnsn f2n clkb hn vss sg13_hv_nmos w=3u l=0.45u
+* BOOTSTRAPPED SWITCHES
+* In hold the boost capacitor charges from vcc to vss while the switch gate
+* is grounded. In track the top plate drives the gate, and the gate joins the
+* bottom plate to the switch input, so the gate rides about 1.9 V above the
+* input. The top plate rises above vcc, so the pmos wells sit on it.
+xnsp f2p gp hp vss sg13_hv_nmos w=4u l=0.45u                ; tracks within 8% at slow
+xngp gp clk vss vss sg13_hv_nmos w=8u l=0.45u ng=2          ; off 11 ps after clk at tt
+xptp gp clk tp tp sg13_hv_pmos w=1u l=0.4u
+xpcp tp gp vcc tp sg13_hv_pmos w=0.5u l=0.4u
+xnip bp gp f2p vss sg13_hv_nmos w=1u l=0.45u
+xnbp bp clkdm bqp vss sg13_hv_nmos w=1u l=0.45u
+xnqp bqp clk vss vss sg13_hv_nmos w=1u l=0.45u
+xcbp tp bp cap_cmim w=7u l=7u                               ; 74 fF
+xplp tp vss vcc tp sg13_hv_pmos w=0.15u l=20u
+
+xnsn f2n gn hn vss sg13_hv_nmos w=4u l=0.45u
+xngn gn clk vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+xptn gn clk tn tn sg13_hv_pmos w=1u l=0.4u
+xpcn tn gn vcc tn sg13_hv_pmos w=0.5u l=0.4u
+xnin bn gn f2n vss sg13_hv_nmos w=1u l=0.45u
+xnbn bn clkdm bqn vss sg13_hv_nmos w=1u l=0.45u
+xnqn bqn clk vss vss sg13_hv_nmos w=1u l=0.45u
+xcbn tn bn cap_cmim w=7u l=7u
+xpln tn vss vcc tn sg13_hv_pmos w=0.15u l=20u
+
+* The bottom plate is grounded only once clkdm has risen, because until the
+* gate has fallen that path would short the switch input. The long pmos
+* gives the top plate a DC level, without which the operating point fails
+* at the fast corner. It leaks about 0.1 uA, a few millivolts of boost over
+* a track.
+
+* HOLD AND DUMMIES
+* Half-width dummies take back most of the channel charge that the switches
+* drop as they open. What is left still grows as the input falls, so the
+* held sample comes out 5 to 17% larger than the tracked one, most at fast.
 xcholdp hp vss cap_cmim w=1.41u l=1.41u                     ; 3 fF
 xcholdn hn vss cap_cmim w=1.41u l=1.41u
-
-* Half-width dummies on the hold side take back the channel charge that the
-* switches drop as they open, and hand it out again as tracking resumes.
-xndp hp clkdm hp vss sg13_hv_nmos w=1.5u l=0.45u
-xndn hn clkdm hn vss sg13_hv_nmos w=1.5u l=0.45u
+xndp hp clkdm hp vss sg13_hv_nmos w=2u l=0.45u
+xndn hn clkdm hn vss sg13_hv_nmos w=2u l=0.45u
 
 * OUTPUT FOLLOWERS
 * Gate-input followers leave the hold nodes without any load current.
@@ -44,17 +80,17 @@ xpfp outp hp vss outp sg13_hv_pmos w=8u l=0.45u ng=2
 xpfn outn hn vss outn sg13_hv_pmos w=8u l=0.45u ng=2
 
 * WINDOW COMPARATOR
-* One base of each pair sits Is x Rs (about 0.27 V) below its output, so
-* pair a switches at outp - outn = +0.27 V and pair b at -0.27 V. The
+* One base of each pair sits Is x Rs (about 0.23 V) below its output, so
+* pair a switches at outp - outn = +0.23 V and pair b at -0.23 V. The
 * pairs are not degenerated, so each switches fully within a few tens of
 * millivolts. Collectors on the far side of the window add into one
 * mirror, and twice that sum is compared with Iw.
-xrsa outp wap vss rppd w=0.5u l=42u                         ; Rs 21.8 k
+xrsa outp wap vss rppd w=0.5u l=35.4u                       ; Rs 18.4 k
 xnsa wap ib vss vss sg13_hv_nmos w=1u l=1u                  ; Is 12.5 uA
 xqwa1 wsum wap wa vss npn13G2 Nx=1
 xqwa2 vcc outn wa vss npn13G2 Nx=1
 xnwa wa ib vss vss sg13_hv_nmos w=1u l=1u                   ; Iw 12.5 uA
-xrsb outn wbn vss rppd w=0.5u l=42u
+xrsb outn wbn vss rppd w=0.5u l=35.4u
 xnsb wbn ib vss vss sg13_hv_nmos w=1u l=1u
 xqwb1 wsum wbn wb vss npn13G2 Nx=1
 xqwb2 vcc outp wb vss npn13G2 Nx=1
@@ -81,7 +117,14 @@ xwf2p f2p vss cparasitic c=2f
 xwf2n f2n vss cparasitic c=2f
 xwhp hp vss cparasitic c=2f
 xwhn hn vss cparasitic c=2f
-xwclkb clkb vss cparasitic c=5f
+xwgp gp vss cparasitic c=2f
+xwgn gn vss cparasitic c=2f
+xwtp tp vss cparasitic c=3f
+xwtn tn vss cparasitic c=3f
+xwbp bp vss cparasitic c=2f
+xwbn bn vss cparasitic c=2f
+xwclk clk vss cparasitic c=5f
+xwclkb clkb vss cparasitic c=3f
 xwclkdm clkdm vss cparasitic c=3f
 xwop outp vss cparasitic c=5f
 xwon outn vss cparasitic c=5f

@@ -10,4 +10,4 @@ In track mode at slow, the differential amplitude falls from 0.32 V at the input
 
 ## Fix
 
-Not fixed. The candidates are a true bootstrapped gate, which keeps the switch's drive constant over the corners, or a switched-emitter-follower hold that drops the MOS switch and its capacitance. Both cost devices and need a new round of benches. Until then, the gm table has to absorb about -34% of sampler gain at slow.
+The switch is now bootstrapped, which took the turn-off instant's movement over the input swing to 3 to 4 ps at every corner, but the gain still spreads from 0.195 to 0.324 V/rad over the corners. What remains is split by stage in the note sampler-gain-corners, and the rows sampler_gain, sampler_window_lag and sampler_window_lead stay pending.
