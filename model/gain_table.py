@@ -7,8 +7,9 @@ TARGET_PRODUCT_HZ = 4.2e6        # near the geometric middle of the 3 to 6 MHz r
 CODES_PER_ENTRY = 8              # the register block indexes its table with band[5:3]
 
 # Reset defaults of the register block, one gm code for each eight band codes. The band that the search picks
-# tells the corner: slow picks codes near 9 to 15, tt near 30 to 37 and fast near 50 to 59.
-GM_TABLE = (4, 4, 4, 1, 1, 1, 0, 1)
+# tells the corner: slow picks codes near 9 to 15, tt near 30 to 37 and fast near 50 to 59. Entry 6 stays one
+# code below what propose() gives, because with code 1 the fast corner's 104 MHz lock points reach 5.7 MHz.
+GM_TABLE = (5, 5, 5, 2, 2, 2, 0, 1)
 
 
 def gm_code(table, band):

@@ -19,7 +19,7 @@ module addax_regs (
   localparam logic [6:0] ADDR_GM     = 7'h10;   // 0x10 to 0x17, one entry per eight bands
 
   // The search picks low codes at the slow corner and high codes at the fast one.
-  localparam logic [23:0] GM_DEFAULT = {3'd1, 3'd0, 3'd1, 3'd1, 3'd1, 3'd4, 3'd4, 3'd4};  // entry 7 to 0
+  localparam logic [23:0] GM_DEFAULT = {3'd1, 3'd0, 3'd2, 3'd2, 3'd2, 3'd5, 3'd5, 3'd5};  // entry 7 to 0
 
   logic [2:0]  gm_table [8];
   logic [3:0]  bit_count;

@@ -8,7 +8,7 @@ from cocotb.triggers import Timer
 import loop_params
 from harness import Harness
 
-GM_TABLE = (4, 4, 4, 1, 1, 1, 0, 1)     # register block reset defaults, one entry per eight bands
+GM_TABLE = (5, 5, 5, 2, 2, 2, 0, 1)     # register block reset defaults, one entry per eight bands
 COLD_START_US = 20.0
 RELOCK_US = 5.0
 GATE_SHUT_NS = 45.0                     # the row's 50 ns less 5 ns for the gate itself

@@ -56,7 +56,7 @@ Frames are 16 bits, MSB first, sampled on the rising `sck` edge with `csb` low: 
 |---|---|---|---|---|
 | 0x00 | status | read | cal_fail (bit 5), lor (bit 4), lock (bit 3), state (bits 2:0) | 0x00 |
 | 0x01 | band | read | band code | 32 |
-| 0x10 to 0x17 | gm table | read, write | gm code for bands 8n to 8n+7 (bits 2:0) | 4, 4, 4, 1, 1, 1, 0, 1 |
+| 0x10 to 0x17 | gm table | read, write | gm code for bands 8n to 8n+7 (bits 2:0) | 5, 5, 5, 2, 2, 2, 0, 1 |
 
 The search picks low codes at the slow corner, where the loop gain is lowest, and high codes at the fast corner, where Kvco is highest, so the defaults fall from 5 to 2 across the table.
 

@@ -21,3 +21,7 @@ The margin stayed between 56 and 62 degrees in every case, and was 58.8 degrees 
 ## Fix
 
 `model/gain_table.py` proposes the table from the corners' own figures. Each entry aims the product of its reachable bands at 4.2 MHz, which lies near the geometric middle of the 3 to 6 MHz row. The table kept in `GM_TABLE` is (4, 4, 4, 1, 1, 1, 0, 1), with a spread of 1.52:1 over the twelve lock points of the three corners against the 1.6:1 budget. With the figures of the final fast run the rule gives 1 for entry 6, which spreads the product 1.59:1, so the entry stays at 0. The register block's reset defaults and the logic bench must carry the same table.
+
+## Second round, after the bootstrapped sampler
+
+The bootstrapped sampler gives 0.252 V/rad at tt instead of 0.317, so the model bench at each corner (runs model_tt, model_slow and model_fast with the proposed table) put the loop's crossover at 3.07, 3.04 and 3.68 MHz at worst, only just above the 3 MHz row. The rule in `propose()` over those three runs gives (5, 5, 5, 2, 2, 2, 1, 1). We keep entry 6 at 0, because with 1 the fast corner's 104 MHz lock points reach 5.7 MHz, and `GM_TABLE` is now (5, 5, 5, 2, 2, 2, 0, 1). Its loop-gain products run 3.38 to 5.14 MHz over the twelve lock points (1.52:1), computed from those runs' parameter files.
