@@ -37,9 +37,35 @@ rdn2 dn2x dn2 50
 rup2 up2x up2 50
 ben2 en2 0 v=v(vdd2)
 
+* ENABLE AND DISABLE CHARGE
+* Three pumps with up and dn low, each on its own loop filter that starts at
+* 1.25 V. The first is enabled at 420 ns and disabled at 560 ns, the others
+* hold en low and high. Each edge is judged over 40 ns against the pump that
+* holds the state from before it, so that leakage is not counted.
+vcc3 vcc3 0 {vcc}
+vdd3 vdd3 0 {vdd}
+vzero zero 0 dc 0
+iib3 vcc3 ib3 dc 50u
+iib4 vcc3 ib4 dc 50u
+iib5 vcc3 ib5 dc 50u
+xtog vcc3 vdd3 0 ib3 zero zero en3 zero vpre vt3 fcp
+xlow vcc3 vdd3 0 ib4 zero zero zero zero vpre vt4 fcp
+xhigh vcc3 vdd3 0 ib5 zero zero vdd3 zero vpre vt5 fcp
+vm3 vt3 lf3 dc 0
+vm4 vt4 lf4 dc 0
+vm5 vt5 lf5 dc 0
+xlf3 lf3 0 lf
+xlf4 lf4 0 lf
+xlf5 lf5 0 lf
+vsen3 sen3 0 pwl(0 0 420n 0 420.1n 1 560n 1 560.1n 0)
+ben3 en3x 0 v=v(vdd3)*v(sen3)
+ren3 en3x en3 50
+.ic v(lf3)=1.25 v(xlf3.z)=1.25 v(lf4)=1.25 v(xlf4.z)=1.25 v(lf5)=1.25 v(xlf5.z)=1.25
+
 .options method=trap reltol=1e-4
 
 .control
+set num_threads=1
 set noaskquit
 
 * IDLE AND LEAKAGE
@@ -166,6 +192,15 @@ echo "vtune_bottom_v = $&v_bottom"
 echo "vtune_top_v = $&v_top"
 echo "iup_on_40p_ua = $&iup_cap"
 echo "idn_on_40p_ua = $&idn_cap"
+
+meas tran q_tog_on integ i(vm3) from=420n to=460n
+meas tran q_low_on integ i(vm4) from=420n to=460n
+meas tran q_tog_off integ i(vm3) from=560n to=600n
+meas tran q_high_off integ i(vm5) from=560n to=600n
+let q_enable = (q_tog_on - q_low_on)*1e15
+let q_disable = (q_tog_off - q_high_off)*1e15
+echo "q_enable_fc = $&q_enable"
+echo "q_disable_fc = $&q_disable"
 .endc
 
 .end

@@ -1,60 +1,69 @@
 .subckt fcp vcc vdd vss ib up dn en pre vpre vtune
 
-* BIAS AND TAILS
-* Both tails stay on and are steered by npn pairs whose bases are driven
-* straight from 1.2 V logic.
+* BIAS AND TAIL
+* One tail serves both directions and is steered three ways, so the idle
+* current is paid once. With up and dn high together each gets half, which
+* leaves the net charge unchanged.
 xnref ib ib vss vss sg13_hv_nmos w=20u l=0.5u ng=2
-xntup su gt vss vss sg13_hv_nmos w=200u l=0.5u ng=20
-xntdn sn gt vss vss sg13_hv_nmos w=200u l=0.5u ng=20
-
-* TAIL ENABLE
+xntail su gt vss vss sg13_hv_nmos w=220u l=0.5u ng=22     ; 11 x ib, for 0.4 mA at ss and -40 C
 xngt_on gt en_h ib vss sg13_hv_nmos w=2u l=0.45u
 xngt_off gt en_hb vss vss sg13_hv_nmos w=1u l=0.45u
 
-* UP
-* The up tail is steered into a 1:1 pmos mirror. The mirror is slow, but it
-* delivers the charge of a pulse whatever its width, because its gate comes
-* back to the same rest voltage after every pulse.
-xqup_on pg up_on su vss npn13G2 Nx=1
-xqup_off vcc up_off su vss npn13G2 Nx=1
-xpmd pg pg vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12
-xpmo pmo pg vcc vcc sg13_hv_pmos w=120u l=0.5u ng=12
-xpoff pg en_h vcc vcc sg13_hv_pmos w=2u l=0.45u
+* STEERING
+xqup pg up_on su vss npn13G2 Nx=1
+xqdn vtune dn_on su vss npn13G2 Nx=1      ; 0.6 V forward on the collector at vtune 0.6 V costs little
+xqidle vcc idle su vss npn13G2 Nx=1
 
-* The mirror output alone leaks 1 nA at 125 C with en low, so a pass gate
-* opens it from vtune.
-xnmo pmo en_h vtune vss sg13_hv_nmos w=60u l=0.45u ng=12
-xpmsw pmo en_hb vtune vcc sg13_hv_pmos w=60u l=0.45u ng=12
+* UP MIRROR
+* The mirror is slow, but it delivers the charge of a pulse whatever its
+* width, because its gate comes back to the same rest voltage after every
+* pulse.
+xphd md vss vcc vcc sg13_hv_pmos w=60u l=0.45u ng=6       ; copy of the output header
+xpmd pg pg md vcc sg13_hv_pmos w=120u l=0.5u ng=12
+xpho mo en_hb vcc vcc sg13_hv_pmos w=60u l=0.45u ng=6     ; sized for vtune 1.9 V at slow
+xpmo vtune pg mo vcc sg13_hv_pmos w=120u l=0.5u ng=12
+xnko mo en_hb vss vss sg13_hv_nmos w=2u l=0.45u
 
+* OUTPUT DISABLE
+* The output is turned off at its source, so no switch sits on vtune and pg
+* stays at rest in both states. With mo at vss the output sees at most
+* 0.45 V of gate drive from vtune and leaks pA. The 2.5 V step of mo still
+* kicks pg through the output's overlap, and the mirror would turn that into
+* about 50 fC on vtune over the next 100 ns. A half-size dummy output and a
+* MIM capacitor, both driven from mb, put the opposite charge on pg. The
+* dummy alone tracks the corners but slows the mirror, and the capacitor
+* alone left 7 fC at slow, so the work is split between them.
+xpmb mb mo vcc vcc sg13_hv_pmos w=4u l=0.45u
+xnmb mb mo vss vss sg13_hv_nmos w=2u l=0.45u
+xpmx vss pg mb vcc sg13_hv_pmos w=60u l=0.5u ng=6
+xccomp pg mb cap_cmim w=2.6u l=2.6u
+
+* TRICKLE
 * A 0.8 uA trickle keeps the mirror awake, so its gate settles in a few ns
-* instead of creeping back over many cycles. The sink on vtune takes the
-* copied trickle off again, widened by 9% for the mirror's channel-length
-* error at vtune 1.25 V.
-xntr pg gt vss vss sg13_hv_nmos w=2u l=4u
-xncan vtune gt vss vss sg13_hv_nmos w=2.18u l=4u
-
-* DN
-* At vtune 0.6 V the on device runs with 0.6 V forward on its collector
-* junction, which costs little current at this density.
-xqdn_on vtune dn_on sn vss npn13G2 Nx=1
-xqdn_off vcc dn_off sn vss npn13G2 Nx=1
+* after a pulse. The sink takes the copied trickle off vtune again, widened
+* by 9% for the mirror's channel-length error at vtune 1.25 V. It is steered
+* by mo and mb so that it starts and stops with the mirror output.
+xntr pg ib vss vss sg13_hv_nmos w=2u l=4u
+xncan nc ib vss vss sg13_hv_nmos w=2.18u l=4u
+xncan_on vtune mo nc vss sg13_hv_nmos w=0.5u l=0.45u
+xncan_off vcc mb nc vss sg13_hv_nmos w=0.5u l=0.45u
 
 * BASE DRIVE
-* The drivers rise fast and fall slowly, so both bases of a pair are high
-* for a moment at every change. A dip of the tail node would otherwise be
-* refilled from vtune as extra charge. Each pass gate stands in for the
-* inverter on the other side of its pair.
+* The drivers rise fast and fall slowly, so two bases are high for a moment
+* at every change and the tail node does not dip. Each pass gate stands in
+* for an inverter, so that the idle base, which is driven by a nor, sees the
+* same delay as the on bases.
 xupi upx up vdd vss sg13g2_inv_2
-xupb0 up_on upx vdd vss fcp_drv
+xupb up_on upx vdd vss fcp_drv
 xuptn up vdd upt vss sg13_lv_nmos w=1.48u l=0.13u
 xuptp up vss upt vdd sg13_lv_pmos w=2.24u l=0.13u
-xupb1 up_off upt vdd vss fcp_drv
 
 xdni dnx dn vdd vss sg13g2_inv_2
-xdnb0 dn_on dnx vdd vss fcp_drv
+xdnb dn_on dnx vdd vss fcp_drv
 xdntn dn vdd dnt vss sg13_lv_nmos w=1.48u l=0.13u
 xdntp dn vss dnt vdd sg13_lv_pmos w=2.24u l=0.13u
-xdnb1 dn_off dnt vdd vss fcp_drv
+
+xidb idle dnt upt vdd vss fcp_nor
 
 * ENABLE AND PRESET
 xeni enb en vdd vss sg13g2_inv_1
@@ -65,14 +74,14 @@ xnpre vtune pre_h vpre vss sg13_hv_nmos w=12u l=0.45u ng=2
 xppre vtune pre_hb vpre vcc sg13_hv_pmos w=24u l=0.45u ng=4
 
 * WIRE LOADS
-xw_su su vss cparasitic c=5f
-xw_sn sn vss cparasitic c=5f
+xw_su su vss cparasitic c=8f
 xw_pg pg vss cparasitic c=5f
+xw_mo mo vss cparasitic c=3f
+xw_mb mb vss cparasitic c=2f
 xw_vtune vtune vss cparasitic c=10f
 xw_up_on up_on vss cparasitic c=2f
-xw_up_off up_off vss cparasitic c=2f
 xw_dn_on dn_on vss cparasitic c=2f
-xw_dn_off dn_off vss cparasitic c=2f
+xw_idle idle vss cparasitic c=2f
 .ends
 
 .subckt fcp_lvl in inb out outb vcc vss
@@ -85,4 +94,13 @@ xp2 out outb vcc vcc sg13_hv_pmos w=0.6u l=0.45u
 .subckt fcp_drv out in vdd vss
 xp out in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn out in vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends
+
+* The series pmos are 5 um, so that the idle base rises like the other
+* drivers' single 4 um pmos.
+.subckt fcp_nor out a b vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xpb out b mid vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xna out a vss vss sg13_lv_nmos w=0.5u l=0.13u
+xnb out b vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
