@@ -12,4 +12,4 @@ Not found. With en low the core should carry no current, so the operating point 
 
 ## Fix
 
-Not fixed. cells/bias.spice changed at 14:24, between the tt run and this one, so the case must be run again on the current bias (`python3 benches/crossings.py --bench bias --corner slow_cold`) before a cause is sought.
+The failing operating point came from an intermediate version of the power-up kick in cells/bias.spice. The final bias passes this corner (start_ns 4.51), and so did the bias before the kick, both in the bias bench run at ss, 2.375 V and -40 C. The record in doc/crossings.md still shows the failed run, because the set was not run again.

@@ -21,4 +21,4 @@ The output header (xpho, which also turns the output off) is sized for vtune 1.9
 
 ## Fix
 
-Not fixed. A slightly wider header, or a longer up pulse in the bench's ramp, would be the first things to try.
+A wider output header (90 um) and a wider tail did not help. The tail's copy ratio was the cause: raising it from 10:1 to 11:1 gives 436.8 uA at this corner and the bench completes (note fcp-slow-cold-current). The record in doc/crossings.md still shows the failed run, because the set was not run again.
