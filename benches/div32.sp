@@ -37,7 +37,12 @@ c2n i2n 0 5f
 c3p i3p 0 5f
 c3n i3n 0 5f
 
-xdut vccd 0 ibd inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn div32
+* WINDOW WIDTH
+* Acquisition window for the first d32 edge, lock window from 31 ring periods
+* on, ahead of every edge that the ratios are taken from.
+vwide wide 0 pwl(0 0 {31/freq} 0 {31/freq+100p} {vcc})
+
+xdut vccd 0 ibd wide inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn div32
 
 * LOADS
 * d4 drives the pulser's input pair, the others one cml2cmos each.
@@ -64,7 +69,7 @@ cwin win 0 10f
 .ic v(xdut.smp)=2.5 v(xdut.smn)=2.2 v(xdut.r1p)=2.5 v(xdut.r1n)=2.2
 .ic v(xdut.c1p)=2.5 v(xdut.c1n)=2.2 v(xdut.c2p)=2.5 v(xdut.c2n)=2.2
 .ic v(xdut.c3p)=2.5 v(xdut.c3n)=2.2 v(xdut.c4p)=2.5 v(xdut.c4n)=2.2
-.ic v(xdut.c5p)=2.5 v(xdut.c5n)=2.2
+.ic v(xdut.c5p)=2.5 v(xdut.c5n)=2.2 v(xdut.a1p)=2.5 v(xdut.a1n)=2.2
 
 .control
 set num_threads=1
@@ -74,8 +79,8 @@ let failed = 0
 
 * The lock point is the phase-0 rising edge that follows the d32 edge. Window
 * figures are in ring periods from the lock point, or from div (the _div ones),
-* at the cml2cmos outputs unless named wcml. Each figure carries its frequency
-* (f32 is 3.2 GHz).
+* at the cml2cmos outputs unless named wcml, and they take the lock window at
+* the third d32 edge. Each figure carries its frequency (f32 is 3.2 GHz).
 set tags = ( 32 30 34 42 50 )
 set freqs = ( 3.2e9 3.0e9 3.4e9 4.2e9 5.0e9 )
 let k = 1
@@ -93,15 +98,15 @@ while k <= 5
   let vd4 = v(d4p)-v(d4n)
   let vd16 = v(d16p)-v(d16n)
   let vd32 = v(d32p)-v(d32n)
-  let vw = v(wp)-v(wn)
+  let vw = v(wp)-v(wn)  $ positive inside the window, which blocks the pump
   let vhalf = mean(v(vdd))/2
   let vsupply = mean(v(vcc))
 
   * RATIOS
-  meas tran t4a when vd4=0 rise=12
-  meas tran t4b when vd4=0 rise=22
-  meas tran t16a when vd16=0 rise=3
-  meas tran t16b when vd16=0 rise=5
+  meas tran t4a when vd4=0 rise=15
+  meas tran t4b when vd4=0 rise=25
+  meas tran t16a when vd16=0 rise=4
+  meas tran t16b when vd16=0 rise=6
   meas tran t32a when vd32=0 rise=2
   meas tran t32b when vd32=0 rise=3
   let d4_ratio_f$tag = (t4b-t4a)/10/tper
@@ -113,6 +118,60 @@ while k <= 5
     let fmax_ghz = $fhz/1e9
   else
     let failed = 1
+  end
+
+  * FIT FIGURES
+  * Edges in ps at the div32 outputs for the divider stand-in, all from the
+  * first d32 edge (acquisition window) except the lock window, which is
+  * taken at the third. A sentinel ahead of each measure catches a miss.
+  if k = 1
+    let t32f = -1
+    meas tran t32f when vd32=0 rise=1
+    let fit_ok = 1
+    let tbefore = t32f-tper
+    let tsearch = t32f-2*tper
+    let tp0 = -1
+    let tao = -1
+    let tac = -1
+    let t4n = -1
+    let t16n = -1
+    meas tran tp0 when vck0=0 rise=1 td=$&tbefore
+    meas tran tao when vw=0 rise=1 td=$&tsearch
+    meas tran tac when vw=0 fall=1 td=$&tsearch
+    let twra = -1
+    let twfa = -1
+    let tdiva = -1
+    meas tran t4n when vd4=0 rise=1 td=$&t32f
+    meas tran t16n when vd16=0 rise=1 td=$&t32f
+    meas tran twra when v(win)=$&vhalf rise=1 td=$&tsearch
+    meas tran twfa when v(win)=$&vhalf fall=1 td=$&tsearch
+    meas tran tdiva when v(div)=$&vhalf rise=1 td=$&tsearch
+    if tp0 < 0 | tp0 > t32f | tao < 0 | tac < 0 | t4n < 0 | t16n < 0 | twra < 0 | twfa < 0 | tdiva < 0
+      let fit_ok = 0
+    end
+    let tsearch = t32b-2*tper
+    let tlo = -1
+    let tlc = -1
+    meas tran tlo when vw=0 rise=1 td=$&tsearch
+    meas tran tlc when vw=0 fall=1 td=$&tsearch
+    if tlo < 0 | tlc < 0
+      let fit_ok = 0
+    end
+    if fit_ok = 1
+      let fit_d32_ps = (t32f-tp0)*1e12
+      let fit_wopen_acq_ps = (tao-t32f)*1e12
+      let fit_wclose_acq_ps = (tac-t32f)*1e12
+      let fit_wopen_lock_ps = (tlo-t32b)*1e12
+      let fit_wclose_lock_ps = (tlc-t32b)*1e12
+      let fit_d4_after_d32_ps = (t4n-t32f)*1e12
+      let fit_d16_after_d32_ps = (t16n-t32f)*1e12
+      let win_start_div_acq_f32 = (twra-tdiva)/tper
+      let win_end_div_acq_f32 = (twfa-tdiva)/tper
+      print fit_d32_ps fit_wopen_acq_ps fit_wclose_acq_ps fit_wopen_lock_ps fit_wclose_lock_ps fit_d4_after_d32_ps fit_d16_after_d32_ps
+      print win_start_div_acq_f32 win_end_div_acq_f32
+    else
+      echo "div32: a fit edge was not found, no fit figures"
+    end
   end
 
   * WINDOW AND DIV AT THE PFD, AND AT THE CML OUTPUTS

@@ -438,7 +438,7 @@ def correction(errors):
 
 # SETTLING RUN
 
-def settling_run(setup, stop):
+def settling_run(setup, stop, edge="farther"):
     band, tried = pick_band(setup)
     print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
     fit, vtune = fit_band(setup, band)
@@ -485,16 +485,17 @@ def settling_run(setup, stop):
     null = nulls[np.argmin(np.abs(nulls + ref_delay - centre))]
     low = window_open - ref_delay - null
     high = window_close - ref_delay - null
-    farther = low + START_MARGIN * PERIOD if abs(low) > abs(high) else high - START_MARGIN * PERIOD
-    first_edge = null + farther
+    edges = sorted([low + START_MARGIN * PERIOD, high - START_MARGIN * PERIOD], key=abs)
+    start = edges[1] if edge == "farther" else edges[0]
+    first_edge = null + start
     print(f"window {low / PERIOD:+.3f} to {high / PERIOD:+.3f} ring periods about the estimated null; "
-          f"first ref edge at {first_edge * 1e9:.4f} ns, {farther / PERIOD:+.3f} periods off it", file=sys.stderr)
+          f"first ref edge at {first_edge * 1e9:.4f} ns, {start / PERIOD:+.3f} periods off it", file=sys.stderr)
 
     data, wide_at = run_until_settled(setup, loop_deck(setup, band, gm_code, vtune, first_edge, None, None, saves, "6p"),
                                       saves, first_edge, stop)
     figures = settling_figures(data, setup, wide_at)
     return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune, "free_ghz": free / 1e9,
-            "divider_fit_error_ps": fit_error * 1e12, "start_window_t": farther / PERIOD} | figures
+            "divider_fit_error_ps": fit_error * 1e12, "start_window_t": start / PERIOD} | figures
 
 
 def settled(offset):
@@ -613,7 +614,8 @@ def transistor_deck(setup, band, gm_code, vtune):
               f"far ssok clk_logic {taps} addax"]
     lines += [f"xlane{lane}_{phase} vcc 0 t{lane}_{phase}p t{lane}_{phase}n lane_load" for lane in range(4) for phase in range(4)]
     lines += [f"ikick 0 xdut.xcore.r0p pwl(0 0 {KICK:.3e} 0 {KICK + 10e-12:.4e} 200u {KICK + 40e-12:.4e} 200u {KICK + 50e-12:.4e} 0)"]
-    lines += [f".ic v(vtune)={vtune:.5f} v(xdut.xcore.xlf.z)={vtune:.5f}", ".options method=trap reltol=1e-3 klu", ".end"]
+    lines += [f".ic v(vtune)={vtune:.5f} v(xdut.xcore.vtune_fll)={vtune:.5f} v(xdut.xcore.xlf.z)={vtune:.5f}",
+              ".options method=trap reltol=1e-3 klu", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -758,11 +760,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["settling", "transistor", "behavioural"], default="settling")
     parser.add_argument("--stop", type=float, default=STOP)
+    parser.add_argument("--edge", choices=["farther", "nearer"], default="farther",
+                        help="acquisition-window edge that the settling run starts from")
     args = parser.parse_args()
     started = time.time()
     setup = Setup(args.mode)
     if args.mode == "settling":
-        figures = settling_run(setup, args.stop)
+        figures = settling_run(setup, args.stop, args.edge)
     elif args.mode == "transistor":
         figures = transistor_run(setup)
     else:

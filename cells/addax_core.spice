@@ -15,6 +15,7 @@ xlv_g2 vdd vcc vss g2 gm2 gm2b lvlst
 xlv_ss vdd vcc vss ss_en ss_hi ss_hib lvlst
 xlv_wide vdd vcc vss wide wide_hi wide_hib lvlst
 xlv_clk vdd vcc vss ref sclk sclkb lvlup
+xlv_ref vdd vcc vss ref rclk rclkb lvlup
 
 * BIAS
 xbias vcc vss en_hi vbg ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_div ib_c2c0 ib_c2c1 ib_c2c2 ib_ss ib_tx ib_pul ib_cp ib_gate ib_spine bias
@@ -31,7 +32,13 @@ xdiv vcc vss ib_div wide_hi a0p a0n a1p a1n a2p a2n a3p a3n d4p d4n d16p d16n d3
 xc2c_div vcc vdd vss ib_c2c0 d32p d32n div cml2cmos
 xc2c_win vcc vdd vss ib_c2c1 wp wn win cml2cmos
 xc2c_clk vcc vdd vss ib_c2c2 d16p d16n clk_logic cml2cmos
-xpfd vdd vss ref div win pfd_en pfd_clr up dn far pfd
+
+* REFERENCE REPLICA
+* The PFD's reference passes copies of the sampler's clock path, the divider's output gate and its
+* cml2cmos, so that only whole ring eighths lie between the sampler's null and the window centre.
+xrefrep vcc vss rclk refcp refcn ib_ref refrep
+xc2c_ref vcc vdd vss ib_ref refcp refcn refr cml2cmos
+xpfd vdd vss refr div win pfd_en pfd_clr up dn far pfd
 xfcp vcc vdd vss ib_cp up dn fcp_en vt_pre vbg vtune fcp
 
 * SAMPLING LOOP

@@ -1,4 +1,4 @@
-.subckt div32 vcc vss ib inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn
+.subckt div32 vcc vss ib wide inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn
 
 * BIAS
 * Tails are npn13G2 at 50 uA an emitter over 5 k / Nx, so each tail is a whole
@@ -48,23 +48,47 @@ xr1s vcc vss smp smn e1p e1n r1p r1n ib div32_latch nx=2
 * RING-PHASE RETIMING CHAIN
 * In eighths of a ring period after the q1 edge that starts the ripple, r1 moves
 * at about 50 and the chain latches open at (phase k rising is k, falling k+4):
-*   c1 53 (n1), c2 56 (p0), d32 59 (p3), c4 62 (n2), c5 65 (p1)
-* The window runs from c1 to c5 (12 eighths) around d32. Its centre is five
-* eighths ahead of the phase-0 rising edge at 64, which pays for clock-to-q, the
-* window gate and the cml2cmos, so at tt the window is centred on that edge at
-* the pfd.
-xc1 vcc vss r1p r1n k1n k1p c1p c1n ib div32_latch nx=4  $ window start
+*   c1 53 (n1), c2 56 (p0), d32 59 (p3), c4 62 (n2), c5 65 (p1), a1 57 (p1)
+* The lock window runs from c1 to c5, six eighths either side of d32. The
+* acquisition window runs from a1 to c4, two eighths before d32 and three
+* after, because the cml2cmos takes about 0.1 period off the end of so short a
+* pulse and the pump swallows a few tens of ps at either edge. d32 sits one
+* eighth ahead of the phase-0 falling edge at 60, which pays for the latch's
+* clock-to-q. The replica on the pfd's ref side repays the output gate and
+* cml2cmos.
+xc1 vcc vss r1p r1n k1n k1p c1p c1n ib div32_latch nx=4  $ lock window start
 xc2 vcc vss c1p c1n k0p k0n c2p c2n ib div32_latch nx=2
 xc3 vcc vss c2p c2n k3p k3n c3p c3n ib div32_latch nx=4  $ d32 edge
-xc4 vcc vss c3p c3n k2n k2p c4p c4n ib div32_latch nx=2
-xc5 vcc vss c4p c4n k1p k1n c5p c5n ib div32_latch nx=4  $ window end
+xc4 vcc vss c3p c3n k2n k2p c4p c4n ib div32_latch nx=4  $ acquisition window end
+xc5 vcc vss c4p c4n k1p k1n c5p c5n ib div32_latch nx=4  $ lock window end
+xa1 vcc vss c1p c1n k1p k1n a1p a1n ib div32_latch nx=4  $ acquisition window start
+
+* WINDOW SELECT
+* One tail serves both window gates, and wide steers it through a thick-oxide
+* switch into the emitters of one of them, so the shared bias never sees the
+* change. The switches only carry a static current, so they are narrow.
+xpwi wideb wide vcc vcc sg13_hv_pmos w=1u l=0.45u
+xnwi wideb wide vss vss sg13_hv_nmos w=0.5u l=0.45u
+xnsl elock wide ew vss sg13_hv_nmos w=4u l=0.45u
+xnsa eacq wideb ew vss sg13_hv_nmos w=4u l=0.45u
+xqwt ew ib ewt vss npn13G2 Nx=4
+xrwt ewt vss vss rppd w=1u l=4.59u
 
 * OUTPUT GATES
-* w = c1 and not c5, a NOR of c1n and c5p against a mid-swing reference, so both
-* window edges pass the same single-level switch. d32 leaves through a copy of
-* that gate with one input off, which keeps it centred in the window.
-xgw vcc vss c1n c5p wp wn vref ib div32_gate
+* w = open and not close, a NOR of the open latch's n side and the close
+* latch's p side against a mid-swing reference, so both window edges pass the
+* same single-level switch. wp - wn is positive inside the window, and that
+* sign blocks the pump. d32 leaves through a copy of that gate with one input
+* off, and an idle input stage on d32 matches the second one on wp and wn.
+xgw vss c1n c5p wp wn vref elock div32_nor
+xga vss a1n c4p wp wn vref eacq div32_nor
+xrwp vcc wp vss rppd w=1u l=5.56u
+xrwn vcc wn vss rppd w=1u l=5.56u
+xwwp wp vss cparasitic c=4f
+xwwn wn vss cparasitic c=4f
 xgd vcc vss c3n vlow d32p d32n vref ib div32_gate
+xgx vss c3n vlow d32p d32n vref eidle div32_nor
+xnsx eidle vss vss vss sg13_hv_nmos w=4u l=0.45u  $ as the open window switch
 xqr vlow ib er vss npn13G2 Nx=1
 xrr er vss vss rppd w=1u l=19.2u
 xrrh vcc vref vss rppd w=1u l=11.4u  $ 3 k at 50 uA, half the output swing
@@ -90,15 +114,19 @@ xwn qn vss cparasitic c=3f
 
 .subckt div32_gate vcc vss a b op on vref bias
 * op = a nor b at 200 uA, 0.3 V swing
-xqa op a e vss npn13G2 Nx=1
-xqb op b e vss npn13G2 Nx=1
-xqr on vref e vss npn13G2 Nx=1
+xsw vss a b op on vref e div32_nor
 xqt e bias et vss npn13G2 Nx=4
 xrt et vss vss rppd w=1u l=4.59u
 xrp vcc op vss rppd w=1u l=5.56u
 xrn vcc on vss rppd w=1u l=5.56u
 xwp op vss cparasitic c=4f
 xwn on vss cparasitic c=4f
+.ends
+
+.subckt div32_nor vss a b op on vref e
+xqa op a e vss npn13G2 Nx=1
+xqb op b e vss npn13G2 Nx=1
+xqr on vref e vss npn13G2 Nx=1
 .ends
 
 .subckt div32_follower vcc vss ip in op on cur=100u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6. Every fix below is in the design, and no requirement was eased.
+The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6, and the first loop and the changed plan were read again (L1 to L7, C1 to C5). Every fix below is in the design, and no requirement was eased.
 
 A run named here is a bench of ``signoff/addax.toml``. Where the covering run isn't built yet, the entry says so, and the item stands in ``signoff/pending``.
 
@@ -21,22 +21,22 @@ First review
      - Loop gain spread wider than the bandwidth window. With Kvco from 80 to 250 MHz/V and rppd's own spread on R1, crossover ran from 2.5 to 8.1 MHz and the margin fell to 48° at 250 MHz/V and 96 MHz.
      - blocker
      - Sampler gain and gm·R1 are ratios of rppd resistors, Kvco is held to 120 to 220 MHz/V over the lock windows, and the logic picks a 3-bit gm from the locked band. The loop-gain product is budgeted at 1.6:1.
-     - Pending: the ``model`` bench (bandwidth and margin at every corner, both reference ends and both ends of the lock window) is not built. The ring bench prints Kvco at the middle of every band today.
+     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner, worst over 96 and 104 MHz and both ends of the lock window, with the gm table of the register block.
    * - R2
      - Gate-shut budget left out the expected interval. A 96 MHz reference stopping just after an edge gave 52 to 57 ns against 50.
      - blocker
      - ``lor`` asserts four clk cycles after the last synchronised toggle, and ``gate_en`` comes from the same flop: 41.4 ns.
-     - Pending: the logic and the model's gate-shut run are not built.
+     - ``model`` row ``gate_shut`` (the logic in Icarus around the event-driven loop, stop swept over eight instants at 96 and 104 MHz) and the logic bench's case with no false trip.
    * - R3
      - A dead zone built of gate delays spreads about 2:1 over corners (0.51 T fast at 96 MHz, 1.05 T slow at 104 MHz).
      - blocker
      - The dead zone is a window built by the divider from ring edges, 1.5 ring periods wide, and the PFD gates its pump outputs off inside it (see S4).
-     - Project rows ``pfd_deadzone_low`` and ``pfd_deadzone_high`` on the ``pfd`` bench at every corner (-0.80 and +0.70 ring periods at tt, ``make test``). The divider's own window position is checked by its ``div32`` block bench, and its drift at slow and fast is listed as ``div32_window_corners``.
+     - Project rows ``pfd_deadzone_*`` on the ``pfd`` bench for both windows at every corner, and the ``div32`` bench's window edges.
    * - R4
      - Handover deadlock. A sampler null just outside the dead zone beat a weak FLL, ``far`` never cleared and the part ended in ``cal_fail``.
      - blocker
      - The FLL acquires alone, then ``ss_en`` rises. The FLL pump is at least 0.4 mA and stays enabled behind its dead zone, and the transconductor is clamped at ±30 µA.
-     - ``loop`` bench: the FLL and sampler are both enabled, and the first reference edge sits inside the window, 90 to 95 ps from the point where the loop settles (``lock_start`` at every corner). The start at the worst null alignment (``worst_null_start``) and the model's cold start over 16 start phases are pending.
+     - ``loop`` bench started from the acquisition edge farther from the null at every corner, and the logic bench's handover from 16 start phases (see L1).
    * - R5
      - A five-bit bank can't span the corners (at most 1.69:1 against the 1.64:1 needed before extraction).
      - blocker
@@ -51,17 +51,17 @@ First review
      - Relock budget counted only the best path, and leakage rails vtune over a long outage (6.2 µs against 5).
      - major
      - vtune is preset to mid once the gate has shut on ``lor``, and the strong FLL crosses half a span in 1.5 µs.
-     - Pending: the model's relock run is not built.
+     - ``model`` row ``relock``, including an outage that left vtune at a rail.
    * - R8
      - A reference that arrives after power-up ends in ``cal_fail``.
      - major
      - The search starts after 32 qualified toggles, and before the first lock ``lor`` restarts the search.
-     - Pending: the logic bench is not built.
+     - Logic bench cases with the reference starting 10 µs after reset and lost mid-search.
    * - R9
      - In lock the reference toggle lands on the logic clock's edge, so counts of 127 or 129 and metastable outcomes drop a good lock.
      - major
      - The toggle is sampled on the falling clk edge, and counts are accepted within one.
-     - Pending: the logic bench is not built.
+     - Logic bench: the reference phase swept across the sampling edge with random resolution, lock held.
    * - R10
      - Tap spacing under per-instance bipolar mismatch, and dummies missing from the power table.
      - major
@@ -89,22 +89,22 @@ Second review
      - Warm-up can use up the locked band's reach. A lock at -40 °C, 1.8% from the band's middle, has 1.7% left, which 103 ppm/°C of ring drift uses before 125 °C. The reference still toggles, so ``lor`` stays low, and a latched ``lock`` keeps the gate open on an unlocked clock.
      - major
      - In lock, ``far`` or a lost ``ssok`` drops ``lock`` and ``gate_en`` at once and starts a reacquisition, with a new search if needed. The ring's drift at a fixed code must stay inside the reach that the search leaves.
-     - Pending: the logic is not built, and the ring bench does not yet print the drift over temperature.
+     - Logic bench (``far`` in lock, and the ring stepped past its band's reach). The ring's drift over temperature is pending (``ring_drift``).
    * - S2
      - A lock near the dead-zone edge slips a whole ring period with the gate open. With crossings at +0.70 and -0.30 periods, a 20 ps drift of the divider path moves the error past 0.75 and the FLL drives the ring to the other crossing.
      - major
-     - Pending a design choice: widen the window to about ±1.5 ring periods once ``lock`` is high and restore ±0.75 for reacquisition, which needs a control from the logic to the divider's window.
-     - Pending: not built.
+     - The logic raises ``wide`` with ``lock``, which selects the lock window (at least 0.6 T either side) in the divider.
+     - ``pfd_deadzone_lock_*`` and ``settled_lock_edge_*`` rows.
    * - S3
      - When the reference stops, the PFD holds ``dn`` from the next divider edge until ``fcp_en`` drops with ``lor``, 26 ns of 0.4 mA, and the ring loses about half a period before the gate shuts.
      - major
-     - Pending a design choice: while ``lock`` is high, let the FLL pump only after a reference edge, for a width timed by the ring, so a missing edge pumps nothing.
-     - Pending: not built.
+     - The pump is off in lock (``fcp_en`` low) while the PFD keeps watching, and ``lor`` turns both off in every state.
+     - Logic bench: no pumping before ``lor`` at eight stop instants.
    * - S4
      - The ÷4 clock can't time a dead zone of ±0.75 ring periods, because its edges are two ring periods apart, and a fallback to gate delays shrinks the window below one crossing at the fast corner.
      - blocker
      - The divider retimes its last state with latches clocked by ring phases and builds the window from ring edges a quarter period apart. The PFD takes that window as ``win``.
-     - The ``pfd_deadzone`` rows at every corner, and the ``div32`` block bench, which prints the window's edges in ring periods.
+     - The ``pfd_deadzone_*`` rows at every corner, and the ``div32`` block bench, which prints the window's edges.
    * - S5
      - The spine bench could pass the spacing row without mismatch in the ring, buffers and gate, where those add about as much as the spine.
      - major
@@ -115,3 +115,93 @@ Second review
      - major
      - The flow is constrained to the fastest ring ÷16 clock that reset, search or retry can produce at any corner, from the ring bench's highest code frequency with margin.
      - Pending: the flow is not built.
+
+Review of the first loop
+------------------------
+
+The first loop (every block as first-cut transistors, the settling run in CI) was read as a designer would, with the pfd bench logs of a clean-clone CI run, the lock transient and the failure notes. One reviewer who had no part in the design worked the cases by reading and arithmetic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Handover deadlock at the FLL's window edge. The FLL alone leaves the phase at a window edge near ±0.75 T, beyond the sampler's unstable points at ±0.5 T from the null, so the sampler pulls outward, ``far`` stays set and the part ends in ``cal_fail``.
+     - blocker
+     - The divider builds an acquisition window with each edge 0.2 to 0.45 T from the null and a lock window at least 0.6 T away, selected by ``wide``. The pump is off in lock while the PFD keeps watching. The PFD's reference passes a replica of the sampler's clock path, the divider's output gate and its cml2cmos.
+     - ``div32`` bench (both windows, every corner), ``pfd`` rows ``pfd_deadzone_*`` and ``pfd_far_gap_*``, ``window`` rows, and the settling run from the farther acquisition edge with the rows ``settled_acq_edge_*``, ``settled_lock_edge_*`` and ``settled_fll_charge``. The model's cold start runs the handover from 16 start phases in the logic bench.
+   * - L2
+     - The settling run's divider was not fitted, and its start was chosen. The stand-in's d32 left 75 ps away from where the transistor divider's leaves, which centred the null and hid L1.
+     - major
+     - The stand-in is fitted at the corner from the ``div32`` bench's ``fit_*`` figures (d32, both windows, d4 and d16), and the run starts at the acquisition edge farther from the null. The run prints ``divider_fit_error_ps``.
+     - ``loop`` bench at every corner.
+   * - L3
+     - Nothing ran on transistors alone, and the bias took 200 to 500 ns to start.
+     - major
+     - The ten-cycle run (every block, gate, spine and 16 loaded taps) from a supply ramp with ``uic``, with a power-up kick in the bias.
+     - ``transistor_loop`` bench (rows ``transistor_*``, ``spur``, ``power``, ``model_agreement``) and the ``bias_start`` row.
+   * - L4
+     - The sampler was not bootstrapped, so its turn-off followed the input level and the corner.
+     - major
+     - A bootstrapped switch whose gate rides on its input through a boost capacitor during track.
+     - ``sampler`` rows ``sampler_toff_spread`` and ``sampler_clock_delay`` (met at every corner). The gain still spreads 0.195 to 0.324 V/rad, so ``sampler_gain`` and the ``ssok`` window rows at slow stay pending.
+   * - L5
+     - Loop gain outside its budget, because the loop bench ran gm code 3 at every corner.
+     - major
+     - The gm code comes from the table for the picked band in every run, and the table was set from the model bench's corner figures.
+     - ``model`` rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread``, and both loop benches, which print ``gm_code``.
+   * - L6
+     - ``far`` set inside the pump's dead zone, 0.05 to 0.1 T before charge flowed.
+     - major
+     - ``far`` must copy the pump's own base drive. Not fixed: an attempt that copied the idle node failed, because charge starts as a base-switching kick.
+     - ``pfd_far_gap_*`` rows, pending.
+   * - L7
+     - The closed-loop runs exceeded their CPU budget.
+     - major
+     - Small shifters for static controls, KLU, and a settling run that ends once its last 20 reference cycles are settled.
+     - ``.ci/run`` prints each bench's wall time; the figures are in the README.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A replica of the sampler's clock alone leaves the null off centre at slow and fast, because the divider's clock-to-q, output gate and cml2cmos are fixed time.
+     - blocker
+     - The reference to the PFD passes ``refrep`` (a copy of the sampler's clock path and the divider's output gate) and its own cml2cmos.
+     - ``window`` bench (``window_null_offset`` and the edge rows at 3.072, 3.2 and 3.328 GHz) and the settling run's window rows.
+   * - C2
+     - The two stand-in runs overran 20 minutes.
+     - major
+     - Separate benches for the settling and ten-cycle runs, side by side.
+     - ``.ci/run`` prints each bench's wall time.
+   * - C3
+     - ``far`` dropped lock before ``lor`` on every reference stop, and the pump then pulled vtune.
+     - major
+     - ``lor`` takes precedence in every state, and after a drop in lock the pump turns on again only once a reference edge has arrived.
+     - Logic bench: reference stopped in lock at eight instants, with no pumping before ``lor`` and relock within 5 µs.
+   * - C4
+     - A search after a second loss could never start once the ring drifted past its band.
+     - major
+     - The logic searches again if no lock comes within one relock budget after a loss.
+     - Logic bench: the ring stepped past its band's reach while locked.
+   * - C5
+     - The ten-cycle run could not start in lock from ``uic``.
+     - minor
+     - Both filter nodes (and the pump's ammeter node) start at the preset through ``.ic``; the run stops at 40 ns, places the reference on a null and goes on.
+     - ``transistor_loop`` bench, which prints ``free_vs_fit_pct``.
+
+The reviewer also found that the pump's charge on enabling and disabling was not measured. The ``fcp`` bench prints both, held by ``fcp_enable_charge`` and ``fcp_disable_charge``.
