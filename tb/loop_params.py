@@ -1,24 +1,15 @@
 import json
+import sys
+from pathlib import Path
+
+# the model's parameter file is loaded on its own, like events.py in the harness
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+from parameters import first_cut_bands  # noqa: E402
 
 BAND_CODES = 64
 
 # Frequency scale of the band tables against tt, taken from the ring bench's band ends.
 CORNER_SCALE = {"tt": 1.0, "slow": 0.79, "fast": 1.27}
-
-
-def first_cut_bands():
-    low, mid, high = [], [], []
-    for code in range(BAND_CODES):
-        if code <= 33:
-            centre = 4.97e9 * (3.2e9 / 4.97e9) ** (code / 33)
-        else:
-            centre = 3.2e9 * (2.31e9 / 3.2e9) ** ((code - 33) / 30)
-        slope = 190e6 * (centre / 3.2e9) ** 2
-        centre += slope * 0.04
-        low.append(centre - slope * 0.65 * 1.05)
-        mid.append(centre)
-        high.append(centre + slope * 0.65 * 0.95)
-    return low, mid, high
 
 
 def defaults(corner="tt"):
