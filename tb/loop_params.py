@@ -6,8 +6,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from parameters import first_cut_bands  # noqa: E402
 
-BAND_CODES = 64
-
 # Frequency scale of the band tables against tt, taken from the ring bench's band ends.
 CORNER_SCALE = {"tt": 1.0, "slow": 0.79, "fast": 1.27}
 
