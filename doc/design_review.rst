@@ -134,7 +134,7 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
      - Handover deadlock at the FLL's window edge. The FLL alone leaves the phase at a window edge near ±0.75 T, beyond the sampler's unstable points at ±0.5 T from the null, so the sampler pulls outward, ``far`` stays set and the part ends in ``cal_fail``.
      - blocker
      - The divider builds an acquisition window with each edge 0.2 to 0.45 T from the null and a lock window at least 0.6 T away, selected by ``wide``. The pump is off in lock while the PFD keeps watching. The PFD's reference passes a replica of the sampler's clock path, the divider's output gate and its cml2cmos.
-     - ``div32`` bench (both windows, every corner), ``pfd`` rows ``pfd_deadzone_*`` and ``pfd_far_gap_*``, ``window`` rows, and the settling run from the farther acquisition edge with the rows ``settled_acq_edge_*``, ``settled_lock_edge_*`` and ``settled_fll_charge``. The model's cold start runs the handover from 16 start phases in the logic bench.
+     - ``div32`` bench (both windows, every corner), ``pfd`` rows ``pfd_deadzone_*`` and ``pfd_far_gap_*``, ``window`` rows, and the settling run from the farther acquisition edge with the rows ``settled_acq_edge_*``, ``settled_lock_edge_*`` and ``settled_fll_charge``. The logic bench runs the handover from 16 start phases. Not closed: at tt and slow the acquisition window does not reach the PFD's gates in the loop (note pfd-acquisition-window-swallowed), so the settled window rows stay pending.
    * - L2
      - The settling run's divider was not fitted, and its start was chosen. The stand-in's d32 left 75 ps away from where the transistor divider's leaves, which centred the null and hid L1.
      - major
@@ -144,7 +144,7 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
      - Nothing ran on transistors alone, and the bias took 200 to 500 ns to start.
      - major
      - The ten-cycle run (every block, gate, spine and 16 loaded taps) from a supply ramp with ``uic``, with a power-up kick in the bias.
-     - ``transistor_loop`` bench (rows ``transistor_*``, ``spur``, ``power``, ``model_agreement``) and the ``bias_start`` row.
+     - ``transistor_loop`` bench (rows ``transistor_*``, ``spur``, ``power``, ``model_agreement``) and the ``bias_start`` row (met at every corner). The ten-cycle run powers up and places its reference at every corner but gives no figures yet (note loop-ten-cycle-run-start), so its rows stay pending.
    * - L4
      - The sampler was not bootstrapped, so its turn-off followed the input level and the corner.
      - major
@@ -201,7 +201,7 @@ Review of the changed plan
    * - C5
      - The ten-cycle run could not start in lock from ``uic``.
      - minor
-     - Both filter nodes (and the pump's ammeter node) start at the preset through ``.ic``; the run stops at 40 ns, places the reference on a null and goes on.
-     - ``transistor_loop`` bench, which prints ``free_vs_fit_pct``.
+     - The filter's C1 node starts at the preset through ``.ic`` (an initial condition on vtune itself forward-biases the pump's preset pmos and stops the first step); the run stops at 40 ns, places the reference on a null and goes on.
+     - ``transistor_loop`` bench, which prints ``free_vs_fit_pct``. Not closed: the initial condition on C1 must sit on the capacitor's internal node (note loop-ten-cycle-run-start).
 
 The reviewer also found that the pump's charge on enabling and disabling was not measured. The ``fcp`` bench prints both, held by ``fcp_enable_charge`` and ``fcp_disable_charge``.
