@@ -1,45 +1,70 @@
 # Addax
 
-Addax is the 3.2 GHz eight-phase receive clock of a four-lane 12.8 Gb/s serial receiver on IHP SG13G2. It is a sub-sampling PLL. A bootstrapped sampler takes the ring's phase directly at every 100 MHz reference edge, so no divider sits in the locked loop. A divide-by-32 frequency-locked helper brings the ring within reach of the sampler and then stands back behind a dead zone counted in ring periods. A four-stage differential HBT ring with a 6-bit switched-capacitor band bank gives eight phases, and a CML spine with a runt-free gate carries them to four lane taps.
+Addax is the 3.2 GHz eight-phase receive clock of a four-lane 12.8 Gb/s serial receiver on IHP SG13G2. It is a sub-sampling PLL. A bootstrapped sampler takes the ring's phase directly at every 100 MHz reference edge, so no divider sits in the locked loop. A divide-by-32 frequency-locked helper brings the ring within reach of the sampler and then stands back behind a dead zone built by the divider from ring edges: a narrow acquisition window during the handover, and a wide lock window once `lock` rises, when the helper's pump is off. A four-stage differential HBT ring with a 6-bit switched-capacitor band bank gives eight phases, and a CML spine with a runt-free gate carries them to four lane taps. Logic clocked by the ring divided by 16 runs the start-up, band search, handover, loss-of-reference and lock detection, and opens the gate only when the loop is good.
 
 ```
- ref ─┬─► sampler ─► sstx ─(pulse)─┐            ┌──► phbuf ×4 ─► gate ─► spine ─► taps (4 lanes × 8 phases)
-      │      ▲          ▲          ▼            │        │
-      │      │       pulser ◄── div32 d4        │        └─► div32 ─┬─ d32, window ─► cml2cmos ─► pfd ─► fcp ─┐
-      │      └─ phase 0 (isolation output) ─ ring ◄── vtune ◄── lf ◄────────────────────────────────────────┘
-      │                                        ▲ band[5:0]                  └─ d16 ─► cml2cmos ─► clk_logic
+ ref ─┬─► lvlup ─► sampler ─► sstx ─(pulse)─┐            ┌──► phbuf ×4 ─► gate ─► spine ─► taps (4 lanes × 8 phases)
+      │               ▲          ▲          ▼            │        │
+      │               │       pulser ◄── div32 d4        │        └─► div32 ─┬─ d32, window ─► cml2cmos ─► pfd ─► fcp ─┐
+      │               └─ phase 0 (isolation output) ─ ring ◄── vtune ◄── lf ◄───────────────────────▲─────────────────┘
+      ├─► lvlup ─► refrep ─► cml2cmos ─► pfd (replica of the sampler's clock and the divider's output path)
+      │                                         ▲ band[5:0]                  └─ d16 ─► cml2cmos ─► clk_logic
       └──────────────────────────────► logic (clk_logic): sequencer, band search, handover, LOR, lock, registers
  bias (bandgap) ─► one 50 µA reference to every block
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`. `cells/addax_core.spice` (the loop) and `cells/addax.spice` (loop, gate and spine) connect them.
+Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`. `cells/addax_core.spice` (the loop) and `cells/addax.spice` (loop, gate and spine) connect them. The logic is SystemVerilog in `rtl/`, with its bench in `tb/`, and the loop model is the Python package `model/`.
+
+| Part | View | Status |
+|---|---|---|
+| Analog blocks (`cells/`) | schematic with estimated wire loads | every block on transistors; nothing drawn yet |
+| Logic (`rtl/`) | RTL, Icarus | self-checking bench around the model's event-driven loop, reset test; the OpenROAD flow is not written yet |
+| Loop model (`model/`) | Python | time-invariant and sampled loops, folded plateau, jitter by source, phase step, gm table |
+| Closed loop | schematic | settling run (fitted ring and divider) and ten-cycle run on transistors alone, both in CI |
 
 ## Results
 
-This is a first cut. Every block is transistors on the kit, simulated as schematic with estimated wire loads, and nothing is drawn yet. The closed loop in CI is the settling run that the specification allows where the loop on transistors alone takes too long: the ring and the divider are replaced by stand-ins fitted to the ring at the same corner (a band search and a quadratic fit of frequency against vtune, measured on the transistor ring loaded by the real phase buffers), and every other block of the loop is transistors. The loop on transistors alone, gate, spine and taps included (1,937 devices), does not yet reach an operating point in ngspice and would take about 90 minutes a corner, so it is on the pending list.
+Every figure is from the clean-clone CI run of this change (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
-All figures are schematic with estimated wire loads, from `signoff run` on a clean clone of this project (CI's `make test`), at the three corners of the locked limits.
-
-| Row | Limit | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Run, view |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.0 | 2.312 | 1.830 | 2.866 | ring bench, transistors |
-| band_high (GHz) | at least 3.4 | 4.969 | 3.738 | 6.324 | ring bench, transistors |
-| band_overlap (%) | at least 2 | 5.50 | 4.79 | 5.86 | ring bench, transistors |
-| lock_start (ps) | at least 20 | 93.8 | 95.2 | 90.6 | loop bench, settling run |
-| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 32.0002 | 32.0003 | 32.0000 | loop bench, settling run |
-| lock_wander_tt, lock_wander (ps) | at most 1 | 0.862 | 1.266 (unmet) | 0.066 | loop bench, settling run |
-| settle (ns) | stretch, no limit | 360 | 400 | 290 | loop bench, settling run |
-| pfd_deadzone_low (ring periods, project row) | -0.85 to -0.65 | -0.805 | -0.851 (unmet) | -0.747 | pfd bench, transistors |
-| pfd_deadzone_high (ring periods, project row) | 0.65 to 0.85 | 0.701 | 0.651 | 0.701 | pfd bench, transistors |
+| band_low (GHz) | at most 3.0 | 2.312 | 1.830 | 2.866 | ring bench, schematic |
+| band_high (GHz) | at least 3.4 | 4.969 | 3.738 | 6.324 | ring bench, schematic |
+| band_overlap (%) | at least 2 | 5.50 | 4.79 | 5.86 | ring bench, schematic |
+| loop_bandwidth (MHz) | 3 to 6 | 3.65 | 3.29 | 3.68 | model bench, model (sampled form, worst lock point) |
+| phase_margin (deg) | at least 55 | 60.7 | 60.0 | 59.0 | model bench, model |
+| loop_gain_spread (project row) | at most 1.6 | 1.37 | 1.52 | 1.27 | model bench, model |
+| cold_start (µs) | at most 20 | 12.8 | 12.0 | 11.6 | model bench, logic RTL around the model's event loop |
+| gate_shut (ns) | at most 50 | 23.4 | 23.4 | 23.4 | model bench, logic RTL around the model's event loop |
+| relock (µs) | at most 5 | 4.64 | 3.90 | 4.01 | model bench, logic RTL around the model's event loop |
+| jitter (ps, estimate) | at most 6 (4.5 stretch) | 2.19 | 3.11 | 2.04 | model bench, model from device noise |
+| lock_start (ps) | at least 20 | 142.7 | | | loop bench, settling run (fitted ring and divider) |
+| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 31.9998 | | | loop bench, settling run |
+| lock_wander_tt, lock_wander (ps) | at most 1 | 1.03 (unmet) | | | loop bench, settling run |
+| settled_fll_charge (fC, project row) | at most 1 | 0.03 | | | loop bench, settling run |
+| transistor_start, _count, _correction, spur, power, model_agreement | see the limits file | no figure | no figure | no figure | transistor_loop bench, schematic |
+| bias_start (ns, project row) | at most 20 | 4.5 | 6.0 | 3.7 | bias bench, schematic |
+| fcp_enable_charge, fcp_disable_charge (fC) | -10 to 10 | 2.2, -1.2 | 3.5, -0.7 | 0.4, -2.3 | fcp bench, schematic |
+| sampler_gain (V/rad, project row) | 0.215 to 0.29 | 0.252 | 0.195 (unmet) | 0.324 (unmet) | sampler bench, schematic |
+| sampler_toff_spread (ps) | at most 5 | 3.1 | 3.9 | 3.8 | sampler bench, schematic |
+| window_null_offset (ring periods) | at most 0.1 | 0.015 | 0.035 | 0.058 | window bench, schematic |
+| window_acq_edge_min (ring periods) | at least 0.2 | 0.282 | 0.195 (unmet) | 0.225 | window bench, schematic |
+| logic_bench failures, checks, cal_fail cases | 0, at least 20, at least 1 | 0, 274, 2 | | | logic bench, RTL in Icarus |
+| logic_reset unknown outputs | 0 | 0 of 20 | | | reset test, RTL in Icarus |
 
-The settling run picks band 33 at tt, 12 at slow and 55 at fast, and the loop settles with vtune at 1.21, 1.26 and 1.36 V. The ring's Kvco at the picked band is 191, 188 and 181 MHz/V. A settling run takes 35 to 50 minutes a corner on one core (2261, 2086 and 3014 s), and the ring bench 4.5 to 6 minutes. The rows of the model, the logic, the gate and spine benches, spur and power are not measured yet.
+The settling-run figures at slow and fast, the pfd bench's dead-zone and far rows and every other row are in the run's `build/signoff/addax/spec/table.md`. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main open points are:
 
-Every row of the specification that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The plots in `doc/plots` are drawn by `doc/plots/make_plots.py` (`make plots`) from the tt runs of the ring and loop benches.
+- The acquisition window (±0.3 ring periods) does not reach the PFD's gates in the loop at tt and slow, because the PFD narrows its window by four inverter delays. The settling run therefore places its start on the window at the cml2cmos output and gives no window figures at the gates.
+- The ten-cycle run on transistors alone powers the whole deck up and places its reference, but gives no figures yet, because the filter's C1 starts empty (its initial condition must sit on the capacitor's internal node).
+- The sampler's gain still spreads from 0.195 to 0.324 V/rad over the corners, and its ssok window never falls at slow.
+
+The plots in `doc/plots` are drawn by `make plots` from the tt runs of the last `make test`, here the CI run named above.
 
 | Plot | What it shows |
 |---|---|
 | `doc/plots/ring_tuning_tt.png` | All 64 bands against vtune at tt, ring loaded by the phase buffers (schematic) |
-| `doc/plots/lock_transient_tt.png` | Reference-to-ring timing and vtune at each reference edge, settling run at tt |
+| `doc/plots/lock_transient_tt.png` | Reference-to-ring timing and vtune at each reference edge, settling run at tt. The FLL moves vtune by about 45 mV in the first 60 ns, because at tt no window reaches the PFD's gates |
+| `doc/plots/phase_noise_tt.png` | Phase noise by source at tt, model from device-noise estimates (model bench) |
 
 ## Use
 
@@ -50,10 +75,10 @@ Two commands on a fresh machine:
 | `make lock` | The main job: the closed loop at the typical corner, as the settling run (fitted ring and divider, every other loop block on transistors), with its figures (`build/runs/lock_tt`) |
 | `make test` | What CI runs: the pytest tests, `signoff run` on `signoff/addax.toml` at every corner, each bench's wall time, and the pending list |
 
-`make lock` exits non-zero while rows at tt are still open (the model's, spur and power), as `signoff sim` does. `make test` took 47 minutes on 8 cores on a clean clone, over the 30 minutes that CI aims at, because each corner's settling run takes 34 to 50 minutes. `make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, and `make plots` redraws the figures in `doc/plots` from the tt runs of the last `make test`.
+`make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, `make crossings` each block's shortest bench at the specification's crossings (outside CI, recorded in `doc/crossings.md`), and `make plots` redraws the figures in `doc/plots`.
 
 ## Tools
 
 The project needs the machine's `signoff` command, the project's sign-off. It judges every row of `signoff/addax.limits.toml` (the locked limits) through `signoff/addax.toml`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-It also needs ngspice with the kit's OSDI models, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy, Matplotlib and pytest, which `make venv` installs from PyPI into `.venv`. SciPy, which the specification names for the model, is served and will be installed with the model.
+It also needs ngspice with the kit's OSDI models, the IHP SG13G2 PDK under `PDK_ROOT`, and Python 3 with NumPy, SciPy, Matplotlib, pytest and cocotb, which `make venv` installs from PyPI into `.venv`, and Icarus Verilog for the logic bench, which `.ci/run` installs.
