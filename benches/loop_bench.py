@@ -393,13 +393,18 @@ def lock_figures(ring, ref):
     if offset.size < LAST + 2:
         raise BenchError(f"only {offset.size} reference edges inside the run")
     final = float(np.mean(offset[-LAST:]))
-    return {
+    figures = {
         "start_err_ps": abs(offset[0] - final) * 1e12,
         "cycles_per_ref": waves.cycles_per_ref(ring, ref, LAST),
         "wander_ps": waves.wander(offset, LAST) * 1e12,
-        "settle_ns": (waves.settle_time(at, offset, final, SETTLE_TOLERANCE) - at[0]) * 1e9,
         "lock_offset_ps": final * 1e12,
-    }, at, offset
+    }
+    # A run that ends unsettled has no settling time, and still gives its other figures.
+    try:
+        figures["settle_ns"] = (waves.settle_time(at, offset, final, SETTLE_TOLERANCE) - at[0]) * 1e9
+    except waves.MeasureError as error:
+        print(f"settle_ns not measured: {error}", file=sys.stderr)
+    return figures, at, offset
 
 
 def window_edges(ref_delayed, opens, closes):
