@@ -534,7 +534,7 @@ def run_until_settled(setup, deck, saves, first_edge, stop):
     try:
         moment = first_edge + (LAST + 2.6) / REF_HZ
         session.command(f"set num_threads=1\nset filetype=binary\nsave {saved}\nstop when time > {moment:.6e}\n"
-                        f"tran 6p {stop + (WIDE_CYCLES + 1) / REF_HZ:.6e} 0 6p")
+                        f"tran 6p {stop + (CHECK_CYCLES + WIDE_CYCLES + 2) / REF_HZ:.6e} 0 6p")
         while True:
             session.command(f"write loop.raw {saved}")
             data = waves.read_raw(setup.folder / "loop.raw")
@@ -579,10 +579,10 @@ def settling_figures(data, setup, wide_at):
     refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2, edge="rise")
     acquisition = refd[(refd > judged[-LAST - 1]) & (refd < wide_at)]
     locked = refd[refd > wide_at + 1 / REF_HZ]
-    if acquisition.size < LAST - 1 or locked.size == 0:
-        raise BenchError(f"{acquisition.size} delayed reference edges in the judged cycles, {locked.size} with the lock window")
     edges = {}
     try:
+        if acquisition.size < LAST - 1 or locked.size == 0:
+            raise BenchError(f"{acquisition.size} delayed reference edges in the judged cycles, {locked.size} with the lock window")
         opens, closes, at_gates = window_pulses(data, setup)
         if not at_gates:
             raise BenchError("no window reaches the PFD's gates")
