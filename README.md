@@ -38,10 +38,10 @@ Every figure is from the clean-clone CI run of this change (`.ci/run`, `signoff 
 | gate_shut (ns) | at most 50 | 23.4 | 23.4 | 23.4 | model bench, logic RTL around the model's event loop |
 | relock (µs) | at most 5 | 4.64 | 3.90 | 4.01 | model bench, logic RTL around the model's event loop |
 | jitter (ps, estimate) | at most 6 (4.5 stretch) | 2.19 | 3.11 | 2.04 | model bench, model from device noise |
-| lock_start (ps) | at least 20 | 142.7 | | | loop bench, settling run (fitted ring and divider) |
-| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 31.9998 | | | loop bench, settling run |
-| lock_wander_tt, lock_wander (ps) | at most 1 | 1.03 (unmet) | | | loop bench, settling run |
-| settled_fll_charge (fC, project row) | at most 1 | 0.03 | | | loop bench, settling run |
+| lock_start (ps) | at least 20 | 142.7 | 179.9 | | loop bench, settling run (fitted ring and divider) |
+| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 31.9998 | 31.9997 | | loop bench, settling run |
+| lock_wander_tt, lock_wander (ps) | at most 1 | 1.03 (unmet) | 1.70 (unmet) | | loop bench, settling run |
+| settled_fll_charge (fC, project row) | at most 1 | 0.03 | 0.22 | | loop bench, settling run |
 | transistor_start, _count, _correction, spur, power, model_agreement | see the limits file | no figure | no figure | no figure | transistor_loop bench, schematic |
 | bias_start (ns, project row) | at most 20 | 4.5 | 6.0 | 3.7 | bias bench, schematic |
 | fcp_enable_charge, fcp_disable_charge (fC) | -10 to 10 | 2.2, -1.2 | 3.5, -0.7 | 0.4, -2.3 | fcp bench, schematic |
@@ -52,7 +52,7 @@ Every figure is from the clean-clone CI run of this change (`.ci/run`, `signoff 
 | logic_bench failures, checks, cal_fail cases | 0, at least 20, at least 1 | 0, 274, 2 | | | logic bench, RTL in Icarus |
 | logic_reset unknown outputs | 0 | 0 of 20 | | | reset test, RTL in Icarus |
 
-The settling-run figures at slow and fast, the pfd bench's dead-zone and far rows and every other row are in the run's `build/signoff/addax/spec/table.md`. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main open points are:
+The settling run at slow ended at its longest (0.6 µs) still drifting, and in the CI run it then stopped before its lock-window cycles, so its slow figures here were worked out afterwards from that run's waveforms with the bench's own functions; the fix to its run length landed after that run. The settling-run figures at fast, the pfd bench's dead-zone and far rows and every other row are in the run's `build/signoff/addax/spec/table.md`. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main open points are:
 
 - The acquisition window (±0.3 ring periods) does not reach the PFD's gates in the loop at tt and slow, because the PFD narrows its window by four inverter delays. The settling run therefore places its start on the window at the cml2cmos output and gives no window figures at the gates.
 - The ten-cycle run on transistors alone powers the whole deck up and places its reference, but gives no figures yet, because the filter's C1 starts empty (its initial condition must sit on the capacitor's internal node).
