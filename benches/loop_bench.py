@@ -658,22 +658,23 @@ def transistor_run(setup):
     core_netlist(setup)
     probe = probes(setup)
     saves = " ".join(save_names(setup))
-    stop = PLACE + 3e-9 + (TEN + 0.6) / REF_HZ * 1.01
+    longest = PLACE + 3e-9 + (TEN + 2) / REF_HZ * 1.02
 
     session = Session(transistor_deck(setup, band, gm_code, vtune, point.c2_f / point.c1_f), setup.folder, "transistor")
     try:
         session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
-                        f"tran 6p {stop:.6e} 0 6p uic")
+                        f"tran 6p {longest:.6e} 0 6p uic")
         session.command(f"write pre.raw {saves}")
         data = waves.read_raw(setup.folder / "pre.raw")
         placed = place_reference(data, setup, sample_delay, fit)
         on = max(placed["first_edge"] - 2e-9, PLACE + 0.2e-9)
         period = 1e-9 / placed["ref_mhz"] * 1e3
+        stop = placed["first_edge"] + (TEN + 0.6) * period
         session.command("\n".join([
             f"alter @vref[pulse] = [ 0 {setup.vdd} {placed['first_edge']:.6e} 50p 50p {0.5 * period - 50e-12:.4e} {period:.6e} ]",
             f"alter @vlogic_ss_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
             f"alter @vlogic_pfd_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
-            "delete all", "resume"]))
+            f"delete all\nstop when time > {stop:.6e}", "resume"]))
         session.command(f"write loop.raw {saves}")
     finally:
         session.close()
@@ -762,9 +763,13 @@ def ten_cycle_figures(data, setup, sample_delay):
         print(f"window figures not measured: {error}", file=sys.stderr)
 
     start, stop = ref[TEN - SPUR_CYCLES], ref[TEN]
-    first = int(np.searchsorted(ring, start))
-    whole = ring[first:first + SPUR_CYCLES * RATIO + 1]
+    whole = ring[(ring >= start) & (ring <= stop)]
     ref_hz = TEN / (ref[TEN] - ref[0])
+    try:
+        spur = {"spur_dbc": waves.spur_dbc(whole, ref_hz, harmonics=3, trend=2)}
+    except waves.MeasureError as error:
+        spur = {}
+        print(f"spur not measured: {error}", file=sys.stderr)
     power = sum(waves.mean_power(time_axis, volts, data[f"i({name})"], start, stop)
                 for name, volts in (("vcc", setup.vcc), ("vdd", setup.vdd)))
     with open(setup.folder / "errors.csv", "w") as table:
@@ -774,8 +779,7 @@ def ten_cycle_figures(data, setup, sample_delay):
     return {
         "start_err_ps": abs(errors[0]) * 1e12, "end_err_ps": abs(errors[-1]) * 1e12,
         "cycles_per_ref": float(span[1] - span[0]) / TEN, "correction": correction(errors),
-        **edges,
-        "spur_dbc": waves.spur_dbc(whole, ref_hz, harmonics=3, trend=2),
+        **edges, **spur,
         "power_mw": power * 1e3,
     }, errors
 
