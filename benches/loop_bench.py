@@ -643,7 +643,10 @@ def transistor_deck(setup, band, gm_code, vtune, share):
               f"far ssok clk_logic {taps} addax"]
     lines += [f"xlane{lane}_{phase} vcc 0 t{lane}_{phase}p t{lane}_{phase}n lane_load" for lane in range(4) for phase in range(4)]
     lines += [f"ikick 0 xdut.xcore.r0p pwl(0 0 {KICK:.3e} 0 {KICK + 10e-12:.4e} 200u {KICK + 40e-12:.4e} 200u {KICK + 50e-12:.4e} 0)"]
-    lines += [f".ic v(xdut.xcore.xlf.z)={vtune * (1 + share):.5f}", ".options method=trap reltol=1e-3 klu", ".end"]
+    # The kit's cap_cmim holds its charge behind a 55 mohm series resistor, on its internal node 1.
+    preset = vtune * (1 + share)
+    lines += [f".ic v(xdut.xcore.xlf.z)={preset:.5f} v(xdut.xcore.xlf.xc1.1)={preset:.5f}",
+              ".options method=trap reltol=1e-3 klu", ".end"]
     return "\n".join(lines) + "\n"
 
 
