@@ -152,6 +152,9 @@ print restart_us
 * As in the whole transistor deck, vcc and en ramp from zero in 2 ns and the transient starts
 * without an operating point. An output counts as started from the last moment it sat below 90%
 * of its operating point, and one still below at the end of the window fails the figure.
+* An output counts as settled from the last moment after 20 ns that it sat more than 1e-4 away
+* from its own value at 250 ns. Trap integration leaves a 70 ppm alternation from one time point
+* to the next in these currents, so the settling check runs on the mean of neighbouring points.
 alter @vcc[pwl] = [ 0 0 2n $supply ]
 alter @ven[pwl] = [ 0 0 2n $supply ]
 tran 6p 250n 0 6p uic
@@ -159,14 +162,25 @@ let n_end = length(time) - 1
 let t_start = 0
 let started = 1
 let level_err = 0
+let t_settle = 20n
+let n_tail = 0
+let t_pair = time[1,n_end]
+let in_tail = t_pair ge 20n
 let k = 0
 foreach pin ring buf0 buf1 buf2 buf3 div c2c0 c2c1 c2c2 ss tx pul cp gate spine
+  unlet ratio
+  unlet drift
   let ratio = i(vs_$pin)/op1.i_all[k]
   let t_start = max(t_start, vecmax(time*(ratio lt 0.9)))
   let started = started*(ratio[n_end] ge 0.9)
   let level_err = max(level_err, abs(ratio[n_end] - 1))
+  let pair = (ratio[0,n_end-1] + ratio[1,n_end])/2
+  let drift = abs(pair/pair[n_end-1] - 1)
+  let t_settle = max(t_settle, vecmax(t_pair*in_tail*(drift gt 1e-4)))
+  let n_tail = n_tail + (length(drift) eq n_end)
   let k = k + 1
 end
+let tail_seen = started*(n_tail eq 15)*(time[n_end] ge 249n)
 let vbg_ratio = v(vbg)/op1.vbg_v
 let vbg_started = vbg_ratio[n_end] ge 0.9
 if started
@@ -175,6 +189,12 @@ if started
   print start_ns start_level_pct
 else
   echo "start-up: an output is still below 90% at the end of the window"
+end
+if tail_seen
+  let settle_ns = t_settle*1e9
+  print settle_ns
+else
+  echo "start-up: settling not measured, because an output never started or the run ended early"
 end
 if vbg_started
   let vbg_start_ns = vecmax(time*(vbg_ratio lt 0.9))*1e9

@@ -27,7 +27,7 @@ FIT_TUNES = [0.6, 0.95, 1.25, 1.55, 1.9]
 STOP = 0.6e-6             # the settling run's longest, if it never settles
 CHECK_CYCLES = 5          # reference cycles between the settling run's checks
 WIDE_CYCLES = 3           # reference cycles with the lock window after the judged ones
-SETTLE_TOLERANCE = 1e-12
+SETTLE_TOLERANCE = 0.5e-12   # half the wander row, so a run that stops settled meets it
 START_MARGIN = 0.03       # ring periods inside the farther acquisition edge
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)")
 
@@ -46,8 +46,9 @@ DIVIDER_FIGURES = ["fit_d32_ps", "fit_wopen_acq_ps", "fit_wclose_acq_ps", "fit_w
 # ten-cycle run on transistors alone
 RAMP = 2e-9
 KICK = 22e-9              # the bias is up by 20 ns
-PROBE_EDGE = 34e-9        # single reference edge that times the sampler's clock and the PFD's reference path
-PLACE = 40e-9             # the run stops here while the first reference edge is placed
+PLACE = 100e-9            # the run stops here while the first reference edge is placed; the bias
+                          # currents are within 0.5% of their final level by then (bias, supply ramp at tt)
+PROBE_EDGE = PLACE - 8e-9 # single reference edge that times the sampler's clock and the PFD's reference path
 TEN = 10
 START_ERROR = 0.1         # ring periods between the first sampling instant and its null
 SPUR_CYCLES = 5
@@ -720,12 +721,12 @@ def place_reference(data, setup, sample_delay, fit):
         raise BenchError(f"the ring gave {falling.size} falling crossings before {PLACE * 1e9:.0f} ns")
     ring_period = float(np.mean(np.diff(falling[-9:])))
     opens, closes, at_gates = window_pulses(data, setup, KICK + 5e-9)
-    closes = closes[closes > opens[0]]
+    opens = opens[opens < closes[-1]]
     if not at_gates:
         print("no window reaches the PFD's gates; the reference is placed on the cml2cmos output's window", file=sys.stderr)
 
-    # The window repeats every 32 ring periods; the one after PLACE carries the start.
-    centre = 0.5 * (opens[0] + closes[0])
+    # The window repeats every 32 ring periods; the last whole one before PLACE is carried on to the start.
+    centre = 0.5 * (opens[-1] + closes[-1])
     centre += math.ceil((PLACE + 3e-9 - centre) / (RATIO * ring_period)) * RATIO * ring_period
     reach = np.arange(1, int((centre + 2e-9 - falling[-1]) / ring_period) + 2)
     future = falling[-1] + reach * ring_period
