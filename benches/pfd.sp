@@ -48,11 +48,18 @@ rfen fenx fcp_en 50
 
 .options method=trap reltol=1e-4
 
+* Both edge stages start in reset. Their keepers are symmetric, so the
+* operating point would otherwise settle with upb and dnb at mid-rail and
+* both pump inputs on, and the pump's mirror would still carry that
+* charge into the first judged cycles.
+.ic v(xpfd.upb)={vdd} v(xpfd.dnb)={vdd}
+
 .control
 set num_threads=1
 set noaskquit
 let tring = 312.5p
 let tcyc = 10n
+let tedge = 5n
 let vhalf = 0.6
 let thr = 1
 let ncoarse = 8
@@ -91,11 +98,24 @@ let found = vector(4)
 let qedge = vector(4)
 let fedge = vector(4)
 let from = 0
+let kin = 0
+let kout = 0
 let npts = 0
 let st = 0
 let sp = 0
 let pass = 0
 let q1t = vector(2)
+let gwopen = vector(2)
+let gwclose = vector(2)
+let gwopen[0] = -0.287
+let gwclose[0] = 0.308
+let gwopen[1] = -0.753
+let gwclose[1] = 0.749
+set gopens = ( gate_acq_lo_t gate_lock_lo_t )
+set gcloses = ( gate_acq_hi_t gate_lock_hi_t )
+let vh = 0
+let lo = 0
+let hi = 0
 
 * EDGE SWEEPS
 * Each edge is swept outward from inside the dead zone, so no earlier pulse
@@ -103,7 +123,9 @@ let q1t = vector(2)
 * pass finds the step in which charge and far appear, and a fine pass walks
 * through that step. The charge edge is interpolated where the charge per
 * cycle first exceeds 1 fC, and far's edge is halfway between the last cycle
-* without it and the first with it.
+* without it and the first with it. The fine pass runs from the coarse point
+* before the first edge through the coarse point after the last, so it
+* crosses both.
 let r = 0
 while r < 4
   let pass = 0
@@ -165,10 +187,13 @@ while r < 4
         let qedge[r] = offs[kq-1]+(thr-qa)*(offs[kq]-offs[kq-1])/(qb-qa)
         let fedge[r] = (offs[kf-1]+offs[kf])/2
         let kin = kq
+        let kout = kf
         if kf < kq
           let kin = kf
+          let kout = kq
         end
         let st = offs[kin-1]
+        let nfine = 10*(kout-kin+1)+1
       else
         let pass = 1
       end
@@ -202,6 +227,50 @@ while r < 4
     print $dzname $fgname
   else
     echo "pfd: no charge or far edge in the $name sweep"
+  end
+  let r = r+1
+end
+
+* WINDOW AT THE GATES
+* ref on div, and the window as the dn gate sees it (wind) against refd, in
+* the third cycle. A crossing outside that cycle counts as not found.
+let r = 0
+while r < 2
+  let rr = r+1
+  set goname = $gopens[$&rr]
+  set gcname = $gcloses[$&rr]
+  let wo = gwopen[r]
+  let wc = gwclose[r]
+  alterparam wopen = $&wo
+  alterparam wclose = $&wc
+  alterparam start = 0
+  alterparam step = 0
+  reset
+  tran 1p 30n 0 10p
+  let vh = v(vddp)[0]/2
+  let lo = 2*tcyc+tedge-1.5n
+  let hi = 2*tcyc+tedge+1.5n
+  let trefd = 0
+  let topen = 0
+  let tclose = 0
+  meas tran trefd when v(xpfd.refd)=$&vh rise=3
+  meas tran topen when v(xpfd.wind)=$&vh rise=3
+  meas tran tclose when v(xpfd.wind)=$&vh fall=3
+  if trefd > lo & trefd < hi
+    if topen > lo & topen < hi
+      let $goname = (topen-trefd)/tring
+      print $goname
+    else
+      echo "pfd: no window opening at the gates in the $goname run"
+    end
+    if tclose > lo & tclose < hi
+      let $gcname = (tclose-trefd)/tring
+      print $gcname
+    else
+      echo "pfd: no window closing at the gates in the $gcname run"
+    end
+  else
+    echo "pfd: no refd edge in the $goname run"
   end
   let r = r+1
 end

@@ -10,4 +10,4 @@ The PFD opens its window only once a copy of `win` through four inverters is als
 
 ## Fix
 
-Not fixed. Passing `win` through two plain gates let the window reach the gates in the loop, but the pfd bench then found no charge edge on the up side at any corner: the gated up pulses became too short for the pump's slower up mirror to deliver charge (q_up_at_1t_fc about 0 against 73 fC). The PFD was put back. The fix has to move the narrowing onto the window's edges that the pump needs, or open the acquisition window earlier in div32 so that it survives the narrowing. Until then the loop benches place their start on the window at the cml2cmos output and print no window figures at the gates, and the settling rows on the window stay pending.
+The AND is gone. `win` now passes two inverters, the same as ref and div, so `wind` carries the window's own edges. With the loop's `win` waveform from the tt transistor run (reproduction deck /work/runs/pfdhelper/w.sp, the cells of /work/runs/me/transistor_loop_tt with the new pfd), `wind` rises to 1.24 V and stays above vdd/2 for 180 ps, against 175 ps at the input. The stretch that the pump's lost pulses need was moved from the window onto the pulses, as described in pfd-acquisition-edges-from-gate-delays.md. The pfd bench at tt (run /work/runs/pfdhelper/pfd_tt) places `wind` at -0.274 and +0.360 ring periods from refd with the acquisition window, and at -0.740 and +0.792 with the lock window.
