@@ -46,8 +46,8 @@ DIVIDER_FIGURES = ["fit_d32_ps", "fit_wopen_acq_ps", "fit_wclose_acq_ps", "fit_w
 # ten-cycle run on transistors alone
 RAMP = 2e-9
 KICK = 22e-9              # the bias is up by 20 ns
-PLACE = 100e-9            # the run stops here while the first reference edge is placed; the bias
-                          # currents are within 0.5% of their final level by then (bias, supply ramp at tt)
+PLACE = 120e-9            # the run stops here while the first reference edge is placed, after the
+                          # bias has settled within 1e-4 (row bias_settle)
 PROBE_EDGE = PLACE - 8e-9 # single reference edge that times the sampler's clock and the PFD's reference path
 TEN = 10
 START_ERROR = 0.1         # ring periods between the first sampling instant and its null

@@ -1,7 +1,7 @@
 .subckt bias vcc vss en vbg ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_div ib_c2c0 ib_c2c1 ib_c2c2 ib_ss ib_tx ib_pul ib_cp ib_gate ib_spine
 
 * BROKAW CORE
-* q1 is four emitters at the centre of a 6 x 6 array and q2 the 32 around them, 1 uA an emitter.
+* q1 is four emitters at the centre of a 6 x 6 array and q2 the 32 around them, 4 uA an emitter of q1.
 * Every emitter is its own instance because the kit draws the area of each one alone (10% sigma),
 * and with one emitter for q1 the mismatch moved vbg by 1.6% sigma.
 xq1a c1 core e1 vss npn13G2 Nx=1
@@ -40,20 +40,23 @@ xq2_28 pref core e2 vss npn13G2 Nx=1
 xq2_29 pref core e2 vss npn13G2 Nx=1
 xq2_30 pref core e2 vss npn13G2 Nx=1
 xq2_31 pref core e2 vss npn13G2 Nx=1
-xr2 e2 e1 vss rppd w=1u l=52u          ; VT ln8 over 13.4k sets 4 uA a side
-xr1 e1 vss vss rppd w=1u l=178u        ; ratio to r2 trimmed for the flattest core voltage over temperature
+xr2 e2 e1 vss rppd w=1u l=13u          ; VT ln8 over 3.35k sets 16 uA a side
+xr1 e1 vss vss rppd w=1u l=40.46u      ; ratio to r2 trimmed for the flattest core voltage over temperature
 
 * core load, sized like the output mirrors so both collectors sit near 1.25 V
-xm1 c1 c1 vcc vcc sg13_hv_pmos w=2u l=2u
-xm2 pref c1 vcc vcc sg13_hv_pmos w=2u l=2u
+xm1 c1 c1 vcc vcc sg13_hv_pmos w=8u l=2u ng=4
+xm2 pref c1 vcc vcc sg13_hv_pmos w=8u l=2u ng=4
 
 * REFERENCE CURRENT
 * The collector of q2 drives the mirror gates directly, so the 15 output gates
 * are the dominant pole of the core loop and no separate compensation is needed.
 * The SiGe core is flat near 1.04 V (the model's ea is 1.056 eV), so a tap lifts vbg to 1.2 V.
-xmref top pref vcc vcc sg13_hv_pmos w=4u l=2u        ; 10 uA, 1/5 of an output
-xrtop top core vss rppd w=1u l=62u
-xrref core vss vss rppd w=1u l=406u                  ; core voltage over this sets every output
+* The core runs at 16 uA a side and the tap at 40 uA, which puts the loop's crossover at 8 to 12 MHz
+* over the corners, so the outputs settle soon after power-up. xrref is kept near 25 kohm, so the
+* pole at core (the bases of the array) stays well above the crossover.
+xmref top pref vcc vcc sg13_hv_pmos w=16u l=2u ng=4  ; 40 uA, 4/5 of an output
+xrtop top core vss rppd w=1u l=15.35u
+xrref core vss vss rppd w=1u l=101.1u                ; core voltage over this sets every output
 
 * OUTPUT MIRRORS
 * 20u/2u at 2.5 uA/um keeps vsg near 1.25 V and the current within 0.5% from 0.4 to 1.5 V out
@@ -77,7 +80,7 @@ xmo_spine ib_spine pref vcc vcc sg13_hv_pmos w=20u l=2u ng=5
 * Single-stage follower, stable for any load, and it slews a 40 pF preset at 20 uA either way.
 xqa ca top tail vss npn13G2 Nx=1
 xqb vbg vbg tail vss npn13G2 Nx=1
-xrtail tail vss vss rppd w=1u l=86u        ; 20 uA with the emitters near 0.45 V
+xrtail tail vss vss rppd w=1u l=84u        ; 20.5 uA with the emitters near 0.45 V
 xma ca ca vcc vcc sg13_hv_pmos w=4u l=2u
 xmb vbg ca vcc vcc sg13_hv_pmos w=4u l=2u
 
@@ -112,11 +115,16 @@ xmkick pref kick vss vss sg13_hv_nmos w=4u l=0.5u           ; about 0.6 mA into 
 * hold
 * The replica has its own gate node, so that nothing but the pass device couples into pref when
 * the hold lets go. The pass device sits in its own well because its source is only near 1.1 V.
-* xrhold sets the held current, which ends between 5% below and 25% above final over the corners.
+* xrhold sets the held current. It is chosen for the shortest settling at slow, and the outputs
+* are then 11% to 64% above final over the corners when the hold lets go.
 xmhold replica replica vcc vcc sg13_hv_pmos w=80u l=2u ng=20      ; four output copies
 xmpass pref yk_n replica replica sg13_hv_pmos w=20u l=0.5u
-xrhold replica hold_r vss rppd w=2u l=42u                         ; 5.4 kohm, 200 uA through the replica
+xrhold replica hold_r vss rppd w=2u l=34u                         ; 4.4 kohm, about 250 uA through the replica
 xmhold_off hold_r yk_d vss vss sg13_hv_nmos w=10u l=0.5u          ; opens after xmpass
+
+* Lift replica to vcc as soon as the hold has let go. Left floating, it creeps up for microseconds
+* and the well of xmpass feeds that creep into pref as a slow tail. At DC it carries no current.
+xmlift replica yk_d vcc vcc sg13_hv_pmos w=2u l=0.5u
 
 * ENABLE
 xmi_p enb en vcc vcc sg13_hv_pmos w=0.5u l=0.5u

@@ -134,7 +134,7 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
      - Handover deadlock at the FLL's window edge. The FLL alone leaves the phase at a window edge near ±0.75 T, beyond the sampler's unstable points at ±0.5 T from the null, so the sampler pulls outward, ``far`` stays set and the part ends in ``cal_fail``.
      - blocker
      - The divider builds an acquisition window with each edge 0.2 to 0.45 T from the null and a lock window at least 0.6 T away, selected by ``wide``. The pump is off in lock while the PFD keeps watching. The PFD's reference passes a replica of the sampler's clock path, the divider's output gate and its cml2cmos.
-     - ``div32`` bench (both windows, every corner), ``pfd`` rows ``pfd_deadzone_*`` and ``pfd_far_gap_*``, ``window`` rows, and the settling run from the farther acquisition edge with the rows ``settled_acq_edge_*``, ``settled_lock_edge_*`` and ``settled_fll_charge``. The logic bench runs the handover from 16 start phases. Not closed: at tt and slow the acquisition window does not reach the PFD's gates in the loop (note pfd-acquisition-window-swallowed), so the settled window rows stay pending.
+     - ``div32`` bench (both windows, every corner), ``pfd`` rows ``pfd_deadzone_*`` and ``pfd_far_gap_*``, ``window`` rows, and the settling run from the farther acquisition edge with the rows ``settled_acq_edge_*``, ``settled_lock_edge_*`` and ``settled_fll_charge``. The logic bench runs the handover from 16 start phases. The window reaches the PFD's gates through the same two gates as ref and div, and the pfd rows ``pfd_gate_*`` hold its edges there. The up pulses are stretched by gates like those that lose them in the pump, so the charge edges land on the window's edges (note pfd-acquisition-edges-from-gate-delays); a pump that passes short pulses would remove that stretch.
    * - L2
      - The settling run's divider was not fitted, and its start was chosen. The stand-in's d32 left 75 ps away from where the transistor divider's leaves, which centred the null and hid L1.
      - major
@@ -158,8 +158,8 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
    * - L6
      - ``far`` set inside the pump's dead zone, 0.05 to 0.1 T before charge flowed.
      - major
-     - ``far`` must copy the pump's own base drive. Not fixed: an attempt that copied the idle node failed, because charge starts as a base-switching kick.
-     - ``pfd_far_gap_*`` rows, pending.
+     - ``far`` is set from the first stage of the PFD's output buffers, which passes the pulses that the pump delivers and drops the runts that it swallows.
+     - ``pfd_far_gap_*`` rows, within 0.016 T at every corner (pfd bench).
    * - L7
      - The closed-loop runs exceeded their CPU budget.
      - major

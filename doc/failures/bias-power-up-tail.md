@@ -2,7 +2,7 @@
 
 ## What failed
 
-After a 2 ns supply ramp from zero with `uic`, every output reaches 90% within 6 ns, but it then creeps to its final current with a time constant of about 47 ns. At 100 ns the ring's tail current is still 2.5% high and drifts by several tenths of a percent every 10 ns, which is far too much for the ten-cycle transistor run. The bias bench now reports the tail as `settle_ns`, the last moment after 20 ns at which any output is more than 1e-4 away from its own value at 250 ns.
+After a 2 ns supply ramp from zero with `uic`, every output reaches 90% within 6 ns, but it then creeps to its final current with a time constant of about 47 ns. At 100 ns the ring's tail current is still 2.5% high and drifts by several tenths of a percent every 10 ns, which is far too much for the ten-cycle transistor run. The bias bench reports the tail as `settle_ns`, the last moment after 20 ns at which any output is more than 1e-4 away from its own value at 250 ns.
 
 | Corner | settle_ns | Run |
 |---|---|---|
@@ -14,37 +14,63 @@ The ten-cycle run needs 80 ns or less.
 
 ## Cause
 
-The tail comes from the core loop itself, not from the kick or the hold.
+The tail came from the core loop itself, not from the kick or the hold.
 
-- A 20 nA step into pref from the operating point, with the power-up circuits idle, settles with the same 47 ns time constant (tt, scratch run `step` in /work/runs/biashelper/dev).
-- Broken at the gate of xmref, the loop crosses unity at 2.4 MHz with 79 degrees of margin (1.8 MHz at slow, 2.8 MHz at fast).
-- pref carries 2.39 pF, nearly all of it the gates of the 15 output mirrors and the sense copy. The core drives it with only 34 uS, which is the Brokaw error transconductance of about 10 uS times the gain of 3.5 from pref to core through xmref and xrref.
-- The next pole is at the core node, where 0.14 pF (mostly bases) sits behind about 100 kohm of xrref, at 8 to 9 MHz. The crossover therefore cannot simply be raised.
+- A 20 nA step into pref from the operating point, with the power-up circuits idle, settled with the same 47 ns time constant (tt, scratch run `step` in /work/runs/biashelper/dev).
+- Broken at the gate of xmref, the loop crossed unity at 2.4 MHz with 79 degrees of margin (1.8 MHz at slow, 2.8 MHz at fast).
+- pref carries 2.39 pF, nearly all of it the gates of the 15 output mirrors and the sense copy. The core drove it with only 34 uS, which is the Brokaw error transconductance of about 10 uS times the gain of 3.5 from pref to core through xmref and xrref.
+- The next pole is at the core node, where about 0.14 pF (mostly bases) sat behind about 100 kohm of xrref, at 8 to 9 MHz. The crossover therefore could not be raised without also lowering xrref.
 
-The hold lets go at 31, 49 and 19 ns with the outputs 7.9% high, 3.6% low and 22% high (tt, slow and fast, scratch runs `v0_tt`, `v0_slow` and `v0_fast`). Whatever error is left at hand-over decays with the loop's own time constant. Reaching 1e-4 by 80 ns would need a hand-over within about 3e-4, which no resistor-defined replica can give.
+Whatever error is left when the hold lets go decays with the loop's own time constant.
 
-The outputs are also very sensitive to stray current into pref, because 1 nA moves them by about 100 ppm. After the hold lets go, replica floats up towards vcc for microseconds, and most likely the drain junction of xmpass (whose well is replica) feeds about 0.5 nA into pref. This leaves a second, small tail of -48 ppm at 500 ns (tt, run `v0long`).
+A second, smaller tail came from the hold. After the hold let go, replica floated up towards vcc for microseconds, and the junction between the drain of xmpass and its well (replica) fed that slow rise into pref. The outputs move by about 100 ppm for 1 nA into pref in the old cell.
 
-Note that trap integration leaves a 70 ppm alternation between neighbouring time points in the output currents. The bench therefore checks the settling on the mean of neighbouring points.
+## Fix
 
-## What we tried
+We scaled both parts of the loop and retrimmed the bandgap.
 
-We scaled the two parts of the loop. "Core x k" multiplies the q currents and xm1/xm2 by k and divides xr1 and xr2 by k. "Tap x m" multiplies xmref by m and divides xrtop and xrref by m. The figures come from the power-up part of the bench alone (scratch runs in /work/runs/biashelper/dev), and the variants were not retrimmed, so vbg sat at 1.24 to 1.25 V in them.
+- The core runs four times the current (16 uA a side). xr1 and xr2 are about a quarter as long, and xm1 and xm2 are four times as wide.
+- The tap runs four times the current (40 uA). xmref is four times as wide and xrtop and xrref are about a quarter as long, which moves the pole at core up by four as well.
+- xmref and the core loads are drawn as fingers of the old width (4 um and 2 um). With xmref as one 16 um finger, the ratio to the outputs moved with the corner and the slow output current came out 0.7% low (see bias-tap-finger-width.md).
+- xr1, xrtop and xrref were retrimmed at tt for vbg at 1.201 V, the output at 50.05 uA and the ends of the temperature sweep about 0.6 mV apart, which balances the coefficient at slow and fast.
+- xmlift pulls replica to vcc once yk_d has fallen, so the hold's node no longer creeps after the hand-over. It carries no current at DC, because xmpass is off and xrhold is open there.
+- xrhold is shorter (34 um instead of 42 um), so the hold passes more current. At slow the hold lets go last, and with the old xrhold the outputs were then still 3% low, which set the 108.6 ns there (scratch run `tail84_slow` in /work/runs/biastrim/dev). With 34 um they are 11%, 34% and 64% high at slow, tt and fast when the hold lets go, and the loop takes that out sooner.
+- xrtail is 2% shorter. With the stiffer tap, top no longer dips while the buffer recovers from a preset, and the preset recovery at slow had become 8 to 10 ns longer than before (scratch run `c4t4r_slow` in /work/runs/biastrim/dev).
 
-| Variant | Own current at tt | Loop at tt | settle_ns tt / slow / fast |
-|---|---|---|---|
-| as drawn | 41 uA | 2.4 MHz, 79 degrees | 246 / 247 / 244 |
-| core x4, tap x2 | 77 uA | 8.9 MHz, 62 degrees | 122 / not run / not run |
-| core x4, tap x4 | 98 uA | 8.9 MHz, 73 degrees | 65 / 143 / 80 |
-| core x4, tap x4, hold off | 98 uA | 8.9 MHz, 73 degrees | 77 / 118 / not run |
-| core x6, tap x4 | 114 uA | 13.3 MHz, 63 degrees | 80 / 116 / 84 |
+Broken at the gate of xmref, the loop now crosses unity at 10.0, 7.9 and 11.9 MHz with 71, 73 and 70 degrees of margin at tt, slow and fast (scratch runs `lgx_tt`, `lgx_slow` and `lgx_fast` in /work/runs/biastrim/dev, made before xrhold was shortened, which is open at DC).
 
-None of them meets 80 ns at slow, where the hold lets go in these variants at about 30 ns with the outputs 5% low. A loop fast enough there would need a crossover near 20 MHz at slow, which we estimate at well over 100 uA of extra current, against a bias budget of 2 mW that the block already uses (1.98 mW at tt). We kept the cell as it was.
+## Results
 
-The two variants tried earlier (core currents times four, and xrhold at 48 um) fit the same picture. The first raised the crossover towards the core-node pole and rang, and the second only moved the hand-over level.
+Bias bench, runs /work/runs/biastrim/bias_tt, bias_slow and bias_fast, against the old cell in /work/runs/biashelper/bias_tt, bias_slow and bias_fast.
+
+| Figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| settle_ns | 246.0 | 83.4 | 247.5 | 86.2 | 244.1 | 71.0 |
+| start_ns | 4.47 | 4.41 | 5.98 | 5.87 | 3.68 | 3.63 |
+| vbg_start_ns | 18.7 | 8.7 | 38.5 | 11.7 | 10.4 | 6.7 |
+| vbg_v (V) | 1.2010 | 1.2010 | 1.2081 | 1.2086 | 1.1967 | 1.1964 |
+| vbg_tc_ppm | 8.5 | 8.6 | 16.9 | 17.7 | 16.6 | 17.7 |
+| ib_ua | 50.054 | 50.055 | 45.191 | 45.113 | 55.808 | 55.808 |
+| ib_reg_pct | 0.460 | 0.460 | 0.549 | 0.548 | 0.413 | 0.413 |
+| startup_us | 1.073 | 1.003 | 1.013 | 1.004 | 1.057 | 1.001 |
+| restart_us | 0.382 | 0.185 | 0.495 | 0.275 | 0.282 | 0.127 |
+| preset_hi_us | 1.036 | 1.018 | 1.271 | 1.257 | 0.855 | 0.839 |
+| preset_lo_us | 1.299 | 1.275 | 1.447 | 1.429 | 1.171 | 1.147 |
+| ib_preset_pct | 0.31 | 0.28 | 0.55 | 0.34 | 0.24 | 0.24 |
+| own_ua | 40.7 | 95.3 | 43.2 | 99.8 | 40.1 | 94.7 |
+| power_mw | 1.979 | 2.115 | 1.712 | 1.844 | 2.303 | 2.446 |
+
+The block now uses 2.115 mW at tt, which is 6% over its 2 mW budget. The extra 55 uA is the price of the faster loop. The temperature coefficient and the slow output current moved slightly but stay within their limits (20 ppm/K and 1%), and the start and recovery figures are all shorter.
+
+At every corner the outputs are now above final when the hold lets go, and the loop's own decay sets the settling. They undershoot by 0.07% at tt and 0.5% at fast on the way (scratch runs `h34_tt` and `h34_fast`, same netlist).
+
+## What did not work
+
+- Core and tap at three times the current (77 uA own at tt, 2.07 mW) gave 166.6 ns at slow, and 151.8 ns with xmlift (scratch runs `f_3_3_slow` and `lift33_slow` in /work/runs/biastrim/dev).
+- Without xmlift and with the old xrhold, the faster loop gave 92.5 ns at tt and 127.9 ns at slow (scratch runs `pu44_tt` and `pu44_slow`). xmlift alone brought this to 78.5, 108.6 and 70.4 ns at tt, slow and fast (scratch runs `lift_tt`, `tail84_slow` and `lift_fast`).
+- xrhold at 38 um gave 81.1, 95.2 and 70.8 ns (scratch runs `h38_tt`, `h38_slow` and `h38_fast`). We did not try shorter than 34 um, where tt already settles later than with 42 um.
+- Wider resistors with the same squares (w 2 um) did not move the corner spread of the output current (scratch runs `w_*` in /work/runs/biastrim/dev), and they would add capacitance at core.
 
 ## Open
 
-The row `bias_settle` (80 ns) fails at every corner. Meeting it needs either a decision to spend current in the core loop, or a faster hand-over that is exact to a few 1e-4, for which we have no circuit yet.
-
-With the cell as drawn, the ring's current drifts by less than 1e-4 in 10 ns from about 290 ns on (tt, run `v0long`, 50 ps steps). A ten-cycle run that waits until then would see a still bias with the cell as it is.
+The ten-cycle run asked for 80 ns. The cell meets that at fast, but not at tt (83.4 ns) or slow (86.2 ns). A shorter xrhold helps slow and costs tt, so meeting 80 ns at both needs a hand-over that tracks the corner better, or more current in the loop.
