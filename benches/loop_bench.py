@@ -27,7 +27,8 @@ FIT_TUNES = [0.6, 0.95, 1.25, 1.55, 1.9]
 STOP = 0.6e-6             # the settling run's longest, if it never settles
 CHECK_CYCLES = 5          # reference cycles between the settling run's checks
 WIDE_CYCLES = 3           # reference cycles with the lock window after the judged ones
-SETTLE_TOLERANCE = 0.5e-12   # half the wander row, so a run that stops settled meets it
+SETTLE_TOLERANCE = 1e-12     # settle_ns: within this of the final offset
+STOP_TOLERANCE = 0.5e-12     # the run stops once its last LAST offsets lie within this of their mean, half the wander row
 START_MARGIN = 0.03       # ring periods inside the farther acquisition edge
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)")
 
@@ -519,12 +520,12 @@ def settling_run(setup, stop, edge="farther"):
 
 
 def settled(offset):
-    """The last LAST offsets all lie within the settling tolerance of their mean."""
+    """The last LAST offsets all lie within the stop tolerance of their mean."""
     offset = waves.unwrap_offsets(offset, PERIOD)
     if offset.size < LAST + 2:
         return False
     tail = offset[-LAST:]
-    return bool(np.max(np.abs(tail - tail.mean())) <= SETTLE_TOLERANCE)
+    return bool(np.max(np.abs(tail - tail.mean())) <= STOP_TOLERANCE)
 
 
 def run_until_settled(setup, deck, saves, first_edge, stop):
