@@ -144,7 +144,7 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
      - Nothing ran on transistors alone, and the bias took 200 to 500 ns to start.
      - major
      - The ten-cycle run (every block, gate, spine and 16 loaded taps) from a supply ramp with ``uic``, with a power-up kick in the bias.
-     - ``transistor_loop`` bench (rows ``transistor_*``, ``spur``, ``power``, ``model_agreement``) and the ``bias_start`` row (met at every corner). The ten-cycle run powers up and places its reference at every corner but gives no figures yet (note loop-ten-cycle-run-start), so its rows stay pending.
+     - ``transistor_loop`` bench (rows ``transistor_*``, ``spur``, ``power``, ``model_agreement``), and the ``bias_start`` and ``bias_settle`` rows. The bias's core loop runs at four times its first current, so its outputs settle within 1e-4 in under 90 ns after a fast ramp (note bias-power-up-tail), and the ten-cycle run places its reference at 120 ns. The off band plates still float after power-up and put the ring about 1% above its fit (note ring-off-plate-float).
    * - L4
      - The sampler was not bootstrapped, so its turn-off followed the input level and the corner.
      - major
@@ -201,7 +201,7 @@ Review of the changed plan
    * - C5
      - The ten-cycle run could not start in lock from ``uic``.
      - minor
-     - The filter's C1 node starts at the preset through ``.ic`` (an initial condition on vtune itself forward-biases the pump's preset pmos and stops the first step); the run stops at 40 ns, places the reference on a null and goes on.
-     - ``transistor_loop`` bench, which prints ``free_vs_fit_pct``. Not closed: the initial condition on C1 must sit on the capacitor's internal node (note loop-ten-cycle-run-start).
+     - The filter's C1 node starts at the preset through ``.ic`` (an initial condition on vtune itself forward-biases the pump's preset pmos and stops the first step); the run stops at 120 ns, places the reference on a null and goes on.
+     - ``transistor_loop`` bench, which prints ``free_vs_fit_pct``. The initial condition sits on both the filter node and the capacitor's internal node, and the run stops ten and a half reference periods after the placed first edge (note loop-ten-cycle-run-start).
 
 The reviewer also found that the pump's charge on enabling and disabling was not measured. The ``fcp`` bench prints both, held by ``fcp_enable_charge`` and ``fcp_disable_charge``.

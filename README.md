@@ -20,16 +20,16 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`.
 | Analog blocks (`cells/`) | schematic with estimated wire loads | every block on transistors; nothing drawn yet |
 | Logic (`rtl/`) | RTL, Icarus | self-checking bench around the model's event-driven loop, reset test; the OpenROAD flow is not written yet |
 | Loop model (`model/`) | Python | time-invariant and sampled loops, folded plateau, jitter by source, phase step, gm table |
-| Closed loop | schematic | settling run (fitted ring and divider) and ten-cycle run on transistors alone, both in CI |
+| Closed loop | schematic | settling run (fitted ring and divider) and ten-cycle run on transistors alone, both in CI at every corner |
 
 ## Results
 
-Every figure is from the clean-clone CI run of this change (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+Every figure is from the clean-clone CI run of commit fc641c0 (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. The commits after it change only the pending list, the documents, the plots and a log message. That run took about 118 minutes on this machine, the settling runs 82 to 104 minutes a corner and the ten-cycle runs 47 to 68. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | slow | fast | Run, view |
 |---|---|---|---|---|---|
 | band_low (GHz) | at most 3.0 | 2.312 | 1.830 | 2.866 | ring bench, schematic |
-| band_high (GHz) | at least 3.4 | 4.969 | 3.738 | 6.324 | ring bench, schematic |
+| band_high (GHz) | at least 3.4 | 4.968 | 3.737 | 6.324 | ring bench, schematic |
 | band_overlap (%) | at least 2 | 5.50 | 4.79 | 5.86 | ring bench, schematic |
 | loop_bandwidth (MHz) | 3 to 6 | 3.65 | 3.29 | 3.68 | model bench, model (sampled form, worst lock point) |
 | phase_margin (deg) | at least 55 | 60.7 | 60.0 | 59.0 | model bench, model |
@@ -38,32 +38,48 @@ Every figure is from the clean-clone CI run of this change (`.ci/run`, `signoff 
 | gate_shut (ns) | at most 50 | 23.4 | 23.4 | 23.4 | model bench, logic RTL around the model's event loop |
 | relock (µs) | at most 5 | 4.64 | 3.90 | 4.01 | model bench, logic RTL around the model's event loop |
 | jitter (ps, estimate) | at most 6 (4.5 stretch) | 2.19 | 3.11 | 2.04 | model bench, model from device noise |
-| lock_start (ps) | at least 20 | 142.7 | 179.9 | | loop bench, settling run (fitted ring and divider) |
-| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 31.9998 | 31.9997 | | loop bench, settling run |
-| lock_wander_tt, lock_wander (ps) | at most 1 | 1.03 (unmet) | 1.70 (unmet) | | loop bench, settling run |
-| settled_fll_charge (fC, project row) | at most 1 | 0.03 | 0.22 | | loop bench, settling run |
-| transistor_start, _count, _correction, spur, power, model_agreement | see the limits file | no figure | no figure | no figure | transistor_loop bench, schematic |
-| bias_start (ns, project row) | at most 20 | 4.5 | 6.0 | 3.7 | bias bench, schematic |
-| fcp_enable_charge, fcp_disable_charge (fC) | -10 to 10 | 2.2, -1.2 | 3.5, -0.7 | 0.4, -2.3 | fcp bench, schematic |
-| sampler_gain (V/rad, project row) | 0.215 to 0.29 | 0.252 | 0.195 (unmet) | 0.324 (unmet) | sampler bench, schematic |
+| lock_start (ps) | at least 20 | 131.0 | 138.6 | 121.0 | loop bench, settling run (fitted ring and divider) |
+| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 32.0002 | 32.0003 | 32.0001 | loop bench, settling run |
+| lock_wander_tt, lock_wander (ps) | at most 1 | 0.93 | 1.75 | 0.69 | loop bench, settling run |
+| settled_acq_edge_low (ring periods) | -0.45 to -0.2 | -0.263 | -0.246 | -0.270 | loop bench, settling run |
+| settled_acq_edge_high (ring periods) | 0.2 to 0.45 | 0.377 | 0.390 | 0.325 | loop bench, settling run |
+| settled_lock_edge_low (ring periods) | at most -0.6 | -0.749 | -0.711 | -0.765 | loop bench, settling run |
+| settled_lock_edge_high (ring periods) | at least 0.6 | 0.787 | 0.869 | 0.720 | loop bench, settling run |
+| settled_fll_charge (fC, project row) | at most 1 | 0.02 | 0.22 | 0.13 | loop bench, settling run |
+| transistor_start (ps) | at least 20 | 59.3 | 59.6 | 60.0 | transistor_loop bench, ten-cycle run, schematic |
+| transistor_count | 31.95 to 32.05 | 31.9897 | 31.9864 | 31.9905 | transistor_loop bench |
+| transistor_correction | 0.3 to 1.5 | 0.53 | 0.70 | 0.48 | transistor_loop bench |
+| model_agreement (%) | at most 20 | 60.6 | 42.6 | 62.2 | transistor_loop bench against the model |
+| spur (dBc) | at most -35 (-40 stretch) | -53.5 | -55.1 | -58.8 | transistor_loop bench |
+| power (mW) | at most 90 | 83.3 |  |  | transistor_loop bench, every supply |
+| bias_start (ns, project row) | at most 20 | 4.4 | 5.9 | 3.6 | bias bench, schematic |
+| bias_settle (ns, project row) | at most 100 | 83.4 | 86.2 | 71.0 | bias bench, schematic |
+| pfd_deadzone_acq_low (ring periods) | -0.45 to -0.2 | -0.280 | -0.328 | -0.295 | pfd bench, schematic |
+| pfd_gate_acq_low (ring periods) | -0.45 to -0.2 | -0.274 | -0.269 | -0.279 | pfd bench, schematic |
+| pfd_gate_acq_high (ring periods) | 0.2 to 0.45 | 0.360 | 0.370 | 0.336 | pfd bench, schematic |
+| sampler_gain (V/rad, project row) | 0.215 to 0.29 | 0.252 | 0.195 | 0.324 | sampler bench, schematic |
 | sampler_toff_spread (ps) | at most 5 | 3.1 | 3.9 | 3.8 | sampler bench, schematic |
-| window_null_offset (ring periods) | at most 0.1 | 0.015 | 0.035 | 0.058 | window bench, schematic |
-| window_acq_edge_min (ring periods) | at least 0.2 | 0.282 | 0.195 (unmet) | 0.225 | window bench, schematic |
+| window_null_offset (ring periods) | at most 0.1 | 0.026 | 0.019 | 0.066 | window bench, schematic |
+| window_acq_edge_min (ring periods) | at least 0.2 | 0.276 | 0.223 | 0.227 | window bench, schematic |
+| fcp_enable_charge, fcp_disable_charge (fC) | -10 to 10 | 2.2, -1.2 | 3.5, -0.7 | 0.4, -2.3 | fcp bench, schematic |
 | logic_bench failures, checks, cal_fail cases | 0, at least 20, at least 1 | 0, 274, 2 | | | logic bench, RTL in Icarus |
 | logic_reset unknown outputs | 0 | 0 of 20 | | | reset test, RTL in Icarus |
 
-The settling run at slow ended at its longest (0.6 µs) still drifting, and in the CI run it then stopped before its lock-window cycles, so its slow figures here were worked out afterwards from that run's waveforms with the bench's own functions; the fix to its run length landed after that run. The settling-run figures at fast, the pfd bench's dead-zone and far rows and every other row are in the run's `build/signoff/addax/spec/table.md`. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main open points are:
+The settling run and the ten-cycle run place their start on the acquisition window as the PFD's gates see it, except the ten-cycle run at slow, where none reaches them and the window at the cml2cmos output is used. The full table of every row is in the run's `build/signoff/addax/spec/table.md`. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main open points are:
 
-- The acquisition window (±0.3 ring periods) does not reach the PFD's gates in the loop at tt and slow, because the PFD narrows its window by four inverter delays. The settling run therefore places its start on the window at the cml2cmos output and gives no window figures at the gates.
-- The ten-cycle run on transistors alone powers the whole deck up and places its reference, but gives no figures yet, because the filter's C1 starts empty (its initial condition must sit on the capacitor's internal node).
+- The ten-cycle run on transistors alone meets its start, count, correction, spur and power rows, but its phase steps differ from the model's by 43 to 62%. The transistor loop corrects a little faster in its first cycles and then holds a standing error of 18 to 31 ps where the model decays through zero.
+- At slow no acquisition window reaches the PFD's gates in the whole transistor deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt. The settling run, whose divider is fitted, does see it at every corner.
+- The PFD stretches its up pulses with gates like those in which the pump loses them, so that the charge edges land on the window's edges (doc/failures/pfd-acquisition-edges-from-gate-delays.md).
+- The settling run at slow reaches its 0.6 µs end still drifting, so lock_wander is 1.75 ps there.
 - The sampler's gain still spreads from 0.195 to 0.324 V/rad over the corners, and its ssok window never falls at slow.
+- The off band plates float after power-up and put the ring about 1% above its operating-point frequency, and the bias draws 2.115 mW at tt against its 2 mW budget since its core loop was made faster.
 
 The plots in `doc/plots` are drawn by `make plots` from the tt runs of the last `make test`, here the CI run named above.
 
 | Plot | What it shows |
 |---|---|
 | `doc/plots/ring_tuning_tt.png` | All 64 bands against vtune at tt, ring loaded by the phase buffers (schematic) |
-| `doc/plots/lock_transient_tt.png` | Reference-to-ring timing and vtune at each reference edge, settling run at tt. The FLL moves vtune by about 45 mV in the first 60 ns, because at tt no window reaches the PFD's gates |
+| `doc/plots/lock_transient_tt.png` | Reference-to-ring timing and vtune at each reference edge, settling run at tt |
 | `doc/plots/phase_noise_tt.png` | Phase noise by source at tt, model from device-noise estimates (model bench) |
 
 ## Use

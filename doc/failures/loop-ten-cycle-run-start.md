@@ -24,7 +24,22 @@ Earlier development runs had stopped at the first step, because an initial condi
 
 With these, the tt run gave every figure (run /work/runs/tl_tt, 2,400 s on a loaded machine): start 56.1 ps, count 31.958, correction 2.27, spur -37.7 dBc, power 83.4 mW and 115% against the model.
 
-## What is still wrong
+## What was still wrong after that
 
-- The ring ran 2.5% above its fit at the placement and was still slowing down, because the bias's outputs settle with a 47 ns time constant after a fast ramp (note bias-power-up-tail) and the off band plates float (note ring-off-plate-float).
-- From the seventh cycle on, the FLL pumped 25 to 64 fC a cycle while the delayed reference sat within 11 ps of div. Its window never reaches the PFD's gates at tt (note pfd-acquisition-window-swallowed), so the FLL has no dead zone and pulls the phase towards its own zero. The error crossed zero at the fourth cycle and settled near -71 ps instead of decaying as the model predicts.
+- The ring ran 2.5% above its fit at the placement and was still slowing down, because the bias's outputs settled with a 47 ns time constant after a fast ramp. The bias's core loop now runs at four times its current and settles within 1e-4 in under 90 ns (note bias-power-up-tail), and the placement waits until 120 ns. The ring then holds its frequency to within 0.01% over the last 20 ns before the placement at every corner (CI run of this change), still 1.6 to 2.3% above its fit (free_vs_fit_pct), about 1% of it from the floating off band plates (note ring-off-plate-float).
+- From the seventh cycle on, the FLL pumped 25 to 64 fC a cycle while the delayed reference sat within 11 ps of div, because its window never reached the PFD's gates. The PFD now passes its window through the same two gates as ref and div (note pfd-acquisition-edges-from-gate-delays).
+
+In the CI run of this change the ten-cycle run meets its start, count, correction and spur rows at every corner and the power row at tt:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| start_err_ps | 59.3 | 59.6 | 60.0 |
+| cycles_per_ref | 31.9897 | 31.9864 | 31.9905 |
+| correction | 0.53 | 0.70 | 0.48 |
+| spur_dbc | -53.5 | -55.1 | -58.8 |
+| power_mw | 83.3 | 66.6 | 102.3 |
+| model_err_pct | 60.6 | 42.6 | 62.2 |
+
+## Still open
+
+The phase steps differ from the model's by 43 to 62%. The transistor loop corrects a little faster than the model in its first cycles, then holds a standing error of 18 to 31 ps where the model decays through zero. At slow no acquisition window reaches the PFD's gates in the whole deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt.
