@@ -107,10 +107,10 @@ let pass = 0
 let q1t = vector(2)
 let gwopen = vector(2)
 let gwclose = vector(2)
-let gwopen[0] = -0.287
-let gwclose[0] = 0.308
-let gwopen[1] = -0.753
-let gwclose[1] = 0.749
+let gwopen[0] = wopens[0]
+let gwclose[0] = wcloses[0]
+let gwopen[1] = wopens[2]
+let gwclose[1] = wcloses[2]
 set gopens = ( gate_acq_lo_t gate_lock_lo_t )
 set gcloses = ( gate_acq_hi_t gate_lock_hi_t )
 let vh = 0
