@@ -24,7 +24,7 @@ LAST = 20                 # reference cycles judged at the end of the settling r
 PRE_EDGE = 10e-9          # the settling pre-run's single reference edge
 MID_TUNE = 1.25
 FIT_TUNES = [0.6, 0.95, 1.25, 1.55, 1.9]
-STOP = 0.6e-6             # the settling run's longest, if it never settles
+STOP = 0.9e-6             # the settling run's longest, if it never settles
 CHECK_CYCLES = 5          # reference cycles between the settling run's checks
 WIDE_CYCLES = 3           # reference cycles with the lock window after the judged ones
 SETTLE_TOLERANCE = 1e-12     # settle_ns: within this of the final offset
@@ -338,7 +338,7 @@ def loop_deck(setup, band, gm_code, vtune, first_edge, stop, raw, saves, step, e
         lines += ["xsink_gate ib_gate 0 ib_sink", "xsink_spine ib_spine 0 ib_sink",
                   ".subckt ib_sink ib vss", "xq ib ib e vss npn13G2", "xr e vss vss rppd w=0.5u l=14u", ".ends ib_sink"]
     lines += ["ikick 0 xdut.xring.x pulse(0 1m 0 1p 1p 10p 1)"]
-    lines += [".options method=trap reltol=1e-3"]
+    lines += [".options method=trap reltol=1e-3 klu"]
     if stop is not None:
         lines += [".control", "set num_threads=1", "set filetype=binary", f"save {' '.join(saves)}",
                   f"tran {step} {stop:.6e} 0 {step}", f"write {raw} {' '.join(saves)}", ".endc"]

@@ -22,6 +22,43 @@ FASTEST_PERIOD = 0.32e-9
 BIT_EDGE = 20e-12
 MAX_STEP = 5e-12
 
+DRIFT_TARGET = 3.2e9
+DRIFT_TEMPERATURES = (27, -40, 125)
+DRIFT_SETTLE = 3e-9                         # amplitude of a kicked ring, the bias is at its operating point
+DRIFT_PERIODS = 12                          # each of two groups, which must agree
+DRIFT_AGREEMENT = 1e-3
+DRIFT_LONGEST_PERIOD = 0.4e-9               # a 3.2 GHz band that slows by a fifth
+DRIFT_TRIES = 3
+SEARCH_RESIDUAL = 1.8                       # lock point from the band's middle after the neighbour comparison, %
+
+
+# PHASE BUFFER INPUT, LOCAL COPY
+# Stands in for phbuf when the netlist does not carry it.
+LOCAL_LOAD = [
+    "* PHASE BUFFER INPUT, LOCAL COPY",
+    ".subckt ring_bench_load vcc vss inp inn",
+    "xqo1 on inp tailo vss npn13G2 Nx=1",
+    "xqo2 on inp tailo vss npn13G2 Nx=1",
+    "xqo3 op inn tailo vss npn13G2 Nx=1",
+    "xqo4 op inn tailo vss npn13G2 Nx=1",
+    "xqa1 an inp taila vss npn13G2 Nx=1",
+    "xqa2 ap inn taila vss npn13G2 Nx=1",
+    "xrop vcc op vss rppd w=1u l=2.21u",
+    "xron vcc on vss rppd w=1u l=2.21u",
+    "xrap vcc ap vss rppd w=1u l=2.0u",
+    "xran vcc an vss rppd w=1u l=2.0u",
+    "xqto tailo bias eto vss npn13G2 Nx=8",
+    "xreto eto vss vss rppd w=1u l=1.78u",
+    "xqta taila bias eta vss npn13G2 Nx=8",
+    "xreta eta vss vss rppd w=1u l=1.6u",
+    "xqb bias bias eb vss npn13G2 Nx=1",
+    "xrb eb vss vss rppd w=0.5u l=11.5u",
+    "ibias vcc bias 50u",
+    "xwp inp vss cparasitic c=2f",
+    "xwn inn vss cparasitic c=2f",
+    ".ends ring_bench_load",
+]
+
 
 # FIGURE ARITHMETIC
 
@@ -149,28 +186,7 @@ def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
         f".include {header}",
         f".include {netlist}",
         "",
-        "* PHASE BUFFER INPUT, LOCAL COPY",
-        ".subckt ring_bench_load vcc vss inp inn",
-        "xqo1 on inp tailo vss npn13G2 Nx=1",
-        "xqo2 on inp tailo vss npn13G2 Nx=1",
-        "xqo3 op inn tailo vss npn13G2 Nx=1",
-        "xqo4 op inn tailo vss npn13G2 Nx=1",
-        "xqa1 an inp taila vss npn13G2 Nx=1",
-        "xqa2 ap inn taila vss npn13G2 Nx=1",
-        "xrop vcc op vss rppd w=1u l=2.21u",
-        "xron vcc on vss rppd w=1u l=2.21u",
-        "xrap vcc ap vss rppd w=1u l=2.0u",
-        "xran vcc an vss rppd w=1u l=2.0u",
-        "xqto tailo bias eto vss npn13G2 Nx=8",
-        "xreto eto vss vss rppd w=1u l=1.78u",
-        "xqta taila bias eta vss npn13G2 Nx=8",
-        "xreta eta vss vss rppd w=1u l=1.6u",
-        "xqb bias bias eb vss npn13G2 Nx=1",
-        "xrb eb vss vss rppd w=0.5u l=11.5u",
-        "ibias vcc bias 50u",
-        "xwp inp vss cparasitic c=2f",
-        "xwn inn vss cparasitic c=2f",
-        ".ends ring_bench_load",
+        *LOCAL_LOAD,
         "",
         "* SUPPLIES AND BIAS",
         "vcc vcc 0 {vcc}",
@@ -225,6 +241,137 @@ def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
     ]
     with open(path, "w") as deck:
         deck.write("\n".join(lines))
+
+
+# DRIFT AT A FIXED CODE
+
+def drift_header(header, temperature, path):
+    """Copy the corner's header with its temperature replaced."""
+    with open(header) as handle:
+        lines = [line for line in handle.read().splitlines() if not re.match(r"^\s*\.temp\b", line, re.I)]
+    lines.append(f".temp {temperature}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def write_drift_deck(path, header, netlist, vcc, code, use_phbuf):
+    stop = DRIFT_SETTLE + (2 * DRIFT_PERIODS + 2) * DRIFT_LONGEST_PERIOD
+    lines = [
+        f"ring drift at code {code}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        *LOCAL_LOAD,
+        "",
+        "* SUPPLIES AND BIAS",
+        "* The bias has its own supply source, so that i(vcc) is the ring alone.",
+        "vcc vcc 0 {vcc}",
+        "vccl vccl 0 {vcc}",
+        "vccb vccb 0 {vcc}",
+        "ven en 0 {vcc}",
+        "xbias vccb 0 en vbg ib ibuf0 ibuf1 ibuf2 ibuf3 ib_div ib_c2c0 ib_c2c1 ib_c2c2 ib_ss ib_tx ib_pul"
+        " ib_cp ib_gate ib_spine bias",
+    ]
+    for name in ("div", "c2c0", "c2c1", "c2c2", "ss", "tx", "pul", "cp", "gate", "spine"):
+        lines.append(f"vs_{name} ib_{name} 0 0")
+    lines.append(f"vtune vtune 0 {VTUNE_MID}")
+    for bit in range(6):
+        lines.append(f"vb{bit} b{bit} 0 {((code >> bit) & 1) * vcc}")
+    lines += [
+        "",
+        "* RING AND LOADS",
+        "xring vcc 0 ib vtune b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring",
+    ]
+    for phase in range(4):
+        if use_phbuf:
+            lines.append(f"xl{phase} vccl 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf")
+        else:
+            lines.append(f"xl{phase} vccl 0 p{phase} n{phase} ring_bench_load")
+            lines.append(f"vs_buf{phase} ibuf{phase} 0 0")
+    lines += [
+        "ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)",
+        "",
+        "* MEASURES",
+        ".options method=trap klu",
+        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        ".save v(p0) v(n0) i(vcc)",
+        f".meas tran first when v(p0)=v(n0) rise=1 td={DRIFT_SETTLE:.6e}",
+        f".meas tran middle when v(p0)=v(n0) rise={DRIFT_PERIODS + 1} td={DRIFT_SETTLE:.6e}",
+        f".meas tran last when v(p0)=v(n0) rise={2 * DRIFT_PERIODS + 1} td={DRIFT_SETTLE:.6e}",
+        f".meas tran early param='(middle-first)/{DRIFT_PERIODS}'",
+        f".meas tran late param='(last-middle)/{DRIFT_PERIODS}'",
+        f".meas tran iring avg i(vcc) from={DRIFT_SETTLE:.6e} to={stop:.6e}",
+        ".end",
+        "",
+    ]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines))
+
+
+def run_deck(deck, folder, log_name, temperature=None):
+    """Run one ngspice deck, keep its log, and return the log text or raise."""
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, log_name), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or re.search(r"simulation interrupted|doAnalyses: TRAN:|timestep too small", log, re.I):
+        raise ValueError(f"ngspice failed, see {log_name}")
+    if temperature is not None:
+        seen = re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", log)
+        if not seen or any(abs(float(celsius) - temperature) > 0.01 for celsius in seen):
+            raise ValueError(f"{log_name} did not run at {temperature} C")
+    return log
+
+
+def drift_run(header, netlist, folder, vcc, code, temperature, use_phbuf):
+    """Frequency and ring current at one code and temperature, vtune at its middle."""
+    tag = f"c{code}_t{temperature}".replace("-", "m")
+    run_header = os.path.join(folder, f"ring_drift_{tag}_header.spice")
+    deck = os.path.join(folder, f"ring_drift_{tag}.sp")
+    drift_header(header, temperature, run_header)
+    write_drift_deck(deck, run_header, netlist, vcc, code, use_phbuf)
+    log = run_deck(deck, folder, f"ring_drift_{tag}.log", temperature)
+    values = parse_measures(log, ["first", "middle", "last", "early", "late", "iring"])
+    if abs(values["late"] / values["early"] - 1) > DRIFT_AGREEMENT:
+        raise ValueError(f"code {code} at {temperature} C had not settled: "
+                         f"{values['early'] * 1e12:.3f} ps then {values['late'] * 1e12:.3f} ps")
+    return 1.0 / values["late"], -values["iring"]
+
+
+def drift(header, netlist, folder, vcc, per_band, use_phbuf):
+    """Drift of the band nearest 3.2 GHz at 27 C, from -40 to 125 C."""
+    with open(netlist) as handle:
+        if not re.search(r"^\s*\.subckt\s+bias\b", handle.read(), re.I | re.M):
+            raise ValueError("the drift runs need the bias cell in the bench's cells")
+
+    # The sweep runs at the corner's temperature, so its nearest band is checked and moved at 27 C.
+    middles = {code: band["middle"] for code, band in per_band.items()}
+    code = min(middles, key=lambda c: abs(middles[c] - DRIFT_TARGET))
+    tried = {}
+    for _ in range(DRIFT_TRIES):
+        tried[code] = drift_run(header, netlist, folder, vcc, code, 27, use_phbuf)
+        scale = tried[code][0] / middles[code]
+        best = min(middles, key=lambda c: abs(middles[c] * scale - DRIFT_TARGET))
+        if best == code or best in tried:
+            break
+        code = best
+    code = min(tried, key=lambda c: abs(tried[c][0] - DRIFT_TARGET))
+
+    runs = {27: tried[code]}
+    for temperature in DRIFT_TEMPERATURES:
+        if temperature not in runs:
+            runs[temperature] = drift_run(header, netlist, folder, vcc, code, temperature, use_phbuf)
+    band = per_band[code]
+    reach_left = min(band["reach_low"], band["reach_high"]) - SEARCH_RESIDUAL
+    drift_pct = 100.0 * (runs[125][0] - runs[-40][0]) / runs[27][0]
+    figures = {
+        "drift_code": code,
+        "drift_f27_ghz": runs[27][0] / 1e9,
+        "drift_pct": drift_pct,
+        "reach_left_pct": reach_left,
+        "drift_margin_pct": reach_left - abs(drift_pct),
+    }
+    return figures, runs
 
 
 # RUN
@@ -287,6 +434,27 @@ def sweep():
 
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    sys.stdout.flush()
+
+    try:
+        drift_figures, runs = drift(header, netlist, folder, vcc, per_band, use_phbuf)
+    except ValueError as error:
+        print(f"ring bench: drift: {error}", file=sys.stderr)
+        return 1
+
+    code = drift_figures["drift_code"]
+    with open(os.path.join(folder, "ring_bench.log"), "a") as handle:
+        handle.write(f"drift at code {code}, vtune {VTUNE_MID} V, bias cell at each temperature\n")
+        handle.write("temp_c  frequency_ghz  ring_current_ma\n")
+        for temperature in sorted(runs):
+            frequency, current = runs[temperature]
+            handle.write(f"{temperature:6d}  {frequency / 1e9:13.5f}  {current * 1e3:15.3f}\n")
+        handle.write(f"band middle in the sweep at {corner}: {per_band[code]['middle'] / 1e9:.5f} GHz, reach "
+                     f"{per_band[code]['reach_low']:.2f}% down and {per_band[code]['reach_high']:.2f}% up\n")
+
+    print(f"drift_code = {code:d}")
+    for name in ("drift_f27_ghz", "drift_pct", "reach_left_pct", "drift_margin_pct"):
+        print(f"{name} = {drift_figures[name]:.4f}")
     return 0
 
 

@@ -80,18 +80,38 @@ xpfp outp hp vss outp sg13_hv_pmos w=8u l=0.45u ng=2
 xpfn outn hn vss outn sg13_hv_pmos w=8u l=0.45u ng=2
 
 * WINDOW COMPARATOR
-* One base of each pair sits Is x Rs (about 0.23 V) below its output, so
-* pair a switches at outp - outn = +0.23 V and pair b at -0.23 V. The
-* pairs are not degenerated, so each switches fully within a few tens of
-* millivolts. Collectors on the far side of the window add into one
-* mirror, and twice that sum is compared with Iw.
-xrsa outp wap vss rppd w=0.5u l=35.4u                       ; Rs 18.4 k
-xnsa wap ib vss vss sg13_hv_nmos w=1u l=1u                  ; Is 12.5 uA
+* One base of each pair sits Is x Rs below its output, so pair a switches
+* at outp - outn = +Is x Rs and pair b at -Is x Rs. The pairs are not
+* degenerated, so each switches fully within a few tens of millivolts.
+* Collectors on the far side of the window add into one mirror, and twice
+* that sum is compared with Iw.
+
+* THRESHOLD CURRENT
+* Is is a Vbe over Rv less about 1 uA mirrored from ib, so the threshold
+* falls at slow and rises at fast along with the held sample (0.165, 0.205
+* and 0.234 V at slow, tt and fast). Rs x Iib rises at slow, so taking the
+* small ib part away steepens the slope. A fixed Is from ib gave 0.256 V at
+* slow, and ssok never fell there.
+xpv1 vq pb vcc vcc sg13_hv_pmos w=2u l=1u                   ; 12.5 uA
+xqv1 vq vb vss vss npn13G2 Nx=1
+xqv2 vm vq vb vss npn13G2 Nx=1
+xrv vb vss vss rppd w=0.5u l=103.7u                         ; Rv 52.8 k, 13.9 uA at tt
+xcv vq vss cap_cmim w=5u l=5u                               ; dominant pole of the Vbe loop
+xpvm vm vm vcc vcc sg13_hv_pmos w=2u l=1u
+xpvo vs vm vcc vcc sg13_hv_pmos w=2u l=1u
+xnvs vs vs vss vss sg13_hv_nmos w=1u l=1u
+xnvc vs ib vss vss sg13_hv_nmos w=0.5u l=4u                 ; 1 uA
+
+* The Is sinks hang on vs and not on ib. In the sampler bench ib swings by
+* about 0.25 V over a clock period, and sinks on ib slowed the followers'
+* settling.
+xrsa outp wap vss rppd w=0.5u l=31.2u                       ; Rs 16.0 k, Is 12.8 uA at tt
+xnsa wap vs vss vss sg13_hv_nmos w=1u l=1u
 xqwa1 wsum wap wa vss npn13G2 Nx=1
 xqwa2 vcc outn wa vss npn13G2 Nx=1
 xnwa wa ib vss vss sg13_hv_nmos w=1u l=1u                   ; Iw 12.5 uA
-xrsb outn wbn vss rppd w=0.5u l=35.4u
-xnsb wbn ib vss vss sg13_hv_nmos w=1u l=1u
+xrsb outn wbn vss rppd w=0.5u l=31.2u
+xnsb wbn vs vss vss sg13_hv_nmos w=1u l=1u
 xqwb1 wsum wbn wb vss npn13G2 Nx=1
 xqwb2 vcc outp wb vss npn13G2 Nx=1
 xnwb wb ib vss vss sg13_hv_nmos w=1u l=1u
@@ -132,6 +152,10 @@ xwws wsum vss cparasitic c=2f
 xwwap wap vss cparasitic c=2f
 xwwbn wbn vss cparasitic c=2f
 xwwo wout vss cparasitic c=2f
+xwvq vq vss cparasitic c=2f
+xwvb vb vss cparasitic c=2f
+xwvm vm vss cparasitic c=2f
+xwvs vs vss cparasitic c=2f
 xwssok ssok vss cparasitic c=5f
 
 .ends sampler

@@ -46,7 +46,7 @@ First review
      - The binary search can stop a whole step from the band's middle, near a vtune rail, and drift then uses up what is left.
      - major
      - Neighbour comparison after the search, and at least 7% vtune span a band.
-     - ``ring`` bench: each band's reach either side of its middle (at least 2.8% at every corner). The drift at a fixed code over temperature (``ring_drift``) and the logic bench's neighbour cases are pending.
+     - ``ring`` bench: each band's reach either side of its middle (at least 2.8% at every corner), and the drift of the band nearest 3.2 GHz at a fixed code from -40 to 125 °C (row ``ring_drift``). The drift is 9.0, 13.1 and 6.0% at tt, slow and fast against 1.8, 1.3 and 1.5% of reach left after the search, so the row is unmet and pending. A lock then outlives 16 to 41 K of drift, and the logic searches again after the loss (C4). Logic bench: the band-edge cases with count errors both ways.
    * - R7
      - Relock budget counted only the best path, and leakage rails vtune over a long outage (6.2 µs against 5).
      - major

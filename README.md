@@ -70,7 +70,7 @@ The settling run and the ten-cycle run place their start on the acquisition wind
 - The ten-cycle run on transistors alone meets its start, count, correction, spur and power rows, but its phase steps differ from the model's by 43 to 62%. The transistor loop corrects a little faster in its first cycles and then holds a standing error of 18 to 31 ps where the model decays through zero.
 - At slow no acquisition window reaches the PFD's gates in the whole transistor deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt. The settling run, whose divider is fitted, does see it at every corner.
 - The PFD stretches its up pulses with gates like those in which the pump loses them, so that the charge edges land on the window's edges (doc/failures/pfd-acquisition-edges-from-gate-delays.md).
-- The settling run at slow reaches its 0.6 µs end still drifting, so lock_wander is 1.75 ps there.
+- The settling run at slow reached its former 0.6 µs limit still drifting in the loop's slow tail, so lock_wander was 1.75 ps there. The limit is now 0.9 µs (doc/failures/loop-slow-settling-tail.md).
 - The sampler's gain still spreads from 0.195 to 0.324 V/rad over the corners, and its ssok window never falls at slow.
 - The off band plates float after power-up and put the ring about 1% above its operating-point frequency, and the bias draws 2.115 mW at tt against its 2 mW budget since its core loop was made faster.
 

@@ -60,7 +60,7 @@ Bias bench, runs /work/runs/biastrim/bias_tt, bias_slow and bias_fast, against t
 | own_ua | 40.7 | 95.3 | 43.2 | 99.8 | 40.1 | 94.7 |
 | power_mw | 1.979 | 2.115 | 1.712 | 1.844 | 2.303 | 2.446 |
 
-The block now uses 2.115 mW at tt, which is 6% over its 2 mW budget. The extra 55 uA is the price of the faster loop. The temperature coefficient and the slow output current moved slightly but stay within their limits (20 ppm/K and 1%), and the start and recovery figures are all shorter.
+The block now uses 2.115 mW at tt, which is 6% over its 2 mW budget. The extra 55 uA is the price of the faster loop. Why it cannot be taken back without losing the settling is in bias-power-budget.md. The temperature coefficient and the slow output current moved slightly but stay within their limits (20 ppm/K and 1%), and the start and recovery figures are all shorter.
 
 At every corner the outputs are now above final when the hold lets go, and the loop's own decay sets the settling. They undershoot by 0.07% at tt and 0.5% at fast on the way (scratch runs `h34_tt` and `h34_fast`, same netlist).
 

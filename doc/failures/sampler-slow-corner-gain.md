@@ -10,4 +10,4 @@ In track mode at slow, the differential amplitude falls from 0.32 V at the input
 
 ## Fix
 
-The switch is now bootstrapped, which took the turn-off instant's movement over the input swing to 3 to 4 ps at every corner, but the gain still spreads from 0.195 to 0.324 V/rad over the corners. What remains is split by stage in the note sampler-gain-corners, and the rows sampler_gain, sampler_window_lag and sampler_window_lead stay pending.
+The switch is now bootstrapped, which took the turn-off instant's movement over the input swing to 3 to 4 ps at every corner, but the gain still spreads from 0.201 to 0.319 V/rad over the corners (0.195 to 0.324 before the window threshold changed). What remains is split by stage in the note sampler-gain-corners, and the row sampler_gain stays pending. The window rows are met since the threshold follows a Vbe (sampler-window-threshold.md).

@@ -14,4 +14,4 @@ With the window comparator in place, the sampler bench at tt read ssok high afte
 - The threshold is now an Is x Rs drop (12.5 uA, 21.8 k) ahead of one base of each undegenerated pair, so each pair switches within a few tens of millivolts.
 - The flop takes the window as clk falls, at the end of the hold. The comparator's response to the first tracked value takes several hundred picoseconds, which covers the level-down and clock-to-q, so the delay cells were removed.
 
-The tt run now reads ssok low beyond 67.5 degrees of lag and 57.5 degrees of lead, and high at every point within 20 degrees.
+The tt run now reads ssok low beyond 67.5 degrees of lag and 57.5 degrees of lead, and high at every point within 20 degrees. The threshold current and Rs have since changed so that the threshold follows the held sample over the corners (sampler-window-threshold.md).
