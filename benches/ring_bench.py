@@ -165,6 +165,25 @@ def pwl(pairs):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pairs) + ")"
 
 
+def deck_head(title, header, netlist):
+    return [title, f".include {header}", f".include {netlist}", "", *LOCAL_LOAD, "", "* SUPPLIES AND BIAS"]
+
+
+def ring_and_loads(use_phbuf, bias_cell):
+    """The ring and its four loads. Buffers take their 50 uA from the bias cell when it is there."""
+    lines = ["", "* RING AND LOADS", "xring vcc 0 ib vtune b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
+    for phase in range(4):
+        if use_phbuf:
+            if not bias_cell:
+                lines.append(f"ibuf{phase} vccl ibuf{phase} 50u")
+            lines.append(f"xl{phase} vccl 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf")
+        else:
+            lines.append(f"xl{phase} vccl 0 p{phase} n{phase} ring_bench_load")
+            if bias_cell:
+                lines.append(f"vs_buf{phase} ibuf{phase} 0 0")
+    return lines
+
+
 def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
     vtune_pairs = [(0.0, VTUNE_LEVELS[0])]
     bit_pairs = [[(0.0, 0.0)] for _ in range(6)]
@@ -181,14 +200,7 @@ def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
                 bit_pairs[bit] += [(edge, state[bit] * vcc), (edge + BIT_EDGE, value * vcc)]
                 state[bit] = value
 
-    lines = [
-        "ring band sweep",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        *LOCAL_LOAD,
-        "",
-        "* SUPPLIES AND BIAS",
+    lines = deck_head("ring band sweep", header, netlist) + [
         "vcc vcc 0 {vcc}",
         "vccl vccl 0 {vcc}",
         "iring vcc ib 50u",
@@ -196,18 +208,7 @@ def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
     ]
     for bit in range(6):
         lines.append(f"vb{bit} b{bit} 0 " + pwl(bit_pairs[bit]))
-    lines += [
-        "",
-        "* RING AND LOADS",
-        "xring vcc 0 ib vtune b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring",
-    ]
-    for phase in range(4):
-        if use_phbuf:
-            lines += [f"ibuf{phase} vccl ibuf{phase} 50u",
-                      f"xl{phase} vccl 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf"]
-        else:
-            lines.append(f"xl{phase} vccl 0 p{phase} n{phase} ring_bench_load")
-    lines += [
+    lines += ring_and_loads(use_phbuf, bias_cell=False) + [
         "ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)",
         "",
         "* MEASURES",
@@ -256,14 +257,7 @@ def drift_header(header, temperature, path):
 
 def write_drift_deck(path, header, netlist, vcc, code, use_phbuf):
     stop = DRIFT_SETTLE + (2 * DRIFT_PERIODS + 2) * DRIFT_LONGEST_PERIOD
-    lines = [
-        f"ring drift at code {code}",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        *LOCAL_LOAD,
-        "",
-        "* SUPPLIES AND BIAS",
+    lines = deck_head(f"ring drift at code {code}", header, netlist) + [
         "* The bias has its own supply source, so that i(vcc) is the ring alone.",
         "vcc vcc 0 {vcc}",
         "vccl vccl 0 {vcc}",
@@ -277,18 +271,7 @@ def write_drift_deck(path, header, netlist, vcc, code, use_phbuf):
     lines.append(f"vtune vtune 0 {VTUNE_MID}")
     for bit in range(6):
         lines.append(f"vb{bit} b{bit} 0 {((code >> bit) & 1) * vcc}")
-    lines += [
-        "",
-        "* RING AND LOADS",
-        "xring vcc 0 ib vtune b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3 ring",
-    ]
-    for phase in range(4):
-        if use_phbuf:
-            lines.append(f"xl{phase} vccl 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf")
-        else:
-            lines.append(f"xl{phase} vccl 0 p{phase} n{phase} ring_bench_load")
-            lines.append(f"vs_buf{phase} ibuf{phase} 0 0")
-    lines += [
+    lines += ring_and_loads(use_phbuf, bias_cell=True) + [
         "ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)",
         "",
         "* MEASURES",

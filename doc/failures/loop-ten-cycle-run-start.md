@@ -42,4 +42,19 @@ In the CI run of this change the ten-cycle run meets its start, count, correctio
 
 ## Still open
 
-The phase steps differ from the model's by 43 to 62%. The transistor loop corrects a little faster than the model in its first cycles, then holds a standing error of 18 to 31 ps where the model decays through zero. At slow no acquisition window reaches the PFD's gates in the whole deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt.
+The phase steps differ from the model's by 43 to 62%. At slow no acquisition window reaches the PFD's gates in the whole deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt.
+
+A rerun of the ten-cycle run at tt on commit 417476c that also saved the sampler's held outputs, the pulse and the filter's C1 node (development run /work/runs/tl3_tt, with four more saved nodes than the bench) shows where the disagreement comes from. The loop does settle on the sampler's null. What the bench calls the null is off it, and the sampler works with more gain in the deck than in its own bench:
+
+| Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 7 | 10 |
+|---|---|---|---|---|---|---|---|---|
+| Error by the bench's null (ps) | 59.3 | 48.4 | 34.5 | 25.0 | 22.5 | 24.0 | 27.4 | 27.8 |
+| Held sample during the pulse (mV) | -224.8 | -167.6 | -56.5 | 39.7 | 65.5 | 49.5 | 13.5 | 10.1 |
+
+- The held sample crosses zero where the bench's error reads about 29 ps, and it ends at 10 mV with 1 mV across R1, which is the loop's slow tail still charging C1. The 18 to 31 ps of standing error is therefore an offset of the bench's null, not of the loop.
+- The bench places the null at the sampler clock's 50% crossing plus the sampler bench's clock delay (11.3 ps at tt). In the deck the sampler clock comes from lvlup and rises in 400 ps from 10 to 90%, while the sampler bench and the model bench drive it with a 50 ps edge through 200 ohm. The switch's turn-off instant then lies elsewhere on the edge.
+- Near the null the held sample moves by about 10.4 mV a picosecond, about 0.5 V/rad, against the 0.252 V/rad of the sampler bench. The isolation buffer gives the sampler 0.385 V of differential peak in the deck, against 0.32 V in the benches, and the pulse reads the hold later than the benches' 1.3 ns. Those two account for perhaps 1.4 times, and the rest is not yet explained.
+- Taken about the held sample's zero, the transistor loop goes from 30 ps to -6.5 ps in four cycles, while the model, with the benches' gain, takes about eight.
+- We fitted the sampler gain of the model's phase step (model.step, tt lock point of that run) to the run's errors taken about the held sample's zero. The best fit wants 2.1 times the benches' gain and still misses by 34%, because the deck corrects even faster in its first two cycles. At that gain the model's loop would have 8.5 MHz of bandwidth and 56 degrees of margin, against the 3 to 6 MHz row. So the model's bandwidth and margin rows, met with the benches' gain, are not yet borne out on transistors.
+
+The next step is to give the sampler the deck's surroundings in its own bench and in the model bench: its clock through lvlup from a 1.2 V reference edge, and its input from an isolation buffer output. The ten-cycle run should then take its null from that bench. A faster edge on the sampler clock would also cut the sampling instant's dependence on lvlup.
