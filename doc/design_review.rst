@@ -71,7 +71,7 @@ First review
      - CI could not finish in 30 minutes.
      - major
      - A 0.8 µs transistor loop run, short block benches, and circuit faults aimed at the short benches.
-     - ``make test`` prints each command bench's wall time after ``signoff run``. The loop on transistors alone would take about 90 minutes a corner, so CI runs the settling run instead, which still takes 35 to 50 minutes a corner (``ci_time`` on the pending list).
+     - ``make test`` prints each command bench's wall time after ``signoff run``. In the CI run of 47e38bb the settling runs took 94 to 108 minutes a corner and the ten-cycle runs on transistors alone 60 to 82, and the whole ``signoff run`` 116 minutes (``ci_time`` on the pending list).
 
 Second review
 -------------
@@ -89,7 +89,7 @@ Second review
      - Warm-up can use up the locked band's reach. A lock at -40 °C, 1.8% from the band's middle, has 1.7% left, which 103 ppm/°C of ring drift uses before 125 °C. The reference still toggles, so ``lor`` stays low, and a latched ``lock`` keeps the gate open on an unlocked clock.
      - major
      - In lock, ``far`` or a lost ``ssok`` drops ``lock`` and ``gate_en`` at once and starts a reacquisition, with a new search if needed. The ring's drift at a fixed code must stay inside the reach that the search leaves.
-     - Logic bench (``far`` in lock, and the ring stepped past its band's reach). The ring's drift over temperature is pending (``ring_drift``).
+     - Logic bench (``far`` in lock, and the ring stepped past its band's reach). Ring bench: at a fixed code the ring drifts by 9.0, 13.1 and 6.0% from -40 to 125 °C at tt, slow and fast, about 550 ppm/°C at tt against the 103 assumed here, so ``ring_drift`` is unmet and pending, and a lock outlives only 16 to 41 K of drift before the logic searches again.
    * - S2
      - A lock near the dead-zone edge slips a whole ring period with the gate open. With crossings at +0.70 and -0.30 periods, a 20 ps drift of the divider path moves the error past 0.75 and the FLL drives the ring to the other crossing.
      - major
@@ -149,7 +149,7 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
      - The sampler was not bootstrapped, so its turn-off followed the input level and the corner.
      - major
      - A bootstrapped switch whose gate rides on its input through a boost capacitor during track.
-     - ``sampler`` rows ``sampler_toff_spread`` and ``sampler_clock_delay`` (met at every corner). The gain still spreads 0.195 to 0.324 V/rad, so ``sampler_gain`` and the ``ssok`` window rows at slow stay pending.
+     - ``sampler`` rows ``sampler_toff_spread`` and ``sampler_clock_delay`` (met at every corner). The gain still spreads 0.201 to 0.319 V/rad, so ``sampler_gain`` stays pending. The ``ssok`` window rows are met at every corner since the comparator's threshold follows a Vbe (note sampler-window-threshold).
    * - L5
      - Loop gain outside its budget, because the loop bench ran gm code 3 at every corner.
      - major
