@@ -12,7 +12,7 @@ The locked corners pair slow devices with heat and low supply, and fast devices 
 | ss_bcs | ss | 1.2 | 2.5 | 27 | bcs, bcs, bcs |
 | ff_wcs | ff | 1.2 | 2.5 | 27 | wcs, wcs, wcs |
 
-This set started at 2026-12-20 14:01 UTC and took 102.0 minutes of wall time for 52 runs, in 3 sessions. The ring bench was left out of this set. The ring sweep takes 4.5 to 6 minutes a corner, so it runs only when named (`--bench ring`).
+This set started at 2026-12-21 03:00 UTC and took 158.4 minutes of wall time for 55 runs. The ring bench was left out of this set. The ring bench takes 8 to 13 minutes a corner with its drift runs, so it runs only when named (`--bench ring`).
 
 A figure is judged only where the block's design gives it a range, and the basis is named in its row. A relative range (tt ± 5%) is taken against the tt run of the same set. Window and dead-zone edges are read from the div edge at the pfd, where the replica paths place the sampler's null, and the sampler's own offset from that point is judged by its offset_deg. Figures without a range are shown for comparison. signoff rejects a run on any ngspice error or on a failed measure that other figures use, and such a run is a miss. Its figures are still shown, marked void and not judged. Those printed ahead of the failing step tell where the block stood, and the log tells which they are.
 
@@ -20,41 +20,35 @@ A figure is judged only where the block's design gives it a range, and the basis
 
 ## Misses
 
-- bias at slow_cold: the run failed (ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/bias/slow_cold/spec/bias/slow_cold/run.log)
-- bias at fast_hot_low: ib_reg_pct = 0.573, range at most 0.5
+- bias at slow_cold: ib_reg_pct = 0.5026, range at most 0.5
+- bias at fast_hot_low: ib_reg_pct = 0.5729, range at most 0.5
 - lvlup at slow_cold: delay_rise_ps = 327.4, range at most 300
 - lvlup at slow_cold: delay_fall_ps = 350.6, range at most 300
 - lvlup at ss_bcs: delay_rise_ps = 310.1, range at most 300
 - lvlup at ss_bcs: delay_fall_ps = 313.6, range at most 300
-- pfd at tt: the run failed (ngspice: Error: RHS "deadzone_acq_lo" invalid, Error: RHS "deadzone_acq_hi" invalid and 16 more; see build/crossings/pfd/tt/spec/pfd/tt/run.log)
-- pfd at slow_cold: the run failed (ngspice: Error: &offs[k]: no such variable., Error: &q[k]: no such variable. and 184 more; see build/crossings/pfd/slow_cold/spec/pfd/slow_cold/run.log)
-- fcp at slow_cold: the run failed (the measure t_up2 found nothing, and other figures rest on it; see build/crossings/fcp/slow_cold/spec/fcp/slow_cold/run.log)
-- sampler at tt: ssok_inner_count = 4, range at least 4.5
-- sampler at fast_hot_low: gain_v_per_rad = 0.2143, range tt ± 5% (0.2453 to 0.2711)
-- sampler at ss_bcs: gain_v_per_rad = 0.2427, range tt ± 5% (0.2453 to 0.2711)
+- sampler at fast_hot_low: gain_v_per_rad = 0.2225, range tt ± 5% (0.2484 to 0.2745)
+- sampler at ff_wcs: gain_v_per_rad = 0.275, range tt ± 5% (0.2484 to 0.2745)
 - pulser at slow_cold: the run failed (ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.97048e-12, timestep = 6.25e-24: trouble with xdut.xqfp:npn13g2_nx_vbic-instance q.xdut.xqfp.qnpn13g2, tran simulation(s) aborted and 1 more; see build/crossings/pulser/slow_cold/spec/pulser/slow_cold/run.log)
 - pulser at fast_hot_low: pulse_t = 4.344, range 3.8 to 4.2
 - pulser at ff_wcs: pulse_t = 4.22, range 3.8 to 4.2
 
-The set was stopped before these runs, which are not in it: pfd at fast_hot_low, pfd at ss_bcs, pfd at ff_wcs.
-
 ## bias
 
-Bench `bias`, 637 s of wall time over 5 runs. Note that its deck or cells changed while the set ran, so its runs simulated 4 versions (column Version under Runs) and its corners do not compare exactly.
+Bench `bias`, 757 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
-| vbg_v | not judged |   | 1.201 | 1.205 (void) | 1.194 | 1.197 | 1.208 |
-| ib_ua | not judged |   | 50.05 | 46.06 (void) | 54.22 | 55.36 | 45.84 |
-| ib_reg_pct | at most 0.5 | cell comment, output mirrors (0.4 to 1.5 V out) | 0.4598 | 0.5026 (void) | 0.573 (miss) | 0.4682 | 0.4542 |
-| vbg_tc_ppm | not judged |   | 8.458 | 16.95 (void) | 16.85 | 16.7 | 17.07 |
-| startup_us | at most 1.3 | architecture, cold-start budget for bias and qualification | 0.9839 | 1.065 (void) | 1.019 | 1.061 | 1.081 |
-| restart_us | at most 1.5 | bench comment, 1.5 reads as never settled | 0.2847 | 0.3301 (void) | 0.4441 | 0.3801 | 0.3799 |
-| power_mw | not judged |   | 1.988 | 1.718 (void) | 2.056 | 2.188 | 1.812 |
+| vbg_v | not judged |   | 1.201 | 1.205 | 1.193 | 1.197 | 1.208 |
+| ib_ua | not judged |   | 50.05 | 46.09 | 54.2 | 55.35 | 45.83 |
+| ib_reg_pct | at most 0.5 | cell comment, output mirrors (0.4 to 1.5 V out) | 0.4598 | 0.5026 (miss) | 0.5729 (miss) | 0.4682 | 0.4542 |
+| vbg_tc_ppm | not judged |   | 8.573 | 17.71 | 17.72 | 17.65 | 17.67 |
+| startup_us | at most 1.3 | architecture, cold-start budget for bias and qualification | 1.003 | 1.003 | 1.001 | 1.002 | 1.005 |
+| restart_us | at most 1.5 | bench comment, 1.5 reads as never settled | 0.1848 | 0.183 | 0.2556 | 0.2022 | 0.1718 |
+| power_mw | not judged |   | 2.115 | 1.826 | 2.218 | 2.339 | 1.937 |
 
 ## lvlup
 
-Bench `lvlup`, 34 s of wall time over 5 runs.
+Bench `lvlup`, 51 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +59,7 @@ Bench `lvlup`, 34 s of wall time over 5 runs.
 
 ## lvlst
 
-Bench `lvlst`, 72 s of wall time over 5 runs.
+Bench `lvlst`, 85 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +70,7 @@ Bench `lvlst`, 72 s of wall time over 5 runs.
 
 ## phbuf
 
-Bench `phbuf`, 89 s of wall time over 5 runs.
+Bench `phbuf`, 126 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -88,21 +82,21 @@ Bench `phbuf`, 89 s of wall time over 5 runs.
 
 ## div32
 
-Bench `div32`, 2212 s of wall time over 5 runs. Note that its deck or cells changed while the set ran, so its runs simulated 2 versions (column Version under Runs) and its corners do not compare exactly.
+Bench `div32`, 2736 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
 | fmax_ghz | at least 3.4 | row band_high, every ratio right up to there | 5 | 5 | 5 | 5 | 5 |
-| win_start_div_acq_f32 | -0.45 to -0.2 | architecture, acquisition edges 0.2 to 0.45 T from the null | -0.3819 | -0.291 | -0.2773 | -0.2675 | -0.3148 |
-| win_end_div_acq_f32 | 0.2 to 0.45 | architecture, acquisition edges 0.2 to 0.45 T from the null | 0.3357 | 0.2404 | 0.2912 | 0.4094 | 0.2516 |
-| win_start_div_f32 | at most -0.6 | architecture, lock edges at least 0.6 T from the null | -0.7756 | -0.7468 | -0.7476 | -0.7516 | -0.7555 |
-| win_end_div_f32 | at least 0.6 | architecture, lock edges at least 0.6 T from the null | 0.7435 | 0.7731 | 0.7684 | 0.9005 | 0.6858 |
-| win_centre_f32 | not judged |   | -0.00352 | 0.2273 | 0.02773 | 0.08488 | 0.01008 |
-| power_mw_f32 | not judged |   | 8.256 | 7.63 | 8.311 | 8.916 | 7.981 |
+| win_start_div_acq_f32 | -0.45 to -0.2 | architecture, acquisition edges 0.2 to 0.45 T from the null | -0.2874 | -0.291 | -0.2773 | -0.2675 | -0.3148 |
+| win_end_div_acq_f32 | 0.2 to 0.45 | architecture, acquisition edges 0.2 to 0.45 T from the null | 0.3077 | 0.2404 | 0.2912 | 0.4094 | 0.2516 |
+| win_start_div_f32 | at most -0.6 | architecture, lock edges at least 0.6 T from the null | -0.7533 | -0.7468 | -0.7476 | -0.7516 | -0.7555 |
+| win_end_div_f32 | at least 0.6 | architecture, lock edges at least 0.6 T from the null | 0.749 | 0.7731 | 0.7684 | 0.9005 | 0.6858 |
+| win_centre_f32 | not judged |   | 0.01483 | 0.2273 | 0.02773 | 0.08488 | 0.01008 |
+| power_mw_f32 | not judged |   | 8.479 | 7.63 | 8.311 | 8.916 | 7.981 |
 
 ## cml2cmos
 
-Bench `cml2cmos`, 25 s of wall time over 5 runs.
+Bench `cml2cmos`, 45 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -113,50 +107,50 @@ Bench `cml2cmos`, 25 s of wall time over 5 runs.
 
 ## pfd
 
-Bench `pfd`, 768 s of wall time over 2 runs. Note that its deck or cells changed while the set ran, so its runs simulated 2 versions (column Version under Runs) and its corners do not compare exactly.
+Bench `pfd`, 2694 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
-| deadzone_lock_lo_t | -0.85 to -0.65 | project row pfd_deadzone_low | run failed | run failed | not run | not run | not run |
-| deadzone_lock_hi_t | 0.65 to 0.85 | project row pfd_deadzone_high | run failed | run failed | not run | not run | not run |
-| deadzone_acq_lo_t | -0.45 to -0.2 | architecture, acquisition edges 0.2 to 0.45 T from the null | run failed | run failed | not run | not run | not run |
-| deadzone_acq_hi_t | 0.2 to 0.45 | architecture, acquisition edges 0.2 to 0.45 T from the null | run failed | run failed | not run | not run | not run |
-| far_gap_acq_lo_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | run failed | run failed | not run | not run | not run |
-| far_gap_acq_hi_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | run failed | run failed | not run | not run | not run |
-| far_gap_lock_lo_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | run failed | run failed | not run | not run | not run |
-| far_gap_lock_hi_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | run failed | run failed | not run | not run | not run |
-| q_en_low_fc | not judged |   | 0.1887 (void) | 0.1519 (void) | not run | not run | not run |
+| deadzone_lock_lo_t | -0.85 to -0.65 | project row pfd_deadzone_low | -0.7506 | -0.7455 | -0.7623 | -0.7655 | -0.7409 |
+| deadzone_lock_hi_t | 0.65 to 0.85 | project row pfd_deadzone_high | 0.7402 | 0.7653 | 0.7103 | 0.7554 | 0.7206 |
+| deadzone_acq_lo_t | -0.45 to -0.2 | architecture, acquisition edges 0.2 to 0.45 T from the null | -0.2805 | -0.3316 | -0.2891 | -0.3115 | -0.2667 |
+| deadzone_acq_hi_t | 0.2 to 0.45 | architecture, acquisition edges 0.2 to 0.45 T from the null | 0.3104 | 0.3452 | 0.2823 | 0.335 | 0.2879 |
+| far_gap_acq_lo_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | 0.01296 | 0.02408 | 0.006635 | 0.01398 | 0.009214 |
+| far_gap_acq_hi_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | 0.007102 | 0.002284 | 0.005199 | 0.00249 | 0.004612 |
+| far_gap_lock_lo_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | 0.008066 | 0.01796 | 0.00984 | 0.007959 | 0.008429 |
+| far_gap_lock_hi_t | -0.05 to 0.05 | architecture, far within 0.05 T of the charge edge | 0.002264 | 0.002164 | 0.002232 | 0.007103 | 0.001871 |
+| q_en_low_fc | not judged |   | 0.07485 | 0.01016 | 0.2017 | 0.06568 | 0.08499 |
 
 ## fcp
 
-Bench `fcp`, 200 s of wall time over 5 runs.
+Bench `fcp`, 679 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
-| imin_ua | at least 400 | architecture, FLL pump at least 0.4 mA over 0.6 to 1.9 V | 439.3 | 398.4 (void) | 454.7 | 434 | 444.6 |
-| mismatch_pct_1v25 | not judged |   | 0.5668 | 0.0127 (void) | 0.6051 | 0.3249 | 0.8211 |
-| leak_na | at most 1 | failure note fcp-disabled-leakage, 1 nA with en low | 0.005695 | 0.005705 (void) | 0.5923 | 0.005696 | 0.005693 |
-| preset_from_bottom_ns | not judged |   | 69.54 | 111.4 (void) | 78.2 | 81.69 | 60 |
-| preset_from_top_ns | not judged |   | 87.27 | 168.1 (void) | 89.64 | 109.6 | 71.78 |
-| power_mw | not judged |   | 1.254 | 1.101 (void) | 1.246 | 1.243 | 1.265 |
+| imin_ua | at least 400 | architecture, FLL pump at least 0.4 mA over 0.6 to 1.9 V | 482 | 436.8 | 497.8 | 476.3 | 487.8 |
+| mismatch_pct_1v25 | not judged |   | 0.4956 | 0.04339 | 0.5191 | 0.2584 | 0.7452 |
+| leak_na | at most 1 | failure note fcp-disabled-leakage, 1 nA with en low | 0.005695 | 0.005705 | 0.5923 | 0.005696 | 0.005693 |
+| preset_from_bottom_ns | not judged |   | 70.84 | 111.3 | 79.6 | 83.03 | 61.25 |
+| preset_from_top_ns | not judged |   | 89.44 | 171.7 | 91.43 | 112 | 73.7 |
+| power_mw | not judged |   | 1.365 | 1.197 | 1.357 | 1.353 | 1.377 |
 
 ## sampler
 
-Bench `sampler`, 1380 s of wall time over 5 runs. Note that its deck or cells changed while the set ran, so its runs simulated 3 versions (column Version under Runs) and its corners do not compare exactly.
+Bench `sampler`, 1536 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
-| gain_v_per_rad | tt ± 5% | architecture, sampler gain within 5% over corners | 0.2582 | 0.2552 | 0.2143 (miss) | 0.2427 (miss) | 0.2624 |
-| offset_deg | -36 to 36 | architecture, null within 0.1 T of the window centre | 23.9 | 4.806 | -6.772 | 0.4868 | -0.09863 |
-| droop_mv | not judged |   | 48.57 | 24.04 | 21.1 | 25.43 | 18.34 |
-| ssok_inner_count | at least 4.5 | bench comment, ssok high at all five lags within 20 degrees | 4 (miss) | 5 | 5 | 5 | 5 |
-| ssok_thr_lag_deg | at most 80 | bench comment, 90 reads as never low within 80 degrees | 57.5 | 57.5 | 45 | 45 | 67.5 |
-| ssok_thr_lead_deg | at most 80 | bench comment, 90 reads as never low within 80 degrees | 30 | 45 | 57.5 | 45 | 75 |
-| power_mw | not judged |   | 0.8417 | 0.7769 | 0.8056 | 0.8433 | 0.8541 |
+| gain_v_per_rad | tt ± 5% | architecture, sampler gain within 5% over corners | 0.2614 | 0.2638 | 0.2225 (miss) | 0.2549 | 0.275 (miss) |
+| offset_deg | -36 to 36 | architecture, null within 0.1 T of the window centre | 0.2655 | 4.835 | -6.524 | 0.4632 | 0.03217 |
+| droop_mv | not judged |   | 18.01 | 19.88 | 18.18 | 21.88 | 13.86 |
+| ssok_inner_count | at least 4.5 | bench comment, ssok high at all five lags within 20 degrees | 5 | 5 | 5 | 5 | 5 |
+| ssok_thr_lag_deg | at most 80 | bench comment, 90 reads as never low within 80 degrees | 45 | 62.5 | 30 | 45 | 45 |
+| ssok_thr_lead_deg | at most 80 | bench comment, 90 reads as never low within 80 degrees | 45 | 52.5 | 45 | 45 | 45 |
+| power_mw | not judged |   | 0.9535 | 0.8719 | 0.897 | 0.9481 | 0.9623 |
 
 ## sstx
 
-Bench `sstx`, 148 s of wall time over 5 runs.
+Bench `sstx`, 216 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -169,7 +163,7 @@ Bench `sstx`, 148 s of wall time over 5 runs.
 
 ## pulser
 
-Bench `pulser`, 443 s of wall time over 5 runs.
+Bench `pulser`, 580 s of wall time over 5 runs.
 
 | Figure | Range | Basis | tt | slow_cold | fast_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|---|
@@ -183,55 +177,58 @@ Bench `pulser`, 443 s of wall time over 5 runs.
 
 | Bench | Corner | Exit | Wall time (s) | Finished (UTC) | Version | Log |
 |---|---|---|---|---|---|---|
-| bias | tt | 0 | 114 | 14:03 | 3176afcc | build/crossings/bias/tt/spec/bias/tt/run.log |
-| lvlup | tt | 0 | 7 | 14:03 | 98aa3e5b | build/crossings/lvlup/tt/spec/lvlup/tt/run.log |
-| lvlst | tt | 0 | 16 | 14:04 | 3dc6e944 | build/crossings/lvlst/tt/spec/lvlst/tt/run.log |
-| phbuf | tt | 0 | 27 | 14:04 | e880a7f8 | build/crossings/phbuf/tt/spec/phbuf/tt/run.log |
-| div32 | tt | 0 | 457 | 14:12 | d45156fa | build/crossings/div32/tt/spec/div32/tt/run.log |
-| cml2cmos | tt | 0 | 6 | 14:12 | fb9463cc | build/crossings/cml2cmos/tt/spec/cml2cmos/tt/run.log |
-| pfd | tt | 1 | 470 | 14:20 | 16a81d01 | build/crossings/pfd/tt/spec/pfd/tt/run.log |
-| fcp | tt | 0 | 43 | 14:20 | 981bb745 | build/crossings/fcp/tt/spec/fcp/tt/run.log |
-| sampler | tt | 0 | 239 | 14:24 | 6b67b784 | build/crossings/sampler/tt/spec/sampler/tt/run.log |
-| sstx | tt | 0 | 29 | 14:25 | 89e26c6e | build/crossings/sstx/tt/spec/sstx/tt/run.log |
-| bias | slow_cold | 1 | 153 | 14:29 | 452a72b2 | build/crossings/bias/slow_cold/spec/bias/slow_cold/run.log |
-| lvlup | slow_cold | 0 | 9 | 14:29 | 98aa3e5b | build/crossings/lvlup/slow_cold/spec/lvlup/slow_cold/run.log |
-| lvlst | slow_cold | 0 | 15 | 14:30 | 3dc6e944 | build/crossings/lvlst/slow_cold/spec/lvlst/slow_cold/run.log |
-| phbuf | slow_cold | 0 | 14 | 14:30 | e880a7f8 | build/crossings/phbuf/slow_cold/spec/phbuf/slow_cold/run.log |
-| div32 | slow_cold | 0 | 688 | 14:41 | 698952f0 | build/crossings/div32/slow_cold/spec/div32/slow_cold/run.log |
-| cml2cmos | slow_cold | 0 | 6 | 14:41 | fb9463cc | build/crossings/cml2cmos/slow_cold/spec/cml2cmos/slow_cold/run.log |
-| pfd | slow_cold | 1 | 299 | 14:46 | 5da1bc6a | build/crossings/pfd/slow_cold/spec/pfd/slow_cold/run.log |
-| cml2cmos | fast_hot_low | 0 | 5 | 14:47 | fb9463cc | build/crossings/cml2cmos/fast_hot_low/spec/cml2cmos/fast_hot_low/run.log |
-| cml2cmos | ss_bcs | 0 | 4 | 14:47 | fb9463cc | build/crossings/cml2cmos/ss_bcs/spec/cml2cmos/ss_bcs/run.log |
-| cml2cmos | ff_wcs | 0 | 4 | 14:47 | fb9463cc | build/crossings/cml2cmos/ff_wcs/spec/cml2cmos/ff_wcs/run.log |
-| lvlup | fast_hot_low | 0 | 6 | 14:47 | 98aa3e5b | build/crossings/lvlup/fast_hot_low/spec/lvlup/fast_hot_low/run.log |
-| lvlup | ss_bcs | 0 | 7 | 14:47 | 98aa3e5b | build/crossings/lvlup/ss_bcs/spec/lvlup/ss_bcs/run.log |
-| lvlup | ff_wcs | 0 | 6 | 14:47 | 98aa3e5b | build/crossings/lvlup/ff_wcs/spec/lvlup/ff_wcs/run.log |
-| lvlst | fast_hot_low | 0 | 14 | 14:47 | 3dc6e944 | build/crossings/lvlst/fast_hot_low/spec/lvlst/fast_hot_low/run.log |
-| lvlst | ss_bcs | 0 | 14 | 14:48 | 3dc6e944 | build/crossings/lvlst/ss_bcs/spec/lvlst/ss_bcs/run.log |
-| lvlst | ff_wcs | 0 | 12 | 14:48 | 3dc6e944 | build/crossings/lvlst/ff_wcs/spec/lvlst/ff_wcs/run.log |
-| phbuf | fast_hot_low | 0 | 18 | 14:48 | e880a7f8 | build/crossings/phbuf/fast_hot_low/spec/phbuf/fast_hot_low/run.log |
-| phbuf | ss_bcs | 0 | 15 | 14:48 | e880a7f8 | build/crossings/phbuf/ss_bcs/spec/phbuf/ss_bcs/run.log |
-| phbuf | ff_wcs | 0 | 15 | 14:49 | e880a7f8 | build/crossings/phbuf/ff_wcs/spec/phbuf/ff_wcs/run.log |
-| sstx | slow_cold | 0 | 29 | 14:49 | 89e26c6e | build/crossings/sstx/slow_cold/spec/sstx/slow_cold/run.log |
-| sstx | fast_hot_low | 0 | 36 | 14:50 | 89e26c6e | build/crossings/sstx/fast_hot_low/spec/sstx/fast_hot_low/run.log |
-| sstx | ss_bcs | 0 | 29 | 14:50 | 89e26c6e | build/crossings/sstx/ss_bcs/spec/sstx/ss_bcs/run.log |
-| sstx | ff_wcs | 0 | 25 | 14:51 | 89e26c6e | build/crossings/sstx/ff_wcs/spec/sstx/ff_wcs/run.log |
-| fcp | slow_cold | 1 | 33 | 14:51 | 981bb745 | build/crossings/fcp/slow_cold/spec/fcp/slow_cold/run.log |
-| fcp | fast_hot_low | 0 | 47 | 14:52 | 981bb745 | build/crossings/fcp/fast_hot_low/spec/fcp/fast_hot_low/run.log |
-| fcp | ss_bcs | 0 | 37 | 14:53 | 981bb745 | build/crossings/fcp/ss_bcs/spec/fcp/ss_bcs/run.log |
-| fcp | ff_wcs | 0 | 40 | 14:53 | 981bb745 | build/crossings/fcp/ff_wcs/spec/fcp/ff_wcs/run.log |
-| pulser | slow_cold | 1 | 3 | 14:53 | 9457bf33 | build/crossings/pulser/slow_cold/spec/pulser/slow_cold/run.log |
-| pulser | fast_hot_low | 0 | 108 | 14:55 | 9457bf33 | build/crossings/pulser/fast_hot_low/spec/pulser/fast_hot_low/run.log |
-| pulser | ss_bcs | 0 | 114 | 14:57 | 9457bf33 | build/crossings/pulser/ss_bcs/spec/pulser/ss_bcs/run.log |
-| pulser | ff_wcs | 0 | 95 | 14:59 | 9457bf33 | build/crossings/pulser/ff_wcs/spec/pulser/ff_wcs/run.log |
-| bias | fast_hot_low | 0 | 104 | 15:00 | 452a72b2 | build/crossings/bias/fast_hot_low/spec/bias/fast_hot_low/run.log |
-| bias | ss_bcs | 0 | 135 | 15:03 | cd503cd2 | build/crossings/bias/ss_bcs/spec/bias/ss_bcs/run.log |
-| bias | ff_wcs | 0 | 131 | 15:05 | 3a22bd61 | build/crossings/bias/ff_wcs/spec/bias/ff_wcs/run.log |
-| sampler | slow_cold | 0 | 308 | 15:10 | 2f4741ef | build/crossings/sampler/slow_cold/spec/sampler/slow_cold/run.log |
-| sampler | fast_hot_low | 0 | 286 | 15:15 | 2f4741ef | build/crossings/sampler/fast_hot_low/spec/sampler/fast_hot_low/run.log |
-| sampler | ss_bcs | 0 | 275 | 15:19 | 2f4741ef | build/crossings/sampler/ss_bcs/spec/sampler/ss_bcs/run.log |
-| sampler | ff_wcs | 0 | 272 | 15:24 | d5868950 | build/crossings/sampler/ff_wcs/spec/sampler/ff_wcs/run.log |
-| pulser | tt | 0 | 123 | 15:26 | 9457bf33 | build/crossings/pulser/tt/spec/pulser/tt/run.log |
-| div32 | fast_hot_low | 0 | 497 | 15:34 | 698952f0 | build/crossings/div32/fast_hot_low/spec/div32/fast_hot_low/run.log |
-| div32 | ss_bcs | 0 | 333 | 15:40 | 698952f0 | build/crossings/div32/ss_bcs/spec/div32/ss_bcs/run.log |
-| div32 | ff_wcs | 0 | 237 | 15:44 | 698952f0 | build/crossings/div32/ff_wcs/spec/div32/ff_wcs/run.log |
+| bias | tt | 0 | 150 | 03:02 | 9d283659 | build/crossings/bias/tt/spec/bias/tt/run.log |
+| lvlup | tt | 0 | 10 | 03:02 | 98aa3e5b | build/crossings/lvlup/tt/spec/lvlup/tt/run.log |
+| lvlst | tt | 0 | 19 | 03:03 | 3dc6e944 | build/crossings/lvlst/tt/spec/lvlst/tt/run.log |
+| phbuf | tt | 0 | 29 | 03:03 | e880a7f8 | build/crossings/phbuf/tt/spec/phbuf/tt/run.log |
+| div32 | tt | 0 | 653 | 03:14 | 698952f0 | build/crossings/div32/tt/spec/div32/tt/run.log |
+| cml2cmos | tt | 0 | 9 | 03:14 | fb9463cc | build/crossings/cml2cmos/tt/spec/cml2cmos/tt/run.log |
+| pfd | tt | 0 | 778 | 03:27 | 0bf7303c | build/crossings/pfd/tt/spec/pfd/tt/run.log |
+| fcp | tt | 0 | 170 | 03:30 | 7698bb4a | build/crossings/fcp/tt/spec/fcp/tt/run.log |
+| sampler | tt | 0 | 379 | 03:36 | 23b613a9 | build/crossings/sampler/tt/spec/sampler/tt/run.log |
+| sstx | tt | 0 | 46 | 03:37 | 89e26c6e | build/crossings/sstx/tt/spec/sstx/tt/run.log |
+| pulser | tt | 0 | 150 | 03:40 | 9457bf33 | build/crossings/pulser/tt/spec/pulser/tt/run.log |
+| cml2cmos | slow_cold | 0 | 8 | 03:40 | fb9463cc | build/crossings/cml2cmos/slow_cold/spec/cml2cmos/slow_cold/run.log |
+| cml2cmos | fast_hot_low | 0 | 8 | 03:40 | fb9463cc | build/crossings/cml2cmos/fast_hot_low/spec/cml2cmos/fast_hot_low/run.log |
+| cml2cmos | ss_bcs | 0 | 9 | 03:40 | fb9463cc | build/crossings/cml2cmos/ss_bcs/spec/cml2cmos/ss_bcs/run.log |
+| cml2cmos | ff_wcs | 0 | 10 | 03:40 | fb9463cc | build/crossings/cml2cmos/ff_wcs/spec/cml2cmos/ff_wcs/run.log |
+| lvlup | slow_cold | 0 | 11 | 03:40 | 98aa3e5b | build/crossings/lvlup/slow_cold/spec/lvlup/slow_cold/run.log |
+| lvlup | fast_hot_low | 0 | 9 | 03:41 | 98aa3e5b | build/crossings/lvlup/fast_hot_low/spec/lvlup/fast_hot_low/run.log |
+| lvlup | ss_bcs | 0 | 9 | 03:41 | 98aa3e5b | build/crossings/lvlup/ss_bcs/spec/lvlup/ss_bcs/run.log |
+| lvlup | ff_wcs | 0 | 12 | 03:41 | 98aa3e5b | build/crossings/lvlup/ff_wcs/spec/lvlup/ff_wcs/run.log |
+| lvlst | slow_cold | 0 | 16 | 03:41 | 3dc6e944 | build/crossings/lvlst/slow_cold/spec/lvlst/slow_cold/run.log |
+| lvlst | fast_hot_low | 0 | 18 | 03:42 | 3dc6e944 | build/crossings/lvlst/fast_hot_low/spec/lvlst/fast_hot_low/run.log |
+| lvlst | ss_bcs | 0 | 16 | 03:42 | 3dc6e944 | build/crossings/lvlst/ss_bcs/spec/lvlst/ss_bcs/run.log |
+| lvlst | ff_wcs | 0 | 17 | 03:42 | 3dc6e944 | build/crossings/lvlst/ff_wcs/spec/lvlst/ff_wcs/run.log |
+| phbuf | slow_cold | 0 | 17 | 03:42 | e880a7f8 | build/crossings/phbuf/slow_cold/spec/phbuf/slow_cold/run.log |
+| phbuf | fast_hot_low | 0 | 28 | 03:43 | e880a7f8 | build/crossings/phbuf/fast_hot_low/spec/phbuf/fast_hot_low/run.log |
+| phbuf | ss_bcs | 0 | 29 | 03:43 | e880a7f8 | build/crossings/phbuf/ss_bcs/spec/phbuf/ss_bcs/run.log |
+| phbuf | ff_wcs | 0 | 22 | 03:44 | e880a7f8 | build/crossings/phbuf/ff_wcs/spec/phbuf/ff_wcs/run.log |
+| sstx | slow_cold | 0 | 40 | 03:44 | 89e26c6e | build/crossings/sstx/slow_cold/spec/sstx/slow_cold/run.log |
+| sstx | fast_hot_low | 0 | 51 | 03:45 | 89e26c6e | build/crossings/sstx/fast_hot_low/spec/sstx/fast_hot_low/run.log |
+| sstx | ss_bcs | 0 | 38 | 03:46 | 89e26c6e | build/crossings/sstx/ss_bcs/spec/sstx/ss_bcs/run.log |
+| sstx | ff_wcs | 0 | 42 | 03:46 | 89e26c6e | build/crossings/sstx/ff_wcs/spec/sstx/ff_wcs/run.log |
+| bias | slow_cold | 0 | 142 | 03:49 | 9d283659 | build/crossings/bias/slow_cold/spec/bias/slow_cold/run.log |
+| bias | fast_hot_low | 0 | 152 | 03:51 | 9d283659 | build/crossings/bias/fast_hot_low/spec/bias/fast_hot_low/run.log |
+| bias | ss_bcs | 0 | 131 | 03:54 | 9d283659 | build/crossings/bias/ss_bcs/spec/bias/ss_bcs/run.log |
+| bias | ff_wcs | 0 | 183 | 03:57 | 9d283659 | build/crossings/bias/ff_wcs/spec/bias/ff_wcs/run.log |
+| pulser | slow_cold | 1 | 6 | 03:57 | 9457bf33 | build/crossings/pulser/slow_cold/spec/pulser/slow_cold/run.log |
+| pulser | fast_hot_low | 0 | 143 | 03:59 | 9457bf33 | build/crossings/pulser/fast_hot_low/spec/pulser/fast_hot_low/run.log |
+| pulser | ss_bcs | 0 | 148 | 04:02 | 9457bf33 | build/crossings/pulser/ss_bcs/spec/pulser/ss_bcs/run.log |
+| pulser | ff_wcs | 0 | 132 | 04:04 | 9457bf33 | build/crossings/pulser/ff_wcs/spec/pulser/ff_wcs/run.log |
+| fcp | slow_cold | 0 | 132 | 04:06 | 7698bb4a | build/crossings/fcp/slow_cold/spec/fcp/slow_cold/run.log |
+| fcp | fast_hot_low | 0 | 138 | 04:08 | 7698bb4a | build/crossings/fcp/fast_hot_low/spec/fcp/fast_hot_low/run.log |
+| fcp | ss_bcs | 0 | 111 | 04:10 | 7698bb4a | build/crossings/fcp/ss_bcs/spec/fcp/ss_bcs/run.log |
+| fcp | ff_wcs | 0 | 127 | 04:12 | 7698bb4a | build/crossings/fcp/ff_wcs/spec/fcp/ff_wcs/run.log |
+| sampler | slow_cold | 0 | 320 | 04:18 | 23b613a9 | build/crossings/sampler/slow_cold/spec/sampler/slow_cold/run.log |
+| sampler | fast_hot_low | 0 | 288 | 04:22 | 23b613a9 | build/crossings/sampler/fast_hot_low/spec/sampler/fast_hot_low/run.log |
+| sampler | ss_bcs | 0 | 265 | 04:27 | 23b613a9 | build/crossings/sampler/ss_bcs/spec/sampler/ss_bcs/run.log |
+| sampler | ff_wcs | 0 | 284 | 04:32 | 23b613a9 | build/crossings/sampler/ff_wcs/spec/sampler/ff_wcs/run.log |
+| div32 | slow_cold | 0 | 786 | 04:45 | 698952f0 | build/crossings/div32/slow_cold/spec/div32/slow_cold/run.log |
+| div32 | fast_hot_low | 0 | 540 | 04:54 | 698952f0 | build/crossings/div32/fast_hot_low/spec/div32/fast_hot_low/run.log |
+| div32 | ss_bcs | 0 | 462 | 05:01 | 698952f0 | build/crossings/div32/ss_bcs/spec/div32/ss_bcs/run.log |
+| div32 | ff_wcs | 0 | 294 | 05:06 | 698952f0 | build/crossings/div32/ff_wcs/spec/div32/ff_wcs/run.log |
+| pfd | slow_cold | 0 | 476 | 05:14 | 0bf7303c | build/crossings/pfd/slow_cold/spec/pfd/slow_cold/run.log |
+| pfd | fast_hot_low | 0 | 527 | 05:23 | 0bf7303c | build/crossings/pfd/fast_hot_low/spec/pfd/fast_hot_low/run.log |
+| pfd | ss_bcs | 0 | 488 | 05:31 | 0bf7303c | build/crossings/pfd/ss_bcs/spec/pfd/ss_bcs/run.log |
+| pfd | ff_wcs | 0 | 426 | 05:38 | 0bf7303c | build/crossings/pfd/ff_wcs/spec/pfd/ff_wcs/run.log |
