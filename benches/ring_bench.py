@@ -373,11 +373,9 @@ def sweep():
         use_phbuf = re.search(r"^\s*\.subckt\s+phbuf\b", handle.read(), re.I | re.M) is not None
     write_deck(deck, header, netlist, vcc, points, stop, use_phbuf)
 
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "ring_sweep.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or re.search(r"simulation interrupted|doAnalyses: TRAN:|timestep too small", log, re.I):
+    try:
+        log = run_deck(deck, folder, "ring_sweep.log")
+    except ValueError:
         print(f"ring bench: ngspice failed at {corner}, see ring_sweep.log", file=sys.stderr)
         return 1
 
