@@ -12,6 +12,7 @@ from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.loop_bench import BenchError, Setup, ring_points, run_ngspice  # noqa: E402
+from benches.waves import crossings, read_raw  # noqa: E402
 from benches.ring_bench import parse_measures  # noqa: E402
 from model import folding, gain_table, sampled  # noqa: E402
 from model import continuous as time_invariant  # noqa: E402
@@ -26,9 +27,19 @@ RATIO = 32
 VTUNES = (0.6, 1.25, 1.9)
 ANCHOR_CODES = (1, 62)
 RING_PERIOD = 312.5e-12                     # the block benches' ring runs at 3.2 GHz
-SAMPLER_LAGS = (-30.0, 0.0, 30.0)           # degrees of ring phase about the sampler bench's null
-SAMPLER_ZERO_LAG = 0.1313e-9                # clock edge in the ring period that the sampler bench calls lag zero
 BANDWIDTH_ROW = (3.0, 6.0)
+RING_KICK = 12e-9                           # the ring's bias pin charges its 0.25 pF for about 10 ns first
+RING_FIRST_EDGE = 18e-9
+COARSE_SAMPLES = 12                         # clock edges that walk across the ring's cycle, after one discarded
+COARSE_CLOCK = 16                           # ring periods between those edges, and COARSE_STEP twelfths more
+COARSE_STEP = 5
+FINE_LAGS = (-1.0, -0.67, -0.33, 0.0, 0.33, 0.67, 1.0)   # radians about the walk's null
+FINE_CLOCK = 32                             # ring periods between the placed edges, as at 100 MHz
+HOLD_READ = 1.3e-9                          # clock edge to the held sample's reading, as in the sampler bench
+GAIN_SPAN = 0.3                             # radians either side of the null that the gain is fitted over
+CHARGE_STEP = 0.02                          # volts at the transconductor's input for its gm per code
+CHARGE_CLAMP = 0.6                          # volts at its input for its largest charge
+CHARGE_COMMON = 1.55                        # the held outputs' common mode in the ten-cycle run at tt
 
 
 # DECKS
@@ -43,32 +54,38 @@ def control(lines, method="trap"):
     return [".control", "set num_threads=1", f"option method={method}", *lines, ".endc", ".end", ""]
 
 
-def sampler_deck(setup):
-    """The sampler bench's stimulus cut to three clock edges, at -30, 0 and +30 degrees of lag."""
-    lines = head(setup, "sampler gain") + [
-        "iib vcc ib 50u",
-        "vsp sp 0 sin(2.325 0.16 3.2g 0 0 0)",
-        "vsn sn 0 sin(2.325 0.16 3.2g 0 0 180)",
-        "xrsp sp inp 0 rppd w=1u l=2.0u",
-        "xrsn sn inn 0 rppd w=1u l=2.0u",
-    ]
+def sampler_ring_deck(setup, band, edges, stop, raw, saves):
+    """The sampler on phase 0 of the running ring, its clock through lvlup from 1.2 V reference edges.
+
+    The ring and its four phase buffers are loaded as in the band decks. The sampler with the ring has no
+    operating point that the transient can start from, so the supplies ramp from zero with uic, as in the
+    pulse deck. Each reference edge stays high for half the time to the next.
+    """
+    ramp = "pwl(0 0 1n {})"
+    lines = head(setup, "sampler on the ring", ramp=True)
+    lines += [f"vb{bit} band{bit} 0 {ramp.format(setup.vcc) if band >> bit & 1 else 0}" for bit in range(6)]
+    lines += [f"vtune vtune 0 {VTUNES[1]}", "iring vcc ibring 50u",
+              "xring vcc 0 ibring vtune band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
+    for phase in range(4):
+        lines += [f"ibuf{phase} vcc ibuf{phase} 50u",
+                  f"xbuf{phase} vcc 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf",
+                  f"xload{phase} vcc 0 o{phase}p o{phase}n a{phase}p a{phase}n band_load"]
+    lines += [".subckt band_load vcc vss op on ap an",
+              "xq1 vcc op e1 vss npn13G2", "xq2 vcc on e2 vss npn13G2", "xq3 vcc ap e3 vss npn13G2",
+              "xq4 vcc an e4 vss npn13G2", "xr1 e1 vss vss rppd w=0.5u l=8u", "xr2 e2 vss vss rppd w=0.5u l=8u",
+              "xr3 e3 vss vss rppd w=0.5u l=8u", "xr4 e4 vss vss rppd w=0.5u l=8u", ".ends band_load"]
     pairs = ["0 0"]
-    windows = []
-    for index, lag in enumerate(SAMPLER_LAGS):
-        edge = 5e-9 + 10e-9 * index + SAMPLER_ZERO_LAG - lag / 360 * RING_PERIOD
-        pairs += [f"{edge:.5e} 0", f"{edge + 50e-12:.5e} {setup.vcc}",
-                  f"{edge + 5e-9:.5e} {setup.vcc}", f"{edge + 5.05e-9:.5e} 0"]
-        windows.append(edge + 1.3e-9)
-    lines += [f"vclk clkx 0 pwl({' '.join(pairs)})", "rclk clkx clk 200",
-              "xdut vcc vdd 0 ib clk inp inn outp outn ssok sampler", "cssok ssok 0 5f",
-              "iib2 vcc ib2 50u", f"vh hi 0 {setup.vcc}", "vl lo 0 0", "vvt vt 0 1.25",
-              "xtx vcc 0 ib2 hi hi lo outp outn hi lo vt sstx", ".options reltol=1e-4"]
-    body = [f"tran 2p {windows[-1] + 0.5e-9:.4e} 0 4p", "let dout = v(outp) - v(outn)"]
-    for index, start in enumerate(windows):
-        body += [f"meas tran held{index} avg dout from={start:.5e} to={start + RING_PERIOD:.5e}",
-                 f'echo "held{index} = $&held{index}"']
-    # Trap stopped on a time step too small at the first clock edge in the sampler bench, so this runs Gear too.
-    return "\n".join(lines + control(body, "gear"))
+    for edge, after in zip(edges, list(edges[1:]) + [stop + 1e-9]):
+        fall = edge + 0.5 * (after - edge)
+        pairs += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {setup.vdd}", f"{fall:.6e} {setup.vdd}", f"{fall + 50e-12:.6e} 0"]
+    lines += [f"vref refsrc 0 pwl({' '.join(pairs)})",
+              "rref refsrc ref 50", "xclk vdd vcc 0 ref sclk sclkb lvlup",
+              "iss vcc ibss 50u", "xdut vcc vdd 0 ibss sclk a0p a0n outp outn ssok sampler", "cssok ssok 0 5f",
+              "iib2 vcc ib2 50u", f"vh hi 0 {ramp.format(setup.vcc)}", "vl lo 0 0", "vvt vt 0 1.25",
+              "xtx vcc 0 ib2 hi hi lo outp outn hi lo vt sstx",
+              f"ikick p0 0 pulse(0 0.3m {RING_KICK:.3e} 10p 10p 50p 1)", ".options reltol=1e-3 klu"]
+    body = ["set filetype=binary", f"tran 4p {stop:.6e} 0 6p uic", f"write {raw} {' '.join(saves)}"]
+    return "\n".join(lines + control(body))
 
 
 def sstx_deck(setup):
@@ -117,6 +134,46 @@ def pulser_deck(setup):
     return "\n".join(lines + control(body, "gear"))
 
 
+def sstx_charge_deck(setup):
+    """Charge into vtune over each reference cycle, with the transconductor switched by the pulser.
+
+    Two cycles settle the deck, then each gm code takes +CHARGE_STEP and -CHARGE_STEP at the inputs for a
+    cycle each, and code 7 takes +-CHARGE_CLAMP. Inputs and codes change midway between pulses, and the
+    inputs sit at the held outputs' common mode in the loop.
+    """
+    period = 7.05e-9
+    levels = [(0, 0.0), (0, 0.0)]
+    levels += [(code, sign * CHARGE_STEP) for code in range(8) for sign in (1, -1)]
+    levels += [(7, CHARGE_CLAMP), (7, -CHARGE_CLAMP)]
+    first = 2e-9
+
+    def steps(values):
+        pairs = [f"0 {values[0]}"]
+        for index in range(1, len(values)):
+            moment = first + (index - 0.5) * period
+            pairs += [f"{moment:.5e} {values[index - 1]}", f"{moment + 100e-12:.5e} {values[index]}"]
+        return f"pwl({' '.join(pairs)})"
+
+    lines = head(setup, "transconductor charge", ramp=True) + [
+        f"vref refx 0 pulse(0 {setup.vdd} {first:.3e} 50p 50p 3.475n {period:.4e})", "rref refx ref 50",
+        f"vd4p d4px 0 pulse({setup.vcc - 0.35} {setup.vcc} 0.3n 60p 60p 565p 1.25n)",
+        f"vd4n d4nx 0 pulse({setup.vcc} {setup.vcc - 0.35} 0.3n 60p 60p 565p 1.25n)",
+        "xrd4p d4px d4p 0 rppd w=1u l=2.0u", "xrd4n d4nx d4n 0 rppd w=1u l=2.0u",
+        f"ven en 0 pwl(0 0 1n {setup.vdd})", "xdut vcc vdd 0 ref d4p d4n en pulse pulser",
+        "iib2 vcc ib2 50u", f"vh hi 0 {setup.vcc}", "vvt vt 0 1.25",
+        f"vsp inp 0 {steps([CHARGE_COMMON + level / 2 for _, level in levels])}",
+        f"vsn inn 0 {steps([CHARGE_COMMON - level / 2 for _, level in levels])}",
+    ]
+    lines += [f"vg{bit} g{bit} 0 {steps([setup.vcc if code >> bit & 1 else 0 for code, _ in levels])}" for bit in range(3)]
+    lines += ["xtx vcc 0 ib2 g0 g1 g2 inp inn hi pulse vt sstx", ".options reltol=1e-4"]
+    body = [f"tran 2p {first + len(levels) * period:.5e} 0 5p uic"]
+    for index in range(2, len(levels)):
+        start = first + index * period + 0.5e-9
+        body += [f"meas tran charge{index} integ i(vvt) from={start:.5e} to={start + 4e-9:.5e}",
+                 f'echo "charge{index} = $&charge{index}"']
+    return "\n".join(lines + control(body, "gear")), levels
+
+
 def fcp_deck(setup):
     """Pump current up and down into vtune held at mid."""
     lines = head(setup, "FLL pump current") + [
@@ -146,13 +203,131 @@ def figures(log, names, block):
         raise BenchError(f"{block}: {error}") from None
 
 
-def sine_amplitude(held, lag_degrees):
-    """Amplitude of v = A sin(theta + phi) + c through three samples at -a, 0 and +a: the gain at the null."""
-    below, centre, above = held
-    step = math.radians(lag_degrees)
-    cosine_part = (above - below) / (2 * math.sin(step))
-    sine_part = (above + below - 2 * centre) / (2 * (math.cos(step) - 1))
-    return math.hypot(cosine_part, sine_part)
+def sampler_curve(lags, held, widest=0.5):
+    """Null, gain and characteristic of the sampler from held samples against the ring's lag on its clock.
+
+    The lag is in radians, positive when phase 0 crosses after the sampling edge. The null is where the held
+    sample rises through zero between two samples. The gain is the slope of a line through the samples within
+    GAIN_SPAN of the null when there are three there with both signs, and else that of the two samples. The
+    characteristic is returned about the null as (phase error, volts) with the loop's sign, so that it rises
+    through the origin: a reference late by x on its null reads what the sampler holds at a lag of null - x.
+    """
+    lags = np.mod(np.asarray(lags, dtype=float) + math.pi, 2 * math.pi) - math.pi
+    held = np.asarray(held, dtype=float)
+    if lags.size != held.size or lags.size < 6 or not np.all(np.isfinite(held)):
+        raise BenchError(f"sampler on the ring: {held.size} held samples, too few to find the null")
+    order = np.argsort(lags)
+    lags, held = lags[order], held[order]
+    following = np.roll(np.arange(lags.size), -1)
+    nulls = []
+    for index, next_index in enumerate(following):
+        if held[index] < 0 <= held[next_index]:
+            right = lags[next_index] + (2 * math.pi if next_index == 0 else 0)
+            slope = (held[next_index] - held[index]) / (right - lags[index])
+            null = float(np.mod(lags[index] - held[index] / slope + math.pi, 2 * math.pi) - math.pi)
+            nulls.append((null, float(slope), float(right - lags[index])))
+    if not nulls:
+        raise BenchError("sampler on the ring: the held sample never rises through zero")
+    null, gain, gap = min(nulls, key=lambda found: abs(found[0]))
+    if gap > widest:
+        raise BenchError(f"sampler on the ring: the samples either side of the null lie {gap:.2f} rad apart")
+    about = np.mod(lags - null + math.pi, 2 * math.pi) - math.pi
+    near = np.abs(about) <= GAIN_SPAN
+    if np.count_nonzero(near) >= 3 and np.any(about[near] < 0) and np.any(about[near] > 0):
+        gain = float(np.polyfit(about[near], held[near], 1)[0])
+    errors = -about
+    order = np.argsort(errors)
+    curve = tuple((float(x), float(-y)) for x, y in zip(errors[order], held[order]))
+    return null, gain, curve
+
+
+def falling_edges(data):
+    falling = crossings(data["time"], data["v(a0p)"] - data["v(a0n)"], edge="fall")
+    return falling[falling > RING_KICK + 2e-9]
+
+
+def held_samples(setup, band, edges, name):
+    """Lag of phase 0 on each sampler clock edge after the first, and the sample held 1.3 ns later."""
+    stop = edges[-1] + 0.5e-9 + HOLD_READ + 1e-9
+    saves = ["v(ref)", "v(sclk)", "v(a0p)", "v(a0n)", "v(outp)", "v(outn)"]
+    run_ngspice(sampler_ring_deck(setup, band, edges, stop, f"{name}.raw", saves), setup.folder, f"model_{name}")
+    data = read_raw(setup.folder / f"{name}.raw")
+    time_axis = data["time"]
+    clock = crossings(time_axis, data["v(sclk)"], level=setup.vcc / 2, edge="rise")
+    clock = clock[clock > edges[0]]
+    falling = falling_edges(data)
+    if clock.size != len(edges) or falling.size < 2:
+        raise BenchError(f"sampler on the ring, {name}: {clock.size} clock edges of {len(edges)} and "
+                         f"{falling.size} falling crossings of phase 0")
+    period = float((falling[-1] - falling[0]) / (falling.size - 1))
+    dout = data["v(outp)"] - data["v(outn)"]
+    lags, held = [], []
+    for edge in clock[1:]:
+        later = falling[falling > edge]
+        if later.size == 0:
+            raise BenchError(f"sampler on the ring, {name}: the ring stopped before the last clock edge")
+        lags.append(2 * math.pi * (later[0] - edge) / period)
+        start = edge + HOLD_READ
+        inside = (time_axis >= start) & (time_axis <= start + period)
+        if np.count_nonzero(inside) < 10:
+            raise BenchError(f"sampler on the ring, {name}: the run ends before the hold read at {start * 1e9:.2f} ns")
+        span = time_axis[inside][-1] - time_axis[inside][0]
+        held.append(float(np.trapezoid(dout[inside], time_axis[inside]) / span))
+    delay = float(np.median(clock - np.asarray(edges) - 25e-12))
+    return np.array(lags), np.array(held), falling, period, delay
+
+
+def sampler_on_ring(setup, band):
+    """Gain, null and characteristic of the sampler driven as in the loop.
+
+    A free run gives the ring's frequency in this deck. A walk of edges across the ring's cycle then finds the
+    null roughly, and two more runs place edges 10 ns apart, as at 100 MHz, at set lags about that null. Each run
+    repeats the same ring up to its first edge, so the walk's crossings before then time the placed edges.
+    A first edge in each run is discarded, because the boost capacitors start empty.
+    """
+    free = falling_edges(held_run_free(setup, band))
+    if free.size < 9:
+        raise BenchError(f"sampler on the ring: {free.size} falling crossings of phase 0 before the first edge")
+    period = (free[-1] - free[0]) / (free.size - 1)
+
+    spacing = (COARSE_CLOCK + COARSE_STEP / COARSE_SAMPLES) * period
+    walk = [RING_FIRST_EDGE + index * spacing for index in range(COARSE_SAMPLES + 1)]
+    lags, held, falling, period, delay = held_samples(setup, band, walk, "sampler_walk")
+    # The ring is still settling when the walk starts, so its edges may bunch. The walk's null only aims the
+    # placed edges, which cover a radian either side of it.
+    rough, _, _ = sampler_curve(lags, held, widest=2.0)
+
+    anchor = falling[falling < RING_FIRST_EDGE][-1]
+    wanted = rough + np.asarray(FINE_LAGS)
+    placed = [RING_FIRST_EDGE]
+    for index, lag in enumerate(wanted):
+        target = RING_FIRST_EDGE + (index + 1) * FINE_CLOCK * period
+        crossing = anchor + math.ceil((target - anchor) / period) * period
+        placed.append(crossing - lag / (2 * math.pi) * period - delay)
+    first_lags, first_held, _, _, _ = held_samples(setup, band, placed, "sampler_placed")
+
+    # The ring drifts by a few tenths of a percent over the run, so the edges are moved by what they missed
+    # and placed once more.
+    missed = np.mod(first_lags - wanted + math.pi, 2 * math.pi) - math.pi
+    placed = [placed[0]] + [edge + miss / (2 * math.pi) * period for edge, miss in zip(placed[1:], missed)]
+    second_lags, second_held, _, _, _ = held_samples(setup, band, placed, "sampler_replaced")
+
+    outside = np.abs(np.mod(lags - rough + math.pi, 2 * math.pi) - math.pi) > max(np.abs(FINE_LAGS)) + 0.1
+    all_lags = np.concatenate([first_lags, second_lags, lags[outside]])
+    all_held = np.concatenate([first_held, second_held, held[outside]])
+    null, gain, curve = sampler_curve(all_lags, all_held)
+    return {"sampler_gain_v_per_rad": gain, "sampler_delay_s": null / (2 * math.pi) * period,
+            "sampler_curve": curve, "sampler_ring_ghz": 1e-9 / period, "sampler_clock_delay_s": delay,
+            "sampler_walk": list(zip(lags.tolist(), held.tolist())),
+            "sampler_placed": list(zip(first_lags.tolist() + second_lags.tolist(),
+                                       first_held.tolist() + second_held.tolist()))}
+
+
+def held_run_free(setup, band):
+    saves = ["v(a0p)", "v(a0n)"]
+    run_ngspice(sampler_ring_deck(setup, band, [], RING_FIRST_EDGE, "sampler_free.raw", saves), setup.folder,
+                "model_sampler_free")
+    return read_raw(setup.folder / "sampler_free.raw")
 
 
 def fit_filter(frequency, impedance):
@@ -255,23 +430,31 @@ def whole_bands(middles, ends):
     return bands
 
 
-def measure_blocks(setup):
+def measure_blocks(setup, band):
     folder = setup.folder
     values = {}
 
-    log = run_ngspice(sampler_deck(setup), folder, "model_sampler")
-    held = figures(log, [f"held{index}" for index in range(len(SAMPLER_LAGS))], "sampler")
-    values["sampler_gain_v_per_rad"] = sine_amplitude([held[f"held{index}"] for index in range(3)], SAMPLER_LAGS[2])
+    on_ring = sampler_on_ring(setup, band)
+    values["sampler_gain_v_per_rad"] = on_ring["sampler_gain_v_per_rad"]
+    values["sampler_on_ring"] = on_ring
 
     log = run_ngspice(sstx_deck(setup), folder, "model_sstx")
-    gm = figures(log, [f"gm{code}" for code in range(8)] + ["clamp_pos", "clamp_neg"], "sstx")
-    values["gm_a_per_v"] = [abs(gm[f"gm{code}"]) for code in range(8)]
-    values["clamp_a"] = min(gm["clamp_pos"], gm["clamp_neg"])
+    static = figures(log, [f"gm{code}" for code in range(8)] + ["clamp_pos", "clamp_neg"], "sstx")
+    values["sstx_static"] = static
 
     log = run_ngspice(pulser_deck(setup), folder, "model_pulser")
     pulse = figures(log, ["width2", "width3", "delay2", "delay3"], "pulser")
     values["pulse_s"] = 0.5 * (pulse["width2"] + pulse["width3"])
     values["pulse_delay_s"] = max(pulse["delay2"], pulse["delay3"])
+
+    # The loop sees the charge of each pulse, so gm and the clamp are taken from it over the pulse's width.
+    deck, levels = sstx_charge_deck(setup)
+    log = run_ngspice(deck, folder, "model_sstx_charge")
+    charge = figures(log, [f"charge{index}" for index in range(2, len(levels))], "sstx charge")
+    by_level = {levels[index]: charge[f"charge{index}"] for index in range(2, len(levels))}
+    values["gm_a_per_v"] = [abs(by_level[(code, CHARGE_STEP)] - by_level[(code, -CHARGE_STEP)]) /
+                            (2 * CHARGE_STEP * values["pulse_s"]) for code in range(8)]
+    values["clamp_a"] = min(abs(by_level[(7, CHARGE_CLAMP)]), abs(by_level[(7, -CHARGE_CLAMP)])) / values["pulse_s"]
 
     log = run_ngspice(fcp_deck(setup), folder, "model_fcp")
     pump = figures(log, ["iup", "idn"], "fcp")
@@ -289,7 +472,8 @@ def parameters_from(corner, bands, blocks):
         return LoopParameters(
             corner=corner, ref_hz=NOMINAL_REF_HZ, ratio=RATIO, vtune_low=VTUNES[0], vtune_mid=VTUNES[1],
             vtune_high=VTUNES[2], band_low_hz=low, band_mid_hz=mid, band_high_hz=high,
-            **{key: value for key, value in blocks.items() if key != "pulse_delay_s"})
+            **{key: value for key, value in blocks.items()
+               if key not in ("pulse_delay_s", "sampler_on_ring", "sstx_static")})
     except ParameterError as error:
         raise BenchError(f"parameters: {error}") from None
 
@@ -359,13 +543,19 @@ def main():
     # Block benches
     middles, ends = measure_ring(setup)
     bands = whole_bands(middles, ends)
-    blocks = measure_blocks(setup)
+    nominal = min(picks(middles, (NOMINAL_REF_HZ,)))
+    blocks = measure_blocks(setup, nominal)
+    on_ring = blocks["sampler_on_ring"]
     parameters = parameters_from(setup.corner, bands, blocks)
     params_path = folder / "loop_params.json"
     save(parameters, params_path)
     pulse_delay_s = blocks["pulse_delay_s"]
     print(f"ring: codes {sorted(middles)} measured at {VTUNES[1]} V and {sorted(ends)} also at {VTUNES[0]} and "
           f"{VTUNES[2]} V; every other code filled with 1/f straight in code", file=sys.stderr)
+    print(f"sampler on the ring at band {nominal}: {on_ring['sampler_gain_v_per_rad']:.4f} V/rad, null "
+          f"{on_ring['sampler_delay_s'] * 1e12:.1f} ps after the clock's 50% crossing, held "
+          f"{', '.join(f'{x:+.3f}/{y * 1e3:+.0f}' for x, y in on_ring['sampler_curve'])} (rad/mV about the null)",
+          file=sys.stderr)
     print(f"pulse delay from ref {pulse_delay_s * 1e12:.1f} ps; window_acq_t, window_lock_t and ssok_deg keep "
           "their design values, not measured here", file=sys.stderr)
 
@@ -382,7 +572,9 @@ def main():
     }
     proposal = gain_table.propose([parameters])
     print(f"proposed gm table at {setup.corner}: {list(proposal)}", file=sys.stderr)
-    summary = {"corner": setup.corner, "lock_points": rows, "pulse_delay_s": pulse_delay_s,
+    results |= {"sampler_ring_gain_v_per_rad": on_ring["sampler_gain_v_per_rad"],
+                "sampler_ring_delay_ps": on_ring["sampler_delay_s"] * 1e12}
+    summary = {"corner": setup.corner, "lock_points": rows, "pulse_delay_s": pulse_delay_s, "sampler_on_ring": on_ring,
                "gm_table_proposed": proposal, "figures": results}
 
     # Noise and jitter

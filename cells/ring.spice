@@ -1,17 +1,30 @@
 .subckt ring vcc vss ib vtune b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 n0 n1 n2 n3
 
 * BIAS
-xqref ib ib eref vss npn13G2 Nx=1
-xrref eref vss vss rppd w=0.5u l=14u       ; 7 kohm, about 0.3 V of degeneration
+* The tails draw 5 to 13 uA of base current, which grows as beta falls when hot and at the slow corner,
+* so a follower supplies it and the reference keeps its whole 50 uA.
+xqref ib vbias eref vss npn13G2 Nx=1
+xqf vcc ib vbias vss npn13G2 Nx=1
+xrf vbias vss vss rppd w=0.5u l=30u        ; 70 uA, sinks the kick of a band switch
+xcf vbias vss cparasitic c=10f
+
+* The follower loop's dominant pole is placed at ib, never at vbias, to keep it stable.
+xcib ib vss cap_cmim w=13u l=13u           ; 0.25 pF
+
+* The ring slows by about 5% from -40 to 125 C at a fixed tail current, so the tail current must rise
+* by about 1600 ppm/K. The rsil share of the reference degeneration (3100 ppm/K) sets that slope,
+* and its corners follow rppd's within 4%.
+xrref eref es vss rppd w=0.5u l=4.4u       ; 2.4 kohm
+xrsil es vss vss rsil w=0.5u l=300u        ; 4.2 kohm, 0.21 V at 27 C
 xrtop vcc vsb vss rppd w=0.5u l=12.3u
 xrbot vsb vss vss rppd w=0.5u l=64.2u      ; 2.1 V, puts the lower varactor section's step near 1 V of vtune
 xcsb vsb vss cap_cmim w=12u l=12u
 
 * STAGES
-x0 vcc vss ib vtune vsb b0 b1 b2 b3 b4 b5 n3 p3 p0 n0 ring_stage
-x1 vcc vss ib vtune vsb b0 b1 b2 b3 b4 b5 p0 n0 p1 n1 ring_stage
-x2 vcc vss ib vtune vsb b0 b1 b2 b3 b4 b5 p1 n1 p2 n2 ring_stage
-x3 vcc vss ib vtune vsb b0 b1 b2 b3 b4 b5 p2 n2 p3 n3 ring_stage
+x0 vcc vss vbias vtune vsb b0 b1 b2 b3 b4 b5 n3 p3 p0 n0 ring_stage
+x1 vcc vss vbias vtune vsb b0 b1 b2 b3 b4 b5 p0 n0 p1 n1 ring_stage
+x2 vcc vss vbias vtune vsb b0 b1 b2 b3 b4 b5 p1 n1 p2 n2 ring_stage
+x3 vcc vss vbias vtune vsb b0 b1 b2 b3 b4 b5 p2 n2 p3 n3 ring_stage
 .ends ring
 
 .subckt ring_stage vcc vss vbias vtune vsb b0 b1 b2 b3 b4 b5 ip in op on

@@ -21,7 +21,7 @@ First review
      - Loop gain spread wider than the bandwidth window. With Kvco from 80 to 250 MHz/V and rppd's own spread on R1, crossover ran from 2.5 to 8.1 MHz and the margin fell to 48° at 250 MHz/V and 96 MHz.
      - blocker
      - Sampler gain and gm·R1 are ratios of rppd resistors, Kvco is held to 120 to 220 MHz/V over the lock windows, and the logic picks a 3-bit gm from the locked band. The loop-gain product is budgeted at 1.6:1.
-     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner, worst over 96 and 104 MHz and both ends of the lock window, with the gm table of the register block.
+     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner, worst over 96 and 104 MHz and both ends of the lock window, with the gm table of the register block. The model bench now takes the sampler on the running ring and gm from the charge of each pulse, and with the table set from the sampler bench's gain the loop runs above 6 MHz and below 55° at tt and slow. Both rows are pending until the table and the transconductor's range are set again (note model-sampler-surroundings).
    * - R2
      - Gate-shut budget left out the expected interval. A 96 MHz reference stopping just after an edge gave 52 to 57 ns against 50.
      - blocker
@@ -46,7 +46,7 @@ First review
      - The binary search can stop a whole step from the band's middle, near a vtune rail, and drift then uses up what is left.
      - major
      - Neighbour comparison after the search, and at least 7% vtune span a band.
-     - ``ring`` bench: each band's reach either side of its middle (at least 2.8% at every corner), and the drift of the band nearest 3.2 GHz at a fixed code from -40 to 125 °C (row ``ring_drift``). The drift is 9.0, 13.1 and 6.0% at tt, slow and fast against 1.8, 1.3 and 1.5% of reach left after the search, so the row is unmet and pending. A lock then outlives 16 to 41 K of drift, and the logic searches again after the loss (C4). Logic bench: the band-edge cases with count errors both ways.
+     - ``ring`` bench: each band's reach either side of its middle (at least 2.8% at every corner), and the drift of the band nearest 3.2 GHz at a fixed code from -40 to 125 °C (row ``ring_drift``). The first ring drifted by 9.0, 13.1 and 6.0% at tt, slow and fast against 1.8, 1.3 and 1.5% of reach left after the search. Its tail mirror now has a follower for the base current and a reference degeneration with an rsil share, so the tail current rises by about 1600 ppm/K, and the drift is -0.05, -0.09 and -0.23% (note ring-drift-temperature). The logic still searches again after a loss (C4). Logic bench: the band-edge cases with count errors both ways.
    * - R7
      - Relock budget counted only the best path, and leakage rails vtune over a long outage (6.2 µs against 5).
      - major
@@ -89,7 +89,7 @@ Second review
      - Warm-up can use up the locked band's reach. A lock at -40 °C, 1.8% from the band's middle, has 1.7% left, which 103 ppm/°C of ring drift uses before 125 °C. The reference still toggles, so ``lor`` stays low, and a latched ``lock`` keeps the gate open on an unlocked clock.
      - major
      - In lock, ``far`` or a lost ``ssok`` drops ``lock`` and ``gate_en`` at once and starts a reacquisition, with a new search if needed. The ring's drift at a fixed code must stay inside the reach that the search leaves.
-     - Logic bench (``far`` in lock, and the ring stepped past its band's reach). Ring bench: at a fixed code the ring drifts by 9.0, 13.1 and 6.0% from -40 to 125 °C at tt, slow and fast, about 550 ppm/°C at tt against the 103 assumed here, so ``ring_drift`` is unmet and pending, and a lock outlives only 16 to 41 K of drift before the logic searches again.
+     - Logic bench (``far`` in lock, and the ring stepped past its band's reach). Ring bench, row ``ring_drift``: at a fixed code the first ring drifted by 9.0, 13.1 and 6.0% from -40 to 125 °C, about 550 ppm/°C at tt against the 103 assumed here. With a tail current that rises with temperature it drifts by less than 0.25% at every corner, inside the 0.99 to 1.80% of reach that the search leaves.
    * - S2
      - A lock near the dead-zone edge slips a whole ring period with the gate open. With crossings at +0.70 and -0.30 periods, a 20 ps drift of the divider path moves the error past 0.75 and the FLL drives the ring to the other crossing.
      - major
@@ -154,7 +154,7 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
      - Loop gain outside its budget, because the loop bench ran gm code 3 at every corner.
      - major
      - The gm code comes from the table for the picked band in every run, and the table was set from the model bench's corner figures.
-     - ``model`` rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread``, and both loop benches, which print ``gm_code``.
+     - ``model`` rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread``, and both loop benches, which print ``gm_code``. The first two are pending again, since the sampler on the ring works at 1.3 to 1.9 times the gain of its own bench (R1).
    * - L6
      - ``far`` set inside the pump's dead zone, 0.05 to 0.1 T before charge flowed.
      - major

@@ -21,6 +21,7 @@ class OperatingPoint:
     c2_f: float
     clamp_a: float = math.inf
     pulse_delay_s: float = 0.0          # reference edge to the start of the pulse
+    sampler_curve: tuple = ()           # (phase error in radians, held volts) about the null, one ring period
 
     @classmethod
     def from_parameters(cls, parameters, code, vtune, gm_code, ref_hz=None, pulse_delay_s=0.0):

@@ -24,12 +24,18 @@ def _stepper(a, b, duration):
     return solved[:3, :3], solved[:3, 3]
 
 
+def held_sample(curve, error):
+    """The sampler's measured characteristic about its null, straight between samples and periodic in 2 pi."""
+    phases, volts = zip(*curve)
+    return float(np.interp(error, phases, volts, period=2 * math.pi))
+
+
 def phase_step_response(point, step_s, cycles=40, linear=False):
     """Ring phase against the reference at each reference edge after the reference steps by step_s.
 
     Returns the edge times from the step and the error (reference minus ring) in seconds of ring time, taken at
-    each sampling instant before that cycle's pulse. The sampler's characteristic is the sine of the ring phase
-    and the transconductor clamps, unless linear is set.
+    each sampling instant before that cycle's pulse. The sampler's characteristic is the point's measured
+    shape, or else the sine of the ring phase, and the transconductor clamps, unless linear is set.
     """
     if point.pulse_delay_s + point.pulse_s >= point.period_s:
         raise ValueError("the charge pulse runs into the next reference cycle")
@@ -46,7 +52,12 @@ def phase_step_response(point, step_s, cycles=40, linear=False):
     for cycle in range(cycles):
         error = reference - state[2]
         errors[cycle] = error / radians_per_second
-        current = gain * error if linear else gain * math.sin(error)
+        if linear:
+            current = gain * error
+        elif point.sampler_curve:
+            current = point.gm_a_per_v * held_sample(point.sampler_curve, error)
+        else:
+            current = gain * math.sin(error)
         if not linear:
             current = min(max(current, -point.clamp_a), point.clamp_a)
         state = before[0] @ state

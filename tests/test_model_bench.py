@@ -20,12 +20,36 @@ def test_worst_margin_is_the_smallest_in_either_order():
     assert model_bench.worst([57.5, 61.0]) == 57.5
 
 
-def test_sampler_gain_from_three_lags_of_a_shifted_sine():
-    amplitude, shift, offset = 0.31, math.radians(12), 0.004
-    lags = np.radians([-30, 0, 30])
-    held = amplitude * np.sin(lags + shift) + offset
-    assert model_bench.sine_amplitude(held, 30) == pytest.approx(amplitude, rel=1e-9)
-    assert model_bench.sine_amplitude(-held[::-1], 30) == pytest.approx(amplitude, rel=1e-9)
+def trapezoid(lag, null, slope, top):
+    """A clipped characteristic that rises through zero at null, periodic in 2 pi."""
+    about = np.mod(np.asarray(lag) - null + math.pi, 2 * math.pi) - math.pi
+    rising = np.clip(slope * about, -top, top)
+    falling = np.clip(slope * (math.pi - np.abs(about)) * np.sign(about), -top, top)
+    return np.where(np.abs(about) < math.pi / 2, rising, falling)
+
+
+def test_sampler_null_gain_and_curve_from_a_walk_across_the_cycle():
+    null, slope, top = -0.4, 0.42, 0.3
+    lags = 2 * math.pi * ((np.arange(20) * 0.37 + 0.05) % 1.0)
+    found, gain, curve = model_bench.sampler_curve(lags, trapezoid(lags, null, slope, top))
+    assert found == pytest.approx(null, abs=1e-9)
+    assert gain == pytest.approx(slope, rel=1e-6)
+    phases, volts = zip(*curve)
+    assert list(phases) == sorted(phases)
+    # a reference late by x reads the hold at a lag of null - x, with the loop's sign
+    for x, v in curve:
+        assert v == pytest.approx(-trapezoid(null - x, null, slope, top), abs=1e-9)
+
+
+def test_sampler_that_never_rises_through_zero_fails():
+    lags = np.linspace(-3, 3, 12)
+    with pytest.raises(BenchError, match="never rises"):
+        model_bench.sampler_curve(lags, np.full(12, 0.1))
+    with pytest.raises(BenchError, match="too few"):
+        model_bench.sampler_curve(lags[:4], trapezoid(lags[:4], 0.0, 0.4, 0.3))
+    bunched = np.concatenate([np.linspace(-3.0, -1.0, 8), np.linspace(1.0, 3.0, 8)])
+    with pytest.raises(BenchError, match="apart"):
+        model_bench.sampler_curve(bunched, trapezoid(bunched, 0.0, 0.4, 0.3))
 
 
 def test_filter_values_from_an_impedance_sweep():

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -81,6 +82,18 @@ def test_clamp_slows_a_large_step():
     _, linear = step.phase_step_response(point, 100e-12, cycles=5, linear=True)
     _, clamped = step.phase_step_response(point, 100e-12, cycles=5)
     assert clamped[1] > linear[1]
+
+
+def test_a_measured_sine_curve_steps_as_the_sine_and_a_clipped_one_more_slowly():
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 4)
+    phases = np.linspace(-math.pi, math.pi, 721)[:-1]
+    sine = dataclasses.replace(point, sampler_curve=tuple(zip(phases, point.sampler_gain_v_per_rad * np.sin(phases))))
+    _, expected = step.phase_step_response(point, 60e-12, cycles=20)
+    _, measured = step.phase_step_response(sine, 60e-12, cycles=20)
+    assert np.allclose(measured, expected, rtol=0, atol=0.01 * 60e-12)
+    clipped = dataclasses.replace(sine, sampler_curve=tuple((x, np.clip(v, -0.05, 0.05)) for x, v in sine.sampler_curve))
+    _, slower = step.phase_step_response(clipped, 60e-12, cycles=20)
+    assert slower[1] > expected[1]
 
 
 def test_difference_between_responses_as_a_share_of_the_step():

@@ -12,4 +12,6 @@ The lvlup-slow-pulldown note gives the mechanism. Both output edges wait for a t
 
 ## Fix
 
-Not fixed. The lvlup cell was not changed by this work. Its bench has no row, so nothing in CI holds the 300 ps today.
+This work did not change the cell, and the bench had no row, so nothing in CI held the 300 ps.
+
+A trial cell for the sampler's real load (lvlup-sampler-load) gave 235 ps rising and 220 ps falling at slow_cold and 225 and 204 ps at ss_bcs with a sampler on out (runs /work/runs/lvlfast/final_slow_cold and final_ss_bcs, from a private copy of the crossing corners whose cell list adds refrep), and 281 and 264 ps at the locked slow corner. It moved the replica's timing, so it is held back and the miss stands. With the sampler as its load the previous cell is slower still, 307 and 315 ps at tt.

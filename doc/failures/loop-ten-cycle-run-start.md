@@ -58,3 +58,5 @@ A rerun of the ten-cycle run at tt on commit 417476c that also saved the sampler
 - We fitted the sampler gain of the model's phase step (model.step, tt lock point of that run) to the run's errors taken about the held sample's zero. The best fit wants 2.1 times the benches' gain and still misses by 34%, because the deck corrects even faster in its first two cycles. At that gain the model's loop would have 8.5 MHz of bandwidth and 56 degrees of margin, against the 3 to 6 MHz row. So the model's bandwidth and margin rows, met with the benches' gain, are not yet borne out on transistors.
 
 The next step is to give the sampler the deck's surroundings in its own bench and in the model bench: its clock through lvlup from a 1.2 V reference edge, and its input from an isolation buffer output. The ten-cycle run should then take its null from that bench. A faster edge on the sampler clock would also cut the sampling instant's dependence on lvlup.
+
+The model bench and the ten-cycle run now take the sampler on the running ring, clocked through lvlup, and the transconductor from the charge of each pulse (note model-sampler-surroundings). What remains between the two is in that note.
