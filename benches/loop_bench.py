@@ -183,12 +183,9 @@ def block_figures(setup, bench, names):
 
 # BAND PICK
 
-def band_deck(setup, band, tunes):
-    """Ring with its four phase buffers, loaded as in the loop, at one code and several vtune values."""
-    lines = setup.head("band pick")[:3] + [f"vcc vcc 0 {setup.vcc}"]
-    lines += [f"vb{bit} band{bit} 0 {setup.vcc if band >> bit & 1 else 0}" for bit in range(6)]
-    lines += [f"vtune vtune 0 {tunes[0]}", "ibias vcc ib 50u"]
-    lines += ["xring vcc 0 ib vtune band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
+def ring_with_loads(bias):
+    """The ring, its four phase buffers from ideal 50 uA references, and a pair of followers on each output."""
+    lines = [f"xring vcc 0 {bias} vtune band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
     for phase in range(4):
         lines += [f"ibuf{phase} vcc ibuf{phase} 50u",
                   f"xbuf{phase} vcc 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf",
@@ -197,6 +194,14 @@ def band_deck(setup, band, tunes):
               "xq1 vcc op e1 vss npn13G2", "xq2 vcc on e2 vss npn13G2", "xq3 vcc ap e3 vss npn13G2", "xq4 vcc an e4 vss npn13G2",
               "xr1 e1 vss vss rppd w=0.5u l=8u", "xr2 e2 vss vss rppd w=0.5u l=8u",
               "xr3 e3 vss vss rppd w=0.5u l=8u", "xr4 e4 vss vss rppd w=0.5u l=8u", ".ends band_load"]
+    return lines
+
+
+def band_deck(setup, band, tunes):
+    """Ring with its four phase buffers, loaded as in the loop, at one code and several vtune values."""
+    lines = setup.head("band pick")[:3] + [f"vcc vcc 0 {setup.vcc}"]
+    lines += [f"vb{bit} band{bit} 0 {setup.vcc if band >> bit & 1 else 0}" for bit in range(6)]
+    lines += [f"vtune vtune 0 {tunes[0]}", "ibias vcc ib 50u"] + ring_with_loads("ib")
     lines += ["ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)", ".control", "set num_threads=1",
               f"foreach tune {' '.join(map(str, tunes))}",
               "alter vtune dc=$tune", "tran 2p 5n", "let d = v(p0) - v(n0)", "meas tran t1 when d=0 rise=3",

@@ -11,7 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.loop_bench import BenchError, Setup, ring_points, run_ngspice  # noqa: E402
+from benches.loop_bench import BenchError, Setup, ring_points, ring_with_loads, run_ngspice  # noqa: E402
 from benches.waves import crossings, read_raw  # noqa: E402
 from benches.ring_bench import parse_measures  # noqa: E402
 from model import folding, gain_table, sampled  # noqa: E402
@@ -64,16 +64,7 @@ def sampler_ring_deck(setup, band, edges, stop, raw, saves):
     ramp = "pwl(0 0 1n {})"
     lines = head(setup, "sampler on the ring", ramp=True)
     lines += [f"vb{bit} band{bit} 0 {ramp.format(setup.vcc) if band >> bit & 1 else 0}" for bit in range(6)]
-    lines += [f"vtune vtune 0 {VTUNES[1]}", "iring vcc ibring 50u",
-              "xring vcc 0 ibring vtune band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
-    for phase in range(4):
-        lines += [f"ibuf{phase} vcc ibuf{phase} 50u",
-                  f"xbuf{phase} vcc 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf",
-                  f"xload{phase} vcc 0 o{phase}p o{phase}n a{phase}p a{phase}n band_load"]
-    lines += [".subckt band_load vcc vss op on ap an",
-              "xq1 vcc op e1 vss npn13G2", "xq2 vcc on e2 vss npn13G2", "xq3 vcc ap e3 vss npn13G2",
-              "xq4 vcc an e4 vss npn13G2", "xr1 e1 vss vss rppd w=0.5u l=8u", "xr2 e2 vss vss rppd w=0.5u l=8u",
-              "xr3 e3 vss vss rppd w=0.5u l=8u", "xr4 e4 vss vss rppd w=0.5u l=8u", ".ends band_load"]
+    lines += [f"vtune vtune 0 {VTUNES[1]}", "iring vcc ibring 50u"] + ring_with_loads("ibring")
     pairs = ["0 0"]
     for edge, after in zip(edges, list(edges[1:]) + [stop + 1e-9]):
         fall = edge + 0.5 * (after - edge)
