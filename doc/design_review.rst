@@ -21,7 +21,7 @@ First review
      - Loop gain spread wider than the bandwidth window. With Kvco from 80 to 250 MHz/V and rppd's own spread on R1, crossover ran from 2.5 to 8.1 MHz and the margin fell to 48° at 250 MHz/V and 96 MHz.
      - blocker
      - Sampler gain and gm·R1 are ratios of rppd resistors, Kvco is held to 120 to 220 MHz/V over the lock windows, and the logic picks a 3-bit gm from the locked band. The loop-gain product is budgeted at 1.6:1.
-     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner, worst over 96 and 104 MHz and both ends of the lock window, with the gm table of the register block. The model bench now takes the sampler on the running ring and gm from the charge of each pulse, and with the table set from the sampler bench's gain the loop runs above 6 MHz and below 55° at tt and slow. Both rows are pending until the table and the transconductor's range are set again (note model-sampler-surroundings).
+     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner, worst over 96 and 104 MHz and both ends of the lock window, with the gm table of the register block. The model bench now takes the sampler on the running ring and gm from the charge of each pulse, and with the table set from the sampler bench's gain the loop runs above 6 MHz and below 55° at every corner (CI of 35dc7ec). The ring's new tail bias also moved the bands that the search picks at slow and fast, so the table spreads the loop gain by 2.4 to 2.5:1 there. The three rows are pending until the table and the transconductor's range are set again (note model-sampler-surroundings).
    * - R2
      - Gate-shut budget left out the expected interval. A 96 MHz reference stopping just after an edge gave 52 to 57 ns against 50.
      - blocker

@@ -70,8 +70,6 @@ ROWS = [
      "command.log", ("tt",)),
     ("bias_start (ns, project row)", "at most 20", "bias", "start_ns", "{:.1f}", "bias bench, schematic", "run.log"),
     ("bias_settle (ns, project row)", "at most 100", "bias", "settle_ns", "{:.1f}", "bias bench, schematic", "run.log"),
-    ("lvlup delay into the sampler, rising (ps)", "", "lvlup", "delay_rise_ps", "{:.0f}", "lvlup bench, schematic", "run.log"),
-    ("lvlup rise into the sampler, 10 to 90% (ps)", "", "lvlup", "rise_ps", "{:.0f}", "lvlup bench, schematic", "run.log"),
     ("pfd_deadzone_acq_low (ring periods)", "-0.45 to -0.2", "pfd", "deadzone_acq_lo_t", "{:.3f}", "pfd bench, schematic", "run.log"),
     ("pfd_gate_acq_low (ring periods)", "-0.45 to -0.2", "pfd", "gate_acq_lo_t", "{:.3f}", "pfd bench, schematic", "run.log"),
     ("pfd_gate_acq_high (ring periods)", "0.2 to 0.45", "pfd", "gate_acq_hi_t", "{:.3f}", "pfd bench, schematic", "run.log"),

@@ -24,36 +24,38 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`.
 
 ## Results
 
-Every figure is from the clean-clone CI run of commit 47e38bb (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. The commits after it change only the pending list, the documents, the time-outs of the ring and ten-cycle benches, and the way the ring bench builds its decks, which we checked gives the same decks byte for byte. Its `signoff run` took 116 minutes on this machine, with a set of crossings running beside it, the settling runs 94 to 108 minutes a corner and the ten-cycle runs 60 to 82. Its verdict was SIGNOFF FAIL for one reason only, the pending row for lock_wander, which the slow corner now meets, and that row has since been removed. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+Every figure is from the clean-clone CI run of commit 35dc7ec (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. The commits after it change only the pending list, the documents, and the way the model bench writes its ring, which we checked gives the same decks byte for byte. Its spec check took 101 minutes on this machine, the settling runs taking the longest. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The table is printed by `doc/results_table.py` from the run's `build/signoff/addax/spec`.
 
 | Row | Limit | tt | slow | fast | Run, view |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.0 | 2.312 | 1.830 | 2.866 | ring bench, schematic |
-| band_high (GHz) | at least 3.4 | 4.968 | 3.737 | 6.324 | ring bench, schematic |
-| band_overlap (%) | at least 2 | 5.50 | 4.79 | 5.86 | ring bench, schematic |
-| ring drift, -40 to 125 C (%) |  | -9.02 | -13.06 | -5.95 | ring bench, schematic, band nearest 3.2 GHz |
-| ring_drift margin (%, project row) | at least 0 | -7.21 | -11.79 | -4.45 | ring bench, reach left after the search less the drift |
-| loop_bandwidth (MHz) | 3 to 6 | 3.76 | 3.50 | 3.57 | model bench, model (sampled form, worst lock point) |
-| phase_margin (deg) | at least 55 | 60.7 | 59.4 | 58.7 | model bench, model |
-| loop_gain_spread (project row) | at most 1.6 | 1.37 | 1.52 | 1.27 | model bench, model |
-| cold_start (µs) | at most 20 | 12.8 | 12.0 | 11.6 | model bench, logic RTL around the model's event loop |
+| band_low (GHz) | at most 3.0 | 2.312 | 2.006 | 2.757 | ring bench, schematic |
+| band_high (GHz) | at least 3.4 | 4.957 | 4.082 | 6.000 | ring bench, schematic |
+| band_overlap (%) | at least 2 | 5.49 | 4.34 | 5.82 | ring bench, schematic |
+| ring drift, -40 to 125 C (%) |  | -0.05 | -0.09 | -0.23 | ring bench, schematic, band nearest 3.2 GHz |
+| ring_drift margin (%, project row) | at least 0 | 1.76 | 0.90 | 1.05 | ring bench, reach left after the search less the drift |
+| sampler gain on the ring (V/rad) |  | 0.417 | 0.287 | 0.566 | model bench, sampler on the running ring, clock through lvlup |
+| sampler null after its clock's 50% crossing (ps) |  | -17.9 | -16.7 | -21.1 | model bench, sampler on the running ring |
+| loop_bandwidth (MHz) | 3 to 6 | 8.74 | 7.46 | 11.70 | model bench, model (sampled form, worst lock point) |
+| phase_margin (deg) | at least 55 | 54.2 | 53.7 | 51.3 | model bench, model |
+| loop_gain_spread (project row) | at most 1.6 | 1.35 | 2.43 | 2.53 | model bench, model |
+| cold_start (µs) | at most 20 | 12.6 | 11.7 | 12.1 | model bench, logic RTL around the model's event loop |
 | gate_shut (ns) | at most 50 | 23.4 | 23.4 | 23.4 | model bench, logic RTL around the model's event loop |
-| relock (µs) | at most 5 | 4.64 | 3.90 | 4.01 | model bench, logic RTL around the model's event loop |
-| jitter (ps, estimate) | at most 6 (4.5 stretch) | 2.16 | 3.03 | 2.07 | model bench, model from device noise |
-| lock_start (ps) | at least 20 | 131.0 | 138.3 | 120.8 | loop bench, settling run (fitted ring and divider) |
-| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 32.0001 | 32.0001 | 32.0001 | loop bench, settling run |
-| lock_wander_tt, lock_wander (ps) | at most 1 | 0.61 | 0.78 | 0.55 | loop bench, settling run |
+| relock (µs) | at most 5 | 4.58 | 3.99 | 3.99 | model bench, logic RTL around the model's event loop |
+| jitter (ps, estimate) | at most 6 (4.5 stretch) | 1.83 | 2.07 | 1.96 | model bench, model from device noise |
+| lock_start (ps) | at least 20 | 131.3 | 137.0 | 119.5 | loop bench, settling run (fitted ring and divider) |
+| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 32.0001 | 32.0000 | 32.0001 | loop bench, settling run |
+| lock_wander_tt, lock_wander (ps) | at most 1 | 0.61 | 0.45 | 0.62 | loop bench, settling run |
 | settled_acq_edge_low (ring periods) | -0.45 to -0.2 | -0.263 | -0.250 | -0.289 | loop bench, settling run |
 | settled_acq_edge_high (ring periods) | 0.2 to 0.45 | 0.377 | 0.390 | 0.325 | loop bench, settling run |
-| settled_lock_edge_low (ring periods) | at most -0.6 | -0.749 | -0.711 | -0.765 | loop bench, settling run |
-| settled_lock_edge_high (ring periods) | at least 0.6 | 0.787 | 0.869 | 0.720 | loop bench, settling run |
-| settled_fll_charge (fC, project row) | at most 1 | 0.02 | 0.22 | 0.13 | loop bench, settling run |
-| transistor_start (ps) | at least 20 | 59.3 | 59.5 | 60.0 | transistor_loop bench, ten-cycle run, schematic |
-| transistor_count | 31.95 to 32.05 | 31.9896 | 31.9865 | 31.9907 | transistor_loop bench |
-| transistor_correction | 0.3 to 1.5 | 0.53 | 0.70 | 0.47 | transistor_loop bench |
-| model_agreement (%) | at most 20 | 60.6 | 43.6 | 62.7 | transistor_loop bench against the model |
-| spur (dBc) | at most -35 (-40 stretch) | -53.3 | -55.2 | -58.7 | transistor_loop bench |
-| power (mW) | at most 90 | 83.4 |  |  | transistor_loop bench, every supply |
+| settled_lock_edge_low (ring periods) | at most -0.6 | -0.749 | -0.696 | -0.765 | loop bench, settling run |
+| settled_lock_edge_high (ring periods) | at least 0.6 | 0.787 | 0.865 | 0.720 | loop bench, settling run |
+| settled_fll_charge (fC, project row) | at most 1 | 0.05 | 0.31 | 0.14 | loop bench, settling run |
+| transistor_start (ps) | at least 20 | 59.6 | 60.5 | 59.7 | transistor_loop bench, ten-cycle run, schematic |
+| transistor_count | 31.95 to 32.05 | 31.9794 | 31.9773 | 31.9787 | transistor_loop bench |
+| transistor_correction | 0.3 to 1.5 | 1.06 | 1.16 | 1.08 | transistor_loop bench |
+| model_agreement (%) | at most 20 | 33.3 | 42.6 | 32.8 | transistor_loop bench against the model |
+| spur (dBc) | at most -35 (-40 stretch) | -58.0 | -58.8 | -56.7 | transistor_loop bench |
+| power (mW) | at most 90 | 83.6 |  |  | transistor_loop bench, every supply |
 | bias_start (ns, project row) | at most 20 | 4.4 | 5.9 | 3.6 | bias bench, schematic |
 | bias_settle (ns, project row) | at most 100 | 83.4 | 86.2 | 71.0 | bias bench, schematic |
 | pfd_deadzone_acq_low (ring periods) | -0.45 to -0.2 | -0.280 | -0.328 | -0.295 | pfd bench, schematic |
@@ -65,15 +67,12 @@ Every figure is from the clean-clone CI run of commit 47e38bb (`.ci/run`, `signo
 | sampler_window_lead (deg) | 30 to 60 | 45.0 | 57.5 | 45.0 | sampler bench, schematic |
 | window_null_offset (ring periods) | at most 0.1 | 0.030 | 0.017 | 0.062 | window bench, schematic |
 | window_acq_edge_min (ring periods) | at least 0.2 | 0.271 | 0.217 | 0.231 | window bench, schematic |
-| fcp_enable_charge, fcp_disable_charge (fC) | -10 to 10 | 2.2, -1.2 | 3.5, -0.7 | 0.4, -2.3 | fcp bench, schematic |
-| logic_bench failures, checks, cal_fail cases | 0, at least 20, at least 1 | 0, 274, 2 | | | logic bench, RTL in Icarus |
-| logic_reset unknown outputs | 0 | 0 of 20 | | | reset test, RTL in Icarus |
 
 The settling run and the ten-cycle run place their start on the acquisition window as the PFD's gates see it, except the ten-cycle run at slow, where none reaches them and the window at the cml2cmos output is used. The full table of every row is in the run's `build/signoff/addax/spec/table.md`. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main open points are:
 
-- The ten-cycle run on transistors alone meets its start, count, correction, spur and power rows, but its phase steps differ from the model's by 44 to 63%. A tt rerun that saved the sampler's held outputs shows that the loop settles on the sampler's null, that the bench's null lies about 29 ps off it, and that the sampler works with about twice the gain of its own bench, whose clock edge and input amplitude are not those of the deck. A model fitted to that run would have 8.5 MHz of bandwidth, above the 3 to 6 MHz row that the model meets with the bench's gain (doc/failures/loop-ten-cycle-run-start.md).
+- The model bench now takes the sampler on the running ring, clocked through lvlup, and the transconductor's gm from the charge of each pulse, as the loop sees them. The sampler works there at 1.4 to 1.8 times the gain of its own bench, because phase 0 reaches it with a steeper crossing than a sine and lvlup's slow edge opens the switch about 18 ps before the clock's 50% crossing. With the gm table that was set from the bench's gain, the loop runs above its 3 to 6 MHz row and below its 55° margin at the fastest lock points, and the table and the transconductor's range must be set again (doc/failures/model-sampler-surroundings.md). The ten-cycle run's phase steps still differ from the model's (model_agreement).
 - At slow no acquisition window reaches the PFD's gates in the whole transistor deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt. The settling run, whose divider is fitted, does see it at every corner.
-- At a fixed code the ring slows by 6 to 13% from -40 to 125 °C, while the search leaves 1.3 to 1.8% of a band's reach, so a lock outlives only 16 to 41 K of drift before the logic searches again (doc/failures/ring-drift-temperature.md).
+- The ring's tail current now rises with temperature, from a follower on the tail bases and an rsil share in the reference's degeneration, so at a fixed code the ring drifts by less than 0.25% from -40 to 125 °C, against 6 to 13% before. The bands that the search picks moved at slow and fast, so the gm table's entries now spread the loop gain by 2.4 to 2.5:1 there (doc/failures/ring-drift-temperature.md, doc/failures/model-gm-table.md).
 - The sampler's gain spreads from 0.201 to 0.319 V/rad over the corners. Its ssok window now meets its rows at every corner, since the threshold follows a Vbe.
 - The PFD stretches its up pulses with gates like those in which the pump loses them, so that the charge edges land on the window's edges (doc/failures/pfd-acquisition-edges-from-gate-delays.md).
 - The settling run now runs up to 0.9 µs, because the loop's slow tail at the filter's zero kept the slow corner from settling by 0.6 µs (doc/failures/loop-slow-settling-tail.md).

@@ -25,3 +25,7 @@ The margin stayed between 56 and 62 degrees in every case, and was 58.8 degrees 
 ## Second round, after the bootstrapped sampler
 
 The bootstrapped sampler gives 0.252 V/rad at tt instead of 0.317, so the model bench at each corner (runs model_tt, model_slow and model_fast with the proposed table) put the loop's crossover at 3.07, 3.04 and 3.68 MHz at worst, only just above the 3 MHz row. The rule in `propose()` over those three runs gives (5, 5, 5, 2, 2, 2, 1, 1). We keep entry 6 at 0, because with 1 the fast corner's 104 MHz lock points reach 5.7 MHz, and `GM_TABLE` is now (5, 5, 5, 2, 2, 2, 0, 1). Its loop-gain products run 3.38 to 5.14 MHz over the twelve lock points (1.52:1), computed from those runs' parameter files.
+
+## Third round, after the ring's new tail bias
+
+The ring's tail current now rises with temperature (note ring-drift-temperature), so at the corner temperatures the search picks other bands: 17 and 24 at slow (125 °C), against 9 and 15 before, and 46 and 54 at fast (-40 °C), against 50 to 59. The table's entries follow the band that tells the corner, so in the CI run of 35dc7ec slow used codes 5 and 2 and fast codes 2 and 0, and the loop-gain product spread 2.43:1 at slow and 2.53:1 at fast. Over the same run the model also took the sampler on the running ring and gm from the charge of each pulse (note model-sampler-surroundings), and every corner's proposal asks for code 0 or 2 at every entry. The table is not set again yet, and loop_gain_spread is pending with loop_bandwidth and phase_margin.

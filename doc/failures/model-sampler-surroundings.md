@@ -23,11 +23,22 @@ The model bench and the ten-cycle run now take the sampler from the loop's surro
 | slow | 0.201 | 0.273 | -16.6 |
 | fast | 0.319 | 0.615 | -20.8 |
 
-These come from development runs of the measurement alone (run folders /work/runs/me/sring/o_tt, o_slow and o_fast) on the cells of the CI run of 47e38bb.
+These come from development runs of the measurement alone (run folders /work/runs/me/sring/o_tt, o_slow and o_fast) on the cells of the CI run of 47e38bb. With the ring's new tail bias, the CI run of 35dc7ec gave 0.417, 0.287 and 0.566 V/rad, with the null 17.9, 16.7 and 21.1 ps before the clock's 50% crossing.
+
+In that CI run the ten-cycle run measured about the new null and the model used both changes:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| model_err_pct (at most 20) | 33.3 | 42.6 | 32.8 |
+| model_err_pct before (CI of 47e38bb) | 60.6 | 43.6 | 62.7 |
+| correction | 1.06 | 1.16 | 1.08 |
+| error after ten cycles (ps) | 3.5 | 9.8 | 5.0 |
+| loop bandwidth, worst lock point (MHz) | 8.74 | 7.46 | 11.70 |
+| phase margin, worst lock point (deg) | 54.2 | 53.7 | 51.3 |
 
 ## What it left
 
-- Recomputed against the errors of a ten-cycle run at tt that already measured about the new null (development run /work/runs/me/tl4_tt, 50.4% against the model of that run), the step with both changes differs from the run by 42.9%. The run's correction of 1.08 now ends 4.8 ps from the null, against 28 ps before.
+- The deck still corrects its first cycles faster than the model. At tt the run goes from 59.6 ps to 48.3 and 32.8 ps in two cycles, and the model to 53.1 and 43.5 ps.
 - The deck still moves its phase faster for each femtocoulomb than the model. A fit of the run's errors against the integral of vtune over each cycle gives 234 MHz/V, where the band's fit gives 192 MHz/V. The fit's band deck runs the ring from an ideal 50 uA reference, while the deck runs it from the bias cell.
 - The deck's first pulse carries 53 fC, above the 43 fC that the charge deck gives at 0.6 V.
 - With the sampler's and the transconductor's gains as the loop sees them, the model puts the loop's bandwidth above the 3 to 6 MHz row (loop_bandwidth). The gm table was set with the sampler bench's gain. Every corner's proposal now asks for code 0 nearly everywhere, and at fast even code 0 gives too much. The table and the transconductor's range are the next step, with the settling runs to confirm them.
