@@ -24,7 +24,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`.
 
 ## Results
 
-Every figure is from the clean-clone CI run of commit 35dc7ec (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. The commits after it change only the pending list, the documents, and the way the model bench writes its ring, which we checked gives the same decks byte for byte. Its `signoff run` took 126 minutes on this machine, 101 of them in the spec check, where the settling runs take the longest, and 25 in the planted faults. Its verdict was SIGNOFF FAIL for one reason only, the loop-gain spread at slow and fast, which was not yet on the pending list and now is. The planted transconductor fault ran the model bench at every corner there, and it now aims at the sampler bench's window_lead row instead, because the model's bandwidth row fails without it. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The table is printed by `doc/results_table.py` from the run's `build/signoff/addax/spec`.
+Every figure is from the clean-clone CI run of commit 35dc7ec (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. The commits after it change only the pending list, the documents, the planted transconductor fault's target, and the way the model bench writes its ring, which we checked gives the same decks byte for byte. Its `signoff run` took 126 minutes on this machine, 101 of them in the spec check, where the settling runs take the longest, and 25 in the planted faults. Its verdict was SIGNOFF FAIL for one reason only, the loop-gain spread at slow and fast, which was not yet on the pending list and now is. The planted transconductor fault ran the model bench at every corner there, and it now aims at the sampler bench's window_lead row instead, because the model's bandwidth row fails without it. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The table is printed by `doc/results_table.py` from the run's `build/signoff/addax/spec`.
 
 | Row | Limit | tt | slow | fast | Run, view |
 |---|---|---|---|---|---|
