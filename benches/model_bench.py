@@ -26,7 +26,6 @@ NOMINAL_REF_HZ = 100e6
 RATIO = 32
 VTUNES = (0.6, 1.25, 1.9)
 ANCHOR_CODES = (1, 62)
-RING_PERIOD = 312.5e-12                     # the block benches' ring runs at 3.2 GHz
 BANDWIDTH_ROW = (3.0, 6.0)
 RING_KICK = 12e-9                           # the ring's bias pin charges its 0.25 pF for about 10 ns first
 RING_FIRST_EDGE = 18e-9
@@ -76,26 +75,6 @@ def sampler_ring_deck(setup, band, edges, stop, raw, saves):
               "xtx vcc 0 ib2 hi hi lo outp outn hi lo vt sstx",
               f"ikick p0 0 pulse(0 0.3m {RING_KICK:.3e} 10p 10p 50p 1)", ".options reltol=1e-3 klu"]
     body = ["set filetype=binary", f"tran 4p {stop:.6e} 0 6p uic", f"write {raw} {' '.join(saves)}"]
-    return "\n".join(lines + control(body))
-
-
-def sstx_deck(setup):
-    """gm per code and the clamp, from operating points with vtune held at mid."""
-    lines = head(setup, "transconductor gm") + [
-        "iib vcc ib 50u", "vcm cm 0 1.74", "vdif dif 0 0",
-        "bip sp 0 v=v(cm)+v(dif)/2", "bin sn 0 v=v(cm)-v(dif)/2",
-        "xrsp sp inp 0 rppd w=0.5u l=5.8u", "xrsn sn inn 0 rppd w=0.5u l=5.8u",
-        "vg0 g0 0 0", "vg1 g1 0 0", "vg2 g2 0 0", f"ven en 0 {setup.vcc}", f"vpul pulse 0 {setup.vcc}",
-        "xdut vcc 0 ib g0 g1 g2 inp inn en pulse vt sstx", "vvt vt 0 1.25",
-    ]
-    body = []
-    for code in range(8):
-        body += [f"alter vg{bit} dc={setup.vcc if code >> bit & 1 else 0}" for bit in range(3)]
-        # Every op starts a new plot, so the first current is carried across as a string variable.
-        body += ["alter vdif dc=0.02", "op", "let ipos = i(vvt)", 'set ipos = "$&ipos"', "alter vdif dc=-0.02", "op",
-                 f"let gm{code} = ($ipos - i(vvt))/0.04", f'echo "gm{code} = $&gm{code}"']
-    body += ["alter vdif dc=0.6", "op", "let clamp_pos = abs(i(vvt))", 'echo "clamp_pos = $&clamp_pos"',
-             "alter vdif dc=-0.6", "op", "let clamp_neg = abs(i(vvt))", 'echo "clamp_neg = $&clamp_neg"']
     return "\n".join(lines + control(body))
 
 
@@ -194,6 +173,11 @@ def figures(log, names, block):
         raise BenchError(f"{block}: {error}") from None
 
 
+def wrapped(radians):
+    """Angles folded into -pi to pi."""
+    return np.mod(np.asarray(radians, dtype=float) + math.pi, 2 * math.pi) - math.pi
+
+
 def sampler_curve(lags, held, widest=0.5):
     """Null, gain and characteristic of the sampler from held samples against the ring's lag on its clock.
 
@@ -203,7 +187,7 @@ def sampler_curve(lags, held, widest=0.5):
     characteristic is returned about the null as (phase error, volts) with the loop's sign, so that it rises
     through the origin: a reference late by x on its null reads what the sampler holds at a lag of null - x.
     """
-    lags = np.mod(np.asarray(lags, dtype=float) + math.pi, 2 * math.pi) - math.pi
+    lags = wrapped(lags)
     held = np.asarray(held, dtype=float)
     if lags.size != held.size or lags.size < 6 or not np.all(np.isfinite(held)):
         raise BenchError(f"sampler on the ring: {held.size} held samples, too few to find the null")
@@ -215,14 +199,14 @@ def sampler_curve(lags, held, widest=0.5):
         if held[index] < 0 <= held[next_index]:
             right = lags[next_index] + (2 * math.pi if next_index == 0 else 0)
             slope = (held[next_index] - held[index]) / (right - lags[index])
-            null = float(np.mod(lags[index] - held[index] / slope + math.pi, 2 * math.pi) - math.pi)
+            null = float(wrapped(lags[index] - held[index] / slope))
             nulls.append((null, float(slope), float(right - lags[index])))
     if not nulls:
         raise BenchError("sampler on the ring: the held sample never rises through zero")
     null, gain, gap = min(nulls, key=lambda found: abs(found[0]))
     if gap > widest:
         raise BenchError(f"sampler on the ring: the samples either side of the null lie {gap:.2f} rad apart")
-    about = np.mod(lags - null + math.pi, 2 * math.pi) - math.pi
+    about = wrapped(lags - null)
     near = np.abs(about) <= GAIN_SPAN
     if np.count_nonzero(near) >= 3 and np.any(about[near] < 0) and np.any(about[near] > 0):
         gain = float(np.polyfit(about[near], held[near], 1)[0])
@@ -299,11 +283,11 @@ def sampler_on_ring(setup, band):
 
     # The ring drifts by a few tenths of a percent over the run, so the edges are moved by what they missed
     # and placed once more.
-    missed = np.mod(first_lags - wanted + math.pi, 2 * math.pi) - math.pi
+    missed = wrapped(first_lags - wanted)
     placed = [placed[0]] + [edge + miss / (2 * math.pi) * period for edge, miss in zip(placed[1:], missed)]
     second_lags, second_held, _, _, _ = held_samples(setup, band, placed, "sampler_replaced")
 
-    outside = np.abs(np.mod(lags - rough + math.pi, 2 * math.pi) - math.pi) > max(np.abs(FINE_LAGS)) + 0.1
+    outside = np.abs(wrapped(lags - rough)) > max(np.abs(FINE_LAGS)) + 0.1
     all_lags = np.concatenate([first_lags, second_lags, lags[outside]])
     all_held = np.concatenate([first_held, second_held, held[outside]])
     null, gain, curve = sampler_curve(all_lags, all_held)
@@ -429,10 +413,6 @@ def measure_blocks(setup, band):
     values["sampler_gain_v_per_rad"] = on_ring["sampler_gain_v_per_rad"]
     values["sampler_on_ring"] = on_ring
 
-    log = run_ngspice(sstx_deck(setup), folder, "model_sstx")
-    static = figures(log, [f"gm{code}" for code in range(8)] + ["clamp_pos", "clamp_neg"], "sstx")
-    values["sstx_static"] = static
-
     log = run_ngspice(pulser_deck(setup), folder, "model_pulser")
     pulse = figures(log, ["width2", "width3", "delay2", "delay3"], "pulser")
     values["pulse_s"] = 0.5 * (pulse["width2"] + pulse["width3"])
@@ -464,7 +444,7 @@ def parameters_from(corner, bands, blocks):
             corner=corner, ref_hz=NOMINAL_REF_HZ, ratio=RATIO, vtune_low=VTUNES[0], vtune_mid=VTUNES[1],
             vtune_high=VTUNES[2], band_low_hz=low, band_mid_hz=mid, band_high_hz=high,
             **{key: value for key, value in blocks.items()
-               if key not in ("pulse_delay_s", "sampler_on_ring", "sstx_static")})
+               if key not in ("pulse_delay_s", "sampler_on_ring")})
     except ParameterError as error:
         raise BenchError(f"parameters: {error}") from None
 
