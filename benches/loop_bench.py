@@ -1,8 +1,5 @@
 import argparse
 import math
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,30 +8,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import waves  # noqa: E402
-from benches.ring_bench import parse_measures  # noqa: E402
-from model import gain_table, step  # noqa: E402
-from model.continuous import OperatingPoint  # noqa: E402
+from benches.common import (MID_TUNE, PERIOD, PRESET_END, RATIO, REF_HZ, ROOT, BenchError,  # noqa: E402
+                            Session, Setup, block_figures, fit_band, pick_band, run_ngspice)
+from model import gain_table  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-REF_HZ = 100e6
-RATIO = 32
-TARGET_HZ = REF_HZ * RATIO
-PERIOD = 1 / TARGET_HZ
 LAST = 20                 # reference cycles judged at the end of the settling run
 PRE_EDGE = 10e-9          # the settling pre-run's single reference edge
-MID_TUNE = 1.25
-FIT_TUNES = [0.6, 0.95, 1.25, 1.55, 1.9]
 STOP = 0.9e-6             # the settling run's longest, if it never settles
 CHECK_CYCLES = 5          # reference cycles between the settling run's checks
 WIDE_CYCLES = 3           # reference cycles with the lock window after the judged ones
 SETTLE_TOLERANCE = 1e-12     # settle_ns: within this of the final offset
 STOP_TOLERANCE = 0.5e-12     # the run stops once its last LAST offsets lie within this of their mean, half the wander row
 START_MARGIN = 0.03       # ring periods inside the farther acquisition edge
-ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)")
-
-# logic outputs held after the handover: FLL and sampler enabled, acquisition window, preset released
-HELD = {"en": 1, "ss_en": 1, "pfd_clr": 0, "gate_en": 1, "wide": 0}
-PRESET_END = 2e-9
 
 # divider stand-in: input bridge, counter and output bridge together, and the window's gates on top,
 # measured on the stand-in alone at 3.2 GHz
@@ -43,215 +28,6 @@ WINDOW_GATES = {"open": 2e-12, "close": 3e-12}
 FIRST_COUNT = 22
 DIVIDER_FIGURES = ["fit_d32_ps", "fit_wopen_acq_ps", "fit_wclose_acq_ps", "fit_wopen_lock_ps",
                    "fit_wclose_lock_ps", "fit_d4_after_d32_ps", "fit_d16_after_d32_ps"]
-
-# ten-cycle run on transistors alone
-RAMP = 2e-9
-KICK = 22e-9              # the bias is up by 20 ns
-PLACE = 120e-9            # the run stops here while the first reference edge is placed, after the
-                          # bias has settled within 1e-4 (row bias_settle)
-PROBE_EDGE = PLACE - 8e-9 # single reference edge that times the sampler's clock and the PFD's reference path
-TEN = 10
-START_ERROR = 0.1         # ring periods between the first sampling instant and its null
-SPUR_CYCLES = 5
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# NGSPICE
-
-def failed_lines(log):
-    return [line.strip() for line in log.split("\n") if ERRORS.match(line)]
-
-
-def run_ngspice(deck, folder, name):
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = failed_lines(log)
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[:2] or done.returncode}; see {folder / (name + '.log')}")
-    return log
-
-
-class Session:
-    """One interactive ngspice on a pipe, so a run can stop, be measured, have its sources moved and go on."""
-
-    def __init__(self, deck, folder, name):
-        self.path = folder / f"{name}.sp"
-        self.path.write_text(deck)
-        self.log = open(folder / f"{name}.log", "w")
-        self.count = 0
-        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder, text=True,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-
-    def command(self, text):
-        self.count += 1
-        mark = f"addax_session_mark_{self.count}"
-        self.process.stdin.write(f"{text}\necho {mark}\n")
-        self.process.stdin.flush()
-        lines = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}; see {self.path.with_suffix('.log')}")
-            self.log.write(line)
-            if line.strip() == mark:
-                break
-            lines.append(line)
-        self.log.flush()
-        bad = failed_lines("".join(lines))
-        if bad:
-            raise BenchError(f"ngspice failed during {text.splitlines()[0]!r}: {bad[:2]}")
-        return "".join(lines)
-
-    def close(self):
-        if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-            try:
-                self.process.wait(timeout=60)
-            except subprocess.TimeoutExpired:
-                self.process.kill()
-        self.log.close()
-
-
-# SETUP
-
-class Setup:
-    """Corner, files and the held logic levels that every deck of one run shares.
-
-    mode is "settling" (ring and divider behavioural, fitted at this corner), "transistor" (every block,
-    gate, spine and loaded taps) or "behavioural" (the development loop).
-    """
-
-    def __init__(self, mode):
-        self.mode = mode
-        self.folder = Path(os.environ["SIGNOFF_DIR"])
-        self.header = os.environ["SIGNOFF_HEADER"]
-        self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.vcc = float(os.environ["SIGNOFF_VCC"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "")
-
-    def head(self, title):
-        lines = [f"* {title} at {self.corner}", f'.include "{self.header}"', f'.include "{self.netlist}"']
-        if self.mode == "behavioural":
-            lines += [f'.include "{ROOT}/benches/behavioural/addax_core.spice"',
-                      f'.include "{ROOT}/benches/behavioural/ring_fitted.spice"']
-        elif self.mode == "transistor":
-            lines += [f'.include "{self.folder / "addax_core_probed.spice"}"', f'.include "{ROOT}/cells/addax.spice"',
-                      f'.include "{ROOT}/benches/lane_load.spice"']
-        else:
-            lines += [f'.include "{self.folder / "addax_core_fitted.spice"}"', f'.include "{ROOT}/benches/lane_load.spice"',
-                      f'.include "{ROOT}/benches/behavioural/ring_fitted.spice"',
-                      f'.include "{ROOT}/benches/behavioural/div32_fitted.spice"']
-        return lines
-
-    def logic(self, band, gm_code):
-        """Held logic levels, after the preset that the settling run begins with.
-
-        As in the logic's own sequence, vtune is preset with the FLL and the PFD disabled, so the operating
-        point has vtune at the preset and no pending PFD edge. At PRESET_END the preset is released and the
-        FLL enabled, which is the state just after the handover.
-        """
-        levels = dict(HELD)
-        levels |= {f"b{bit}": band >> bit & 1 for bit in range(6)}
-        levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(3)}
-        lines = [f"vcc vcc 0 {self.vcc}", f"vdd vdd 0 {self.vdd}"]
-        lines += [f"vlogic_{name} {name} 0 {self.vdd if level else 0}" for name, level in levels.items()]
-        step = f"{PRESET_END:.3e} {{0}} {PRESET_END + 50e-12:.3e} {{1}}"
-        lines += [f"vlogic_vt_pre vt_pre 0 pwl(0 {self.vdd} {step.format(self.vdd, 0)})"]
-        lines += [f"vlogic_{name} {name} 0 pwl(0 0 {step.format(0, self.vdd)})" for name in ("fcp_en", "pfd_en")]
-        return lines
-
-
-def block_figures(setup, bench, names):
-    """Figures of one of the project's block benches, run at this corner on the same netlist."""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
-    deck = "\n".join([f"* {bench} block bench at {setup.corner}", f'.include "{setup.header}"',
-                      f'.include "{setup.netlist}"', body])
-    log = run_ngspice(deck, setup.folder, f"block_{bench}")
-    try:
-        return parse_measures(log, names)
-    except ValueError as error:
-        raise BenchError(f"{bench} block bench: {error}") from None
-
-
-# BAND PICK
-
-def ring_with_loads(bias):
-    """The ring, its four phase buffers from ideal 50 uA references, and a pair of followers on each output."""
-    lines = [f"xring vcc 0 {bias} vtune band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
-    for phase in range(4):
-        lines += [f"ibuf{phase} vcc ibuf{phase} 50u",
-                  f"xbuf{phase} vcc 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf",
-                  f"xload{phase} vcc 0 o{phase}p o{phase}n a{phase}p a{phase}n band_load"]
-    lines += [".subckt band_load vcc vss op on ap an",
-              "xq1 vcc op e1 vss npn13G2", "xq2 vcc on e2 vss npn13G2", "xq3 vcc ap e3 vss npn13G2", "xq4 vcc an e4 vss npn13G2",
-              "xr1 e1 vss vss rppd w=0.5u l=8u", "xr2 e2 vss vss rppd w=0.5u l=8u",
-              "xr3 e3 vss vss rppd w=0.5u l=8u", "xr4 e4 vss vss rppd w=0.5u l=8u", ".ends band_load"]
-    return lines
-
-
-def band_deck(setup, band, tunes):
-    """Ring with its four phase buffers, loaded as in the loop, at one code and several vtune values."""
-    lines = setup.head("band pick")[:3] + [f"vcc vcc 0 {setup.vcc}"]
-    lines += [f"vb{bit} band{bit} 0 {setup.vcc if band >> bit & 1 else 0}" for bit in range(6)]
-    lines += [f"vtune vtune 0 {tunes[0]}", "ibias vcc ib 50u"] + ring_with_loads("ib")
-    lines += ["ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)", ".control", "set num_threads=1",
-              f"foreach tune {' '.join(map(str, tunes))}",
-              "alter vtune dc=$tune", "tran 2p 5n", "let d = v(p0) - v(n0)", "meas tran t1 when d=0 rise=3",
-              "meas tran t2 when d=0 rise=9", "meas tran swing pp v(p0) from=3n to=5n", "let freq = 6/(t2 - t1)",
-              "echo point $&freq $&swing", "end", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def ring_points(setup, band, tunes):
-    """Frequency and single-ended swing of phase 0 at each vtune."""
-    log = run_ngspice(band_deck(setup, band, tunes), setup.folder, f"band_{band}")
-    points = re.findall(r"(?m)^point (\S+) (\S+)\s*$", log)
-    try:
-        freqs = [float(freq) for freq, _ in points]
-        swings = [float(swing) for _, swing in points]
-    except ValueError:
-        raise BenchError(f"band {band}: a measure found nothing: {points}") from None
-    if len(freqs) != len(tunes) or len(swings) != len(tunes) or not all(map(math.isfinite, freqs + swings)):
-        raise BenchError(f"band {band}: {len(freqs)} frequencies for {len(tunes)} vtune points")
-    return np.array(freqs), np.array(swings)
-
-
-def pick_band(setup):
-    """Binary search for the code whose frequency at mid vtune lies nearest the target; frequency falls with code."""
-    low, high = 1, 62
-    tried = {}
-    while low < high:
-        middle = (low + high) // 2
-        tried[middle] = ring_points(setup, middle, [MID_TUNE])[0][0]
-        if tried[middle] > TARGET_HZ:
-            low = middle + 1
-        else:
-            high = middle
-    for code in (low - 1, low):
-        if 1 <= code <= 62 and code not in tried:
-            tried[code] = ring_points(setup, code, [MID_TUNE])[0][0]
-    return min((code for code in tried if 1 <= code <= 62), key=lambda code: abs(tried[code] - TARGET_HZ)), tried
-
-
-def fit_band(setup, band):
-    """Quadratic frequency against vtune about its middle, the swing, and the vtune that gives the target."""
-    freqs, swings = ring_points(setup, band, FIT_TUNES)
-    curve, slope, centre = np.polyfit(np.array(FIT_TUNES) - MID_TUNE, freqs, 2)
-    if slope <= 0:
-        raise BenchError(f"band {band} tunes the wrong way: {freqs[0]:.4g} Hz at {FIT_TUNES[0]} V, {freqs[-1]:.4g} Hz at {FIT_TUNES[-1]} V")
-    roots = np.roots([curve, slope, centre - TARGET_HZ]) + MID_TUNE
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0.6 <= root.real <= 1.9]
-    if not inside:
-        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9} GHz between 0.6 and 1.9 V")
-    return {"fcenter": centre, "kvco": slope, "kcurve": curve, "swing": float(np.median(swings))}, min(inside, key=lambda v: abs(v - MID_TUNE))
 
 
 # DIVIDER STAND-IN
@@ -619,187 +395,6 @@ def settling_figures(data, setup, wide_at):
     }
 
 
-# TRANSISTOR RUN
-
-def transistor_deck(setup, band, gm_code, vtune, share):
-    """Every block, gate, spine and loaded taps from a supply ramp, with the filter's C1 at the preset.
-
-    Every held-high logic input ramps with the supplies. The reference is parked a second away and the
-    PFD and sampling path are off until the session places the reference after the probe edge.
-
-    An initial condition on vtune itself stops the first step, because the pump's preset pmos has its
-    well on vcc, which starts at zero. C1 alone starts charged, high by the share of C2 that it hands
-    over through R1 in the first few tens of nanoseconds.
-    """
-    lines = setup.head("transistor loop")
-    ramp = f"pwl(0 0 {RAMP:.3e} {{}})"
-    lines += [f"vcc vcc 0 {ramp.format(setup.vcc)}", f"vdd vdd 0 {ramp.format(setup.vdd)}"]
-    levels = dict(HELD) | {"vt_pre": 0, "fcp_en": 1}
-    levels |= {f"b{bit}": band >> bit & 1 for bit in range(6)}
-    levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(3)}
-    for name in ("ss_en", "pfd_en"):
-        levels.pop(name, None)
-        lines.append(f"vlogic_{name} {name} 0 pulse(0 {setup.vdd} 1 50p 50p 1 2)")
-    lines += [f"vlogic_{name} {name} 0 {ramp.format(setup.vdd) if level else 0}" for name, level in levels.items()]
-    half = 0.5 / REF_HZ - 50e-12
-    lines += [f"vprobe refprobe 0 pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + 50e-12:.4e} {setup.vdd} "
-              f"{PROBE_EDGE + half:.4e} {setup.vdd} {PROBE_EDGE + half + 50e-12:.4e} 0)",
-              f"vref refsrc refprobe pulse(0 {setup.vdd} 1 50p 50p {half:.4e} {1 / REF_HZ:.4e})", "rref refsrc ref 50"]
-    taps = " ".join(f"t{lane}_{phase}{side}" for lane in range(4) for phase in range(4) for side in "pn")
-    lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en pfd_en ss_en wide pfd_clr gate_en vtune "
-              f"far ssok clk_logic {taps} addax"]
-    lines += [f"xlane{lane}_{phase} vcc 0 t{lane}_{phase}p t{lane}_{phase}n lane_load" for lane in range(4) for phase in range(4)]
-    lines += [f"ikick 0 xdut.xcore.r0p pwl(0 0 {KICK:.3e} 0 {KICK + 10e-12:.4e} 200u {KICK + 40e-12:.4e} 200u {KICK + 50e-12:.4e} 0)"]
-    # The kit's cap_cmim holds its charge behind a 55 mohm series resistor, on its internal node 1.
-    preset = vtune * (1 + share)
-    lines += [f".ic v(xdut.xcore.xlf.z)={preset:.5f} v(xdut.xcore.xlf.xc1.1)={preset:.5f}",
-              ".options method=trap reltol=1e-3 klu", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def transistor_run(setup):
-    band, tried = pick_band(setup)
-    fit, vtune = fit_band(setup, band)
-    gm_code = gain_table.gm_code(gain_table.GM_TABLE, band)
-    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
-    point, on_ring = model_point(setup, band, fit, vtune, gm_code)
-    sample_delay = on_ring["sampler_delay_s"]
-    print(f"sampler on the ring: {on_ring['sampler_gain_v_per_rad']:.4f} V/rad, null {sample_delay * 1e12:.1f} ps "
-          "after the sampler clock's 50% crossing", file=sys.stderr)
-    core_netlist(setup)
-    probe = probes(setup)
-    saves = " ".join(save_names(setup))
-    longest = PLACE + 3e-9 + (TEN + 2) / REF_HZ * 1.02
-
-    session = Session(transistor_deck(setup, band, gm_code, vtune, point.c2_f / point.c1_f), setup.folder, "transistor")
-    try:
-        session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
-                        f"tran 6p {longest:.6e} 0 6p uic")
-        session.command(f"write pre.raw {saves}")
-        data = waves.read_raw(setup.folder / "pre.raw")
-        placed = place_reference(data, setup, sample_delay, fit)
-        on = max(placed["first_edge"] - 2e-9, PLACE + 0.2e-9)
-        period = 1e-9 / placed["ref_mhz"] * 1e3
-        stop = placed["first_edge"] + (TEN + 0.6) * period
-        session.command("\n".join([
-            f"alter @vref[pulse] = [ 0 {setup.vdd} {placed['first_edge']:.6e} 50p 50p {0.5 * period - 50e-12:.4e} {period:.6e} ]",
-            f"alter @vlogic_ss_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
-            f"alter @vlogic_pfd_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
-            f"delete all\nstop when time > {stop:.6e}", "resume"]))
-        session.command(f"write loop.raw {saves}")
-    finally:
-        session.close()
-    data = waves.read_raw(setup.folder / "loop.raw")
-    if data["time"][-1] < stop * 0.999:
-        raise BenchError(f"the run ended at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f}")
-    figures, errors = ten_cycle_figures(data, setup, sample_delay)
-    _, predicted = step.phase_step_response(point, errors[0], cycles=errors.size)
-    print("model against transistors, ps: " + ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(predicted, errors)),
-          file=sys.stderr)
-    figures["model_err_pct"] = step.largest_difference_pct(predicted, errors, errors[0])
-    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | placed | figures
-
-
-def model_point(setup, band, fit, vtune, gm_code):
-    """The model's lock point for this run: the block benches' gains and filter, and the fitted ring's Kvco.
-
-    The sampler's gain, null and characteristic come from the sampler on the running ring at this band.
-    """
-    from benches import model_bench
-
-    blocks = model_bench.measure_blocks(setup, band)
-    on_ring = blocks["sampler_on_ring"]
-    return OperatingPoint(ref_hz=REF_HZ, ring_hz=TARGET_HZ, kvco_hz_per_v=fit["kvco"] + 2 * fit["kcurve"] * (vtune - MID_TUNE),
-                          gm_a_per_v=blocks["gm_a_per_v"][gm_code], sampler_gain_v_per_rad=blocks["sampler_gain_v_per_rad"],
-                          pulse_s=blocks["pulse_s"], r1_ohm=blocks["r1_ohm"], c1_f=blocks["c1_f"], c2_f=blocks["c2_f"],
-                          clamp_a=blocks["clamp_a"], pulse_delay_s=blocks["pulse_delay_s"],
-                          sampler_curve=tuple(on_ring["sampler_curve"])), on_ring
-
-
-def place_reference(data, setup, sample_delay, fit):
-    """First reference edge, START_ERROR periods late on the null that the first window after PLACE centres."""
-    probe = probes(setup)
-    time_axis = data["time"]
-    ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2)
-    clock = waves.crossings(time_axis, data[probe["clock"]], level=setup.vcc / 2)
-    refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2)
-    if ref.size < 1 or clock[clock > ref[0]].size < 1 or refd[refd > ref[0]].size < 1:
-        raise BenchError(f"the probe edge gave {ref.size} ref, {clock.size} sampler clock and {refd.size} delayed ref edges")
-    sample = clock[clock > ref[0]][0] - ref[0] + sample_delay
-    ref_delay = refd[refd > ref[0]][0] - ref[0]
-    falling = waves.crossings(time_axis, data[probe["ap"]] - data[probe["an"]], edge="fall")
-    falling = falling[falling > KICK + 5e-9]
-    if falling.size < 16:
-        raise BenchError(f"the ring gave {falling.size} falling crossings before {PLACE * 1e9:.0f} ns")
-    ring_period = float(np.mean(np.diff(falling[-9:])))
-    opens, closes, at_gates = window_pulses(data, setup, KICK + 5e-9)
-    opens = opens[opens < closes[-1]]
-    if not at_gates:
-        print("no window reaches the PFD's gates; the reference is placed on the cml2cmos output's window", file=sys.stderr)
-
-    # The window repeats every 32 ring periods; the last whole one before PLACE is carried on to the start.
-    centre = 0.5 * (opens[-1] + closes[-1])
-    centre += math.ceil((PLACE + 3e-9 - centre) / (RATIO * ring_period)) * RATIO * ring_period
-    reach = np.arange(1, int((centre + 2e-9 - falling[-1]) / ring_period) + 2)
-    future = falling[-1] + reach * ring_period
-    nulls = future - sample
-    null = nulls[np.argmin(np.abs(nulls + ref_delay - centre))]
-    # The reference runs at the ring's own rate over 32, so the loop starts in lock with no frequency error.
-    return {"first_edge": float(null + START_ERROR * ring_period), "ref_mhz": 1e-6 / (RATIO * ring_period),
-            "free_ghz": 1e-9 / ring_period, "free_vs_fit_pct": 100 * (1 / ring_period / TARGET_HZ - 1),
-            "ref_path_ps": ref_delay * 1e12, "sample_path_ps": sample * 1e12}
-
-
-def ten_cycle_figures(data, setup, sample_delay):
-    probe = probes(setup)
-    time_axis = data["time"]
-    ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2, edge="rise")
-    ref = ref[ref > PLACE]
-    clock = waves.crossings(time_axis, data[probe["clock"]], level=setup.vcc / 2, edge="rise")
-    instants = np.array([clock[clock > moment][0] for moment in ref]) + sample_delay
-    falling = waves.crossings(time_axis, data[probe["ap"]] - data[probe["an"]], edge="fall")
-    if ref.size < TEN + 1:
-        raise BenchError(f"{ref.size} reference edges in the run proper, fewer than {TEN + 1}")
-    errors = sampling_errors(instants[:TEN + 1], falling)
-    ring = ring_edges(data, setup)
-    span = waves.phase_at(ring, ref[[0, TEN]])
-
-    refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2, edge="rise")
-    refd = np.array([refd[refd > moment][0] for moment in ref[:TEN + 1]])
-    edges = {}
-    try:
-        opens, closes, at_gates = window_pulses(data, setup, PLACE)
-        if not at_gates:
-            raise BenchError("no window reaches the PFD's gates")
-        low, high = window_edges(refd, opens, closes)
-        # A reference edge that is late by e on its null puts the null e earlier than the delayed edge.
-        low, high = low + errors / PERIOD, high + errors / PERIOD
-        edges = {"acq_edge_lo_t": float(np.max(low)), "acq_edge_hi_t": float(np.min(high))}
-    except BenchError as error:
-        print(f"window figures not measured: {error}", file=sys.stderr)
-
-    start, stop = ref[TEN - SPUR_CYCLES], ref[TEN]
-    whole = ring[(ring >= start) & (ring <= stop)]
-    ref_hz = TEN / (ref[TEN] - ref[0])
-    try:
-        spur = {"spur_dbc": waves.spur_dbc(whole, ref_hz, harmonics=3, trend=2)}
-    except waves.MeasureError as error:
-        spur = {}
-        print(f"spur not measured: {error}", file=sys.stderr)
-    power = sum(waves.mean_power(time_axis, volts, data[f"i({name})"], start, stop)
-                for name, volts in (("vcc", setup.vcc), ("vdd", setup.vdd)))
-    with open(setup.folder / "errors.csv", "w") as table:
-        table.write("time_s,error_s,vtune_v\n")
-        for moment, value in zip(ref, errors):
-            table.write(f"{moment:.6e},{value:.6e},{np.interp(moment, time_axis, data['v(vtune)']):.6f}\n")
-    return {
-        "start_err_ps": abs(errors[0]) * 1e12, "end_err_ps": abs(errors[-1]) * 1e12,
-        "cycles_per_ref": float(span[1] - span[0]) / TEN, "correction": correction(errors),
-        **edges, **spur,
-        "power_mw": power * 1e3,
-    }, errors
-
-
 # RUN
 
 def behavioural_run(setup, stop):
@@ -813,7 +408,7 @@ def behavioural_run(setup, stop):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--mode", choices=["settling", "transistor", "behavioural"], default="settling")
+    parser.add_argument("--mode", choices=["settling", "behavioural"], default="settling")
     parser.add_argument("--stop", type=float, default=STOP)
     parser.add_argument("--edge", choices=["farther", "nearer"], default="farther",
                         help="acquisition-window edge that the settling run starts from")
@@ -822,8 +417,6 @@ def main():
     setup = Setup(args.mode)
     if args.mode == "settling":
         figures = settling_run(setup, args.stop, args.edge)
-    elif args.mode == "transistor":
-        figures = transistor_run(setup)
     else:
         figures = behavioural_run(setup, args.stop)
     for name, value in figures.items():

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import json
 import math
 import os
@@ -11,7 +12,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches.loop_bench import BenchError, Setup, ring_points, ring_with_loads, run_ngspice  # noqa: E402
+from benches.common import BenchError, Setup, ring_points, ring_with_loads, run_ngspice  # noqa: E402
 from benches.waves import crossings, read_raw  # noqa: E402
 from benches.ring_bench import parse_measures  # noqa: E402
 from model import folding, gain_table, sampled  # noqa: E402
@@ -504,9 +505,7 @@ def logic_figures(params_path, folder):
 
 # RUN
 
-def main():
-    started = time.time()
-    setup = Setup("transistor")
+def model_run(setup, started):
     folder = setup.folder
     temperature_k = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     failures = []
@@ -578,16 +577,36 @@ def main():
     (folder / "model_results.json").write_text(json.dumps(summary, indent=1) + "\n")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    print(f"model bench wall time {time.time() - started:.0f} s, corner {setup.corner}; "
+    print(f"model bench wall time: {time.time() - started:.0f} s, corner {setup.corner}; "
           "bw_mhz and pm_deg are the sampled form, bw_ti_mhz and pm_ti_deg the time-invariant one", file=sys.stderr)
     for failure in failures:
         print(f"model bench: {failure}", file=sys.stderr)
     return 1 if failures else 0
 
 
+def transistor_mode(setup, started):
+    from benches import transistor_run
+
+    figures_found = transistor_run.run(setup)
+    for name, value in figures_found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"wall time: {time.time() - started:.0f} s, corner {setup.corner}, mode transistor", file=sys.stderr)
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=["model", "transistor"], default="model",
+                        help="the model from the block measurements, or the ten-cycle run on transistors alone")
+    args = parser.parse_args()
+    started = time.time()
+    setup = Setup("transistor")
+    return (model_run if args.mode == "model" else transistor_mode)(setup, started)
+
+
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ParameterError, KeyError, OSError, ValueError) as error:
+    except (BenchError, ParameterError, KeyError, IndexError, OSError, ValueError) as error:
         print(f"model bench failed: {error!r}", file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import waves  # noqa: E402
-from benches.loop_bench import BenchError, run_ngspice  # noqa: E402
+from benches.common import BenchError, run_ngspice  # noqa: E402
 from benches.ring_bench import parse_measures  # noqa: E402
 
 BAND = 33

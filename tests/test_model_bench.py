@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import model_bench
-from benches.loop_bench import BenchError
+from benches.common import BenchError
 
 
 def test_worst_bandwidth_is_the_one_nearest_a_limit_in_either_order():

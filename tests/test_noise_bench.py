@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import noise_bench
-from benches.loop_bench import BenchError
+from benches.common import BenchError
 from benches.ring_bench import parse_measures
 from benches.waves import MeasureError
 
