@@ -5,13 +5,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import waves  # noqa: E402
-from benches.common import (HELD, MID_TUNE, PERIOD, RATIO, REF_HZ, TARGET_HZ, BenchError, Session,  # noqa: E402
+from benches import loop_measures, waves  # noqa: E402
+from benches.common import (HELD, PERIOD, RATIO, REF_HZ, BenchError, Session,  # noqa: E402
                             fit_band, pick_band)
 from benches.loop_bench import (correction, core_netlist, probes, ring_edges, sampling_errors,  # noqa: E402
                                 save_names, window_edges, window_pulses)
 from model import gain_table, step  # noqa: E402
-from model.continuous import OperatingPoint  # noqa: E402
 
 RAMP = 2e-9
 KICK = 22e-9              # the bias is up by 20 ns
@@ -64,7 +63,7 @@ def run(setup):
     fit, vtune = fit_band(setup, band)
     gm_code = gain_table.gm_code(gain_table.GM_TABLE, band)
     print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
-    point, on_ring = model_point(setup, band, fit, vtune, gm_code)
+    point, on_ring = loop_measures.operating_point(setup, band, fit, vtune, gm_code)
     sample_delay = on_ring["sampler_delay_s"]
     print(f"sampler on the ring: {on_ring['sampler_gain_v_per_rad']:.4f} V/rad, null {sample_delay * 1e12:.1f} ps "
           "after the sampler clock's 50% crossing", file=sys.stderr)
@@ -100,22 +99,6 @@ def run(setup):
           file=sys.stderr)
     figures["model_err_pct"] = step.largest_difference_pct(predicted, errors, errors[0])
     return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | placed | figures
-
-
-def model_point(setup, band, fit, vtune, gm_code):
-    """The model's lock point for this run: the block benches' gains and filter, and the fitted ring's Kvco.
-
-    The sampler's gain, null and characteristic come from the sampler on the running ring at this band.
-    """
-    from benches import model_bench
-
-    blocks = model_bench.measure_blocks(setup, band)
-    on_ring = blocks["sampler_on_ring"]
-    return OperatingPoint(ref_hz=REF_HZ, ring_hz=TARGET_HZ, kvco_hz_per_v=fit["kvco"] + 2 * fit["kcurve"] * (vtune - MID_TUNE),
-                          gm_a_per_v=blocks["gm_a_per_v"][gm_code], sampler_gain_v_per_rad=blocks["sampler_gain_v_per_rad"],
-                          pulse_s=blocks["pulse_s"], r1_ohm=blocks["r1_ohm"], c1_f=blocks["c1_f"], c2_f=blocks["c2_f"],
-                          clamp_a=blocks["clamp_a"], pulse_delay_s=blocks["pulse_delay_s"],
-                          sampler_curve=tuple(on_ring["sampler_curve"])), on_ring
 
 
 def place_reference(data, setup, sample_delay, fit):
