@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loop_measures, waves  # noqa: E402
-from benches.common import (HELD, PERIOD, RATIO, REF_HZ, BenchError, Session,  # noqa: E402
+from benches.common import (HELD, PERIOD, RATIO, REF_HZ, TARGET_HZ, BenchError, Session,  # noqa: E402
                             fit_band, pick_band)
 from benches.loop_bench import (correction, core_netlist, probes, ring_edges, sampling_errors,  # noqa: E402
                                 save_names, window_edges, window_pulses)
