@@ -15,6 +15,7 @@ MID_STEP = 0.1                              # Kvco at mid from 1.15 and 1.35 V
 VTUNE_LEVELS = (VTUNE_LOW, VTUNE_MID - MID_STEP, VTUNE_MID + MID_STEP, VTUNE_HIGH)
 
 VTUNE_SETTLE = 6e-9                         # coupled varactor nodes, about 1 ns time constant
+START_SETTLE = 2e-9                         # ring start after the kick, the operating point is at the first vtune
 CODE_SETTLE = 0.2e-9
 WIDE_CODE_SETTLE = 0.8e-9                   # bit 3 and up: their plates recover from the switch charge more slowly
 SLOWEST_PERIOD = 0.62e-9                    # code 63 at the slow corner, with margin
@@ -22,12 +23,19 @@ FASTEST_PERIOD = 0.32e-9
 BIT_EDGE = 20e-12
 MAX_STEP = 5e-12
 
+# The sweep's windows are sized from codes 0 and 63 measured at the lowest vtune in a short probe at the same
+# corner. The period is concave in the code, so a straight line between the two overestimates the middle codes.
+PROBE_SETTLE = 3e-9
+PROBE_WINDOW = 2 * SLOWEST_PERIOD
+WINDOW_MARGIN = 1.1
+
 DRIFT_TARGET = 3.2e9
 DRIFT_TEMPERATURES = (27, -40, 125)
 DRIFT_SETTLE = 3e-9                         # amplitude of a kicked ring, the bias is at its operating point
 DRIFT_PERIODS = 12                          # each of two groups, which must agree
 DRIFT_AGREEMENT = 1e-3
 DRIFT_LONGEST_PERIOD = 0.4e-9               # a 3.2 GHz band that slows by a fifth
+DRIFT_STOP_MARGIN = 1.1                     # over a period estimated from the sweep or the 27 C run
 DRIFT_TRIES = 3
 SEARCH_RESIDUAL = 1.8                       # lock point from the band's middle after the neighbour comparison, %
 
@@ -145,20 +153,41 @@ def band_figures(table):
 
 # SCHEDULE
 
-def schedule():
+def nominal_windows():
+    """Windows that hold one period of every code at every corner, for when no probe is at hand."""
+    return [1.15 * (FASTEST_PERIOD + (SLOWEST_PERIOD - FASTEST_PERIOD) * code / 63) for code in CODES]
+
+
+def probed_windows(first_period, last_period):
+    """Windows from the probed periods of codes 0 and 63, a straight line in the code with a margin."""
+    if not (0 < first_period <= last_period and math.isfinite(last_period)):
+        raise ValueError(f"probe periods {first_period:.4g} s and {last_period:.4g} s are not rising with the code")
+    return [WINDOW_MARGIN * (first_period + (last_period - first_period) * code / 63) for code in CODES]
+
+
+def schedule(windows=None):
     """Dwell windows in one transient: vtune outer, codes inner, high codes (slow bands) get longer windows."""
+    windows = windows or nominal_windows()
     points = []
     t = 2e-9
-    for vtune in VTUNE_LEVELS:
+    for level, vtune in enumerate(VTUNE_LEVELS):
         vtune_start = t
-        t += VTUNE_SETTLE
+        t += VTUNE_SETTLE if level else START_SETTLE
         for code in CODES:
-            period = FASTEST_PERIOD + (SLOWEST_PERIOD - FASTEST_PERIOD) * code / 63
             start = t + (CODE_SETTLE if code % 8 else WIDE_CODE_SETTLE)
             points.append({"code": code, "vtune": vtune, "switch": t, "start": start,
                            "vtune_start": vtune_start})
-            t = start + 1.15 * period
+            t = start + windows[code]
     return points, t
+
+
+def probe_schedule():
+    """Codes 0 and 63 at the lowest vtune, the slowest point of each end of the bank."""
+    first = {"code": 0, "vtune": VTUNE_LOW, "switch": 0.0, "start": PROBE_SETTLE, "vtune_start": 0.0}
+    switch = PROBE_SETTLE + PROBE_WINDOW
+    last = {"code": 63, "vtune": VTUNE_LOW, "switch": switch, "start": switch + WIDE_CODE_SETTLE,
+            "vtune_start": 0.0}
+    return [first, last], last["start"] + PROBE_WINDOW
 
 
 def pwl(pairs):
@@ -184,7 +213,7 @@ def ring_and_loads(use_phbuf, bias_cell):
     return lines
 
 
-def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
+def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False, title="ring band sweep"):
     vtune_pairs = [(0.0, VTUNE_LEVELS[0])]
     bit_pairs = [[(0.0, 0.0)] for _ in range(6)]
     level = VTUNE_LEVELS[0]
@@ -200,7 +229,7 @@ def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
                 bit_pairs[bit] += [(edge, state[bit] * vcc), (edge + BIT_EDGE, value * vcc)]
                 state[bit] = value
 
-    lines = deck_head("ring band sweep", header, netlist) + [
+    lines = deck_head(title, header, netlist) + [
         "vcc vcc 0 {vcc}",
         "vccl vccl 0 {vcc}",
         "iring vcc ib 50u",
@@ -212,7 +241,7 @@ def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
         "ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)",
         "",
         "* MEASURES",
-        ".options method=trap",
+        ".options method=trap klu",
         f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".save v(p0) v(p1) v(p2) v(p3) v(n0) v(n1) v(n2) v(n3) i(vcc)",
     ]
@@ -232,14 +261,14 @@ def write_deck(path, header, netlist, vcc, points, stop, use_phbuf=False):
             earliest = f"min({earliest},{name})"
         lines.append(f".meas tran last{index} param='{latest}'")
         lines.append(f".meas tran period{index} param='8/7*({latest}-{earliest})'")
-    first_window = points[0]["start"]
-    lines += [
-        f".meas tran iring avg i(vcc) from={first_window:.6e} to={points[63]['start']:.6e}",
-        f".meas tran amp max v(p0) from={first_window:.6e} to={points[40]['start']:.6e}",
-        f".meas tran low min v(p0) from={first_window:.6e} to={points[40]['start']:.6e}",
-        ".end",
-        "",
-    ]
+    if len(points) > 63:
+        first_window = points[0]["start"]
+        lines += [
+            f".meas tran iring avg i(vcc) from={first_window:.6e} to={points[63]['start']:.6e}",
+            f".meas tran amp max v(p0) from={first_window:.6e} to={points[40]['start']:.6e}",
+            f".meas tran low min v(p0) from={first_window:.6e} to={points[40]['start']:.6e}",
+        ]
+    lines += [".end", ""]
     with open(path, "w") as deck:
         deck.write("\n".join(lines))
 
@@ -255,8 +284,9 @@ def drift_header(header, temperature, path):
         handle.write("\n".join(lines) + "\n")
 
 
-def write_drift_deck(path, header, netlist, vcc, code, use_phbuf):
-    stop = DRIFT_SETTLE + (2 * DRIFT_PERIODS + 2) * DRIFT_LONGEST_PERIOD
+def write_drift_deck(path, header, netlist, vcc, code, use_phbuf, period=None):
+    longest = DRIFT_LONGEST_PERIOD if period is None else min(DRIFT_LONGEST_PERIOD, DRIFT_STOP_MARGIN * period)
+    stop = DRIFT_SETTLE + (2 * DRIFT_PERIODS + 2) * longest
     lines = deck_head(f"ring drift at code {code}", header, netlist) + [
         "* The bias has its own supply source, so that i(vcc) is the ring alone.",
         "vcc vcc 0 {vcc}",
@@ -306,15 +336,25 @@ def run_deck(deck, folder, log_name, temperature=None):
     return log
 
 
-def drift_run(header, netlist, folder, vcc, code, temperature, use_phbuf):
+def drift_run(header, netlist, folder, vcc, code, temperature, use_phbuf, period=None):
     """Frequency and ring current at one code and temperature, vtune at its middle."""
     tag = f"c{code}_t{temperature}".replace("-", "m")
     run_header = os.path.join(folder, f"ring_drift_{tag}_header.spice")
     deck = os.path.join(folder, f"ring_drift_{tag}.sp")
     drift_header(header, temperature, run_header)
-    write_drift_deck(deck, run_header, netlist, vcc, code, use_phbuf)
+    names = ["first", "middle", "last", "early", "late", "iring"]
+    write_drift_deck(deck, run_header, netlist, vcc, code, use_phbuf, period)
     log = run_deck(deck, folder, f"ring_drift_{tag}.log", temperature)
-    values = parse_measures(log, ["first", "middle", "last", "early", "late", "iring"])
+
+    # A run cut short by a poor period estimate runs again to the full length.
+    try:
+        values = parse_measures(log, names)
+    except ValueError:
+        if period is None:
+            raise
+        write_drift_deck(deck, run_header, netlist, vcc, code, use_phbuf)
+        log = run_deck(deck, folder, f"ring_drift_{tag}.log", temperature)
+        values = parse_measures(log, names)
     if abs(values["late"] / values["early"] - 1) > DRIFT_AGREEMENT:
         raise ValueError(f"code {code} at {temperature} C had not settled: "
                          f"{values['early'] * 1e12:.3f} ps then {values['late'] * 1e12:.3f} ps")
@@ -331,8 +371,10 @@ def drift(header, netlist, folder, vcc, per_band, use_phbuf):
     middles = {code: band["middle"] for code, band in per_band.items()}
     code = min(middles, key=lambda c: abs(middles[c] - DRIFT_TARGET))
     tried = {}
+    scale = 1.0
     for _ in range(DRIFT_TRIES):
-        tried[code] = drift_run(header, netlist, folder, vcc, code, 27, use_phbuf)
+        estimate = 1.0 / (middles[code] * scale)
+        tried[code] = drift_run(header, netlist, folder, vcc, code, 27, use_phbuf, estimate)
         scale = tried[code][0] / middles[code]
         best = min(middles, key=lambda c: abs(middles[c] * scale - DRIFT_TARGET))
         if best == code or best in tried:
@@ -343,7 +385,8 @@ def drift(header, netlist, folder, vcc, per_band, use_phbuf):
     runs = {27: tried[code]}
     for temperature in DRIFT_TEMPERATURES:
         if temperature not in runs:
-            runs[temperature] = drift_run(header, netlist, folder, vcc, code, temperature, use_phbuf)
+            runs[temperature] = drift_run(header, netlist, folder, vcc, code, temperature, use_phbuf,
+                                          1.0 / runs[27][0])
     band = per_band[code]
     reach_left = min(band["reach_low"], band["reach_high"]) - SEARCH_RESIDUAL
     drift_pct = 100.0 * (runs[125][0] - runs[-40][0]) / runs[27][0]
@@ -359,6 +402,36 @@ def drift(header, netlist, folder, vcc, per_band, use_phbuf):
 
 # RUN
 
+class WindowOverrun(ValueError):
+    pass
+
+
+def run_windows(name, title, setup, points, stop, extra=()):
+    """Run one deck of dwell windows and return each window's period, with the deck's other measures."""
+    header, netlist, folder, vcc, use_phbuf = setup
+    deck = os.path.join(folder, f"{name}.sp")
+    write_deck(deck, header, netlist, vcc, points, stop, use_phbuf, title=title)
+    log = run_deck(deck, folder, f"{name}.log")
+    return window_periods(log, points, stop, extra)
+
+
+def window_periods(log, points, stop, extra=()):
+    """Each window's period from a sweep log, checked to have ended inside its window."""
+    # Crossing times print with six digits, about 1 ps this late in the run, so the periods are worked out
+    # inside ngspice and read from there.
+    names = [f"{kind}{index}" for index in range(len(points)) for kind in ("period", "last")]
+    values = parse_measures(log, names + list(extra))
+    periods = []
+    for index, point in enumerate(points):
+        window_end = points[index + 1]["switch"] if index + 1 < len(points) else stop
+        if values[f"last{index}"] > window_end:
+            raise WindowOverrun(f"code {point['code']} at {point['vtune']} V ran past its window")
+        if not values[f"period{index}"] > 0:
+            raise ValueError(f"code {point['code']} at {point['vtune']} V has no period")
+        periods.append(values[f"period{index}"])
+    return periods, values
+
+
 def sweep():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -366,34 +439,42 @@ def sweep():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     vcc = float(os.environ.get("SIGNOFF_VCC", "2.5"))
 
-    points, stop = schedule()
-    deck = os.path.join(folder, "ring_sweep.sp")
     # The phase buffers load the ring when the netlist carries them, else the local copy of their input does.
     with open(netlist) as handle:
         use_phbuf = re.search(r"^\s*\.subckt\s+phbuf\b", handle.read(), re.I | re.M) is not None
-    write_deck(deck, header, netlist, vcc, points, stop, use_phbuf)
+    setup = (header, netlist, folder, vcc, use_phbuf)
+    averages = ["iring", "amp", "low"]
+    notes = []
 
+    # PROBE
+    points, stop = probe_schedule()
     try:
-        log = run_deck(deck, folder, "ring_sweep.log")
-    except ValueError:
-        print(f"ring bench: ngspice failed at {corner}, see ring_sweep.log", file=sys.stderr)
-        return 1
+        periods, _ = run_windows("ring_probe", "ring period probe", setup, points, stop)
+        windows = probed_windows(*periods)
+        notes.append(f"probe at {VTUNE_LOW} V: code 0 {periods[0] * 1e12:.2f} ps, code 63 {periods[1] * 1e12:.2f} ps")
+    except ValueError as error:
+        print(f"ring bench: probe: {error}, the sweep takes its nominal windows", file=sys.stderr)
+        notes.append(f"probe failed ({error}), nominal windows")
+        windows = None
 
-    # Crossing times print with six digits, about 1 ps this late in the run, so the periods are worked out
-    # inside ngspice and read from there.
-    names = [f"{kind}{index}" for index in range(len(points)) for kind in ("period", "last")]
+    # SWEEP
+    # A window that the ring outruns is swept again with the nominal windows, which hold every corner.
+    points, stop = schedule(windows)
     try:
-        values = parse_measures(log, names + ["iring", "amp", "low"])
-        rows = []
-        for index, point in enumerate(points):
-            window_end = points[index + 1]["switch"] if index + 1 < len(points) else stop
-            if values[f"last{index}"] > window_end:
-                raise ValueError(f"code {point['code']} at {point['vtune']} V ran past its window")
-            rows.append((point["code"], point["vtune"], 1.0 / values[f"period{index}"]))
+        try:
+            periods, values = run_windows("ring_sweep", "ring band sweep", setup, points, stop, averages)
+        except WindowOverrun as error:
+            if windows is None:
+                raise
+            print(f"ring bench: {error}, swept again with the nominal windows", file=sys.stderr)
+            notes.append(f"{error}, swept again with the nominal windows")
+            points, stop = schedule()
+            periods, values = run_windows("ring_sweep_nominal", "ring band sweep", setup, points, stop, averages)
+        rows = [(point["code"], point["vtune"], 1.0 / period) for point, period in zip(points, periods)]
         table = band_table(rows)
         figures, per_band = band_figures(table)
     except ValueError as error:
-        print(f"ring bench: {error}", file=sys.stderr)
+        print(f"ring bench: {corner}: {error}", file=sys.stderr)
         return 1
 
     with open(os.path.join(folder, "ring_bands.csv"), "w", newline="") as handle:
@@ -404,6 +485,8 @@ def sweep():
 
     with open(os.path.join(folder, "ring_bench.log"), "w") as handle:
         handle.write(f"corner {corner}, vcc {vcc} V, load {'phbuf' if use_phbuf else 'local copy of the phbuf input'}\n")
+        for note in notes:
+            handle.write(note + "\n")
         handle.write(f"ring supply current {-values['iring'] * 1e3:.3f} mA, power {-values['iring'] * vcc * 1e3:.2f} mW\n")
         handle.write(f"phase 0 single-ended swing, codes 0 to 40 at 0.6 V: {values['amp'] - values['low']:.3f} V\n")
         handle.write("code  f_low_ghz  f_mid_ghz  f_high_ghz  kvco_mhz_per_v  reach_low_pct  reach_high_pct\n")

@@ -147,3 +147,181 @@ def test_parse_measures_failed_raises():
 def test_parse_measures_nan_raises():
     with pytest.raises(ValueError, match="not finite"):
         ring_bench.parse_measures("period0 = nan\n", ["period0"])
+
+
+# WINDOWS FROM THE PROBE
+
+def test_probed_windows_follow_the_line_between_the_ends():
+    windows = ring_bench.probed_windows(0.2e-9, 0.5e-9)
+    margin = ring_bench.WINDOW_MARGIN
+    assert windows[0] == pytest.approx(margin * 0.2e-9)
+    assert windows[63] == pytest.approx(margin * 0.5e-9)
+    assert windows[21] == pytest.approx(margin * 0.3e-9)
+    assert len(windows) == 64
+
+
+@pytest.mark.parametrize("first, last", [(0.5e-9, 0.2e-9), (0.0, 0.4e-9), (0.2e-9, float("nan"))])
+def test_probed_windows_reject_bad_periods(first, last):
+    with pytest.raises(ValueError):
+        ring_bench.probed_windows(first, last)
+
+
+def test_schedule_takes_each_code_its_own_window():
+    windows = [1e-9 + code * 1e-11 for code in range(64)]
+    points, stop = ring_bench.schedule(windows)
+    assert len(points) == 256
+    for index, point in enumerate(points[:-1]):
+        following = points[index + 1]
+        if following["vtune"] == point["vtune"]:
+            assert following["switch"] - point["start"] == pytest.approx(windows[point["code"]])
+    assert stop - points[-1]["start"] == pytest.approx(windows[63])
+    settle = points[9]["start"] - points[9]["switch"]
+    wide = points[8]["start"] - points[8]["switch"]
+    assert settle == pytest.approx(ring_bench.CODE_SETTLE)
+    assert wide == pytest.approx(ring_bench.WIDE_CODE_SETTLE)
+
+    # The first level waits for the ring to start, the others for vtune.
+    first_wait = points[0]["switch"] - points[0]["vtune_start"]
+    second_wait = points[64]["switch"] - points[64]["vtune_start"]
+    assert first_wait == pytest.approx(ring_bench.START_SETTLE)
+    assert second_wait == pytest.approx(ring_bench.VTUNE_SETTLE)
+    assert points[64]["vtune_start"] == pytest.approx(points[63]["start"] + windows[63])
+
+
+def test_schedule_without_windows_is_nominal():
+    assert ring_bench.schedule()[1] == pytest.approx(ring_bench.schedule(ring_bench.nominal_windows())[1])
+    assert ring_bench.schedule(ring_bench.probed_windows(0.18e-9, 0.36e-9))[1] < ring_bench.schedule()[1]
+
+
+def test_probe_runs_code_zero_then_sixty_three_at_the_lowest_vtune():
+    points, stop = ring_bench.probe_schedule()
+    assert [point["code"] for point in points] == [0, 63]
+    assert all(point["vtune"] == ring_bench.VTUNE_LOW for point in points)
+    assert points[1]["switch"] - points[0]["start"] == pytest.approx(ring_bench.PROBE_WINDOW)
+    assert stop - points[1]["start"] == pytest.approx(ring_bench.PROBE_WINDOW)
+
+
+def probe_log(first_last, second_last, first_period=0.2e-9, second_period=0.4e-9):
+    return (f"period0 = {first_period:.6e}\nlast0 = {first_last:.6e}\n"
+            f"period1 = {second_period:.6e}\nlast1 = {second_last:.6e}\n")
+
+
+def test_window_periods_reads_each_window():
+    points, stop = ring_bench.probe_schedule()
+    log = probe_log(points[0]["start"] + 0.2e-9, points[1]["start"] + 0.4e-9)
+    periods, _ = ring_bench.window_periods(log, points, stop)
+    assert periods == [pytest.approx(0.2e-9), pytest.approx(0.4e-9)]
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_window_periods_catches_an_overrun_in_either_window(late):
+    points, stop = ring_bench.probe_schedule()
+    ends = [points[1]["switch"] - 1e-12, stop - 1e-12]
+    ends[late] += 2e-12
+    with pytest.raises(ring_bench.WindowOverrun):
+        ring_bench.window_periods(probe_log(*ends), points, stop)
+
+
+def test_window_periods_missing_or_empty_raises():
+    points, stop = ring_bench.probe_schedule()
+    log = probe_log(points[0]["start"], points[1]["start"])
+    with pytest.raises(ValueError, match="found nothing"):
+        ring_bench.window_periods(log.replace("period1", "periodx"), points, stop)
+    with pytest.raises(ValueError, match="no period"):
+        ring_bench.window_periods(probe_log(points[0]["start"], points[1]["start"], second_period=0.0),
+                                  points, stop)
+    with pytest.raises(ValueError):
+        ring_bench.window_periods("", points, stop)
+
+
+# DECKS
+
+def tran_stop(path):
+    for line in path.read_text().splitlines():
+        if line.startswith(".tran"):
+            return float(line.split()[2])
+    raise AssertionError("no .tran line")
+
+
+def test_drift_deck_stops_after_the_estimated_crossings(tmp_path):
+    deck = tmp_path / "drift.sp"
+    periods = 2 * ring_bench.DRIFT_PERIODS + 2
+    ring_bench.write_drift_deck(deck, "h.spice", "n.spice", 2.5, 51, True, period=0.3e-9)
+    assert tran_stop(deck) == pytest.approx(ring_bench.DRIFT_SETTLE + periods * ring_bench.DRIFT_STOP_MARGIN * 0.3e-9)
+    ring_bench.write_drift_deck(deck, "h.spice", "n.spice", 2.5, 51, True)
+    full = ring_bench.DRIFT_SETTLE + periods * ring_bench.DRIFT_LONGEST_PERIOD
+    assert tran_stop(deck) == pytest.approx(full)
+    ring_bench.write_drift_deck(deck, "h.spice", "n.spice", 2.5, 51, True, period=1e-9)
+    assert tran_stop(deck) == pytest.approx(full)
+
+
+def test_probe_deck_has_no_sweep_averages(tmp_path):
+    deck = tmp_path / "probe.sp"
+    points, stop = ring_bench.probe_schedule()
+    ring_bench.write_deck(deck, "h.spice", "n.spice", 2.5, points, stop, title="ring period probe")
+    text = deck.read_text()
+    assert text.startswith("ring period probe\n")
+    assert "period1 " in text and "period2 " not in text
+    assert ".meas tran iring" not in text
+    assert tran_stop(deck) == pytest.approx(stop)
+
+
+# FALLBACK TO THE NOMINAL WINDOWS
+
+def fake_periods(points):
+    return [1.0 / (5e9 - 3e7 * point["code"] + 2e8 * (point["vtune"] - 1.25)) for point in points]
+
+
+def run_sweep(monkeypatch, tmp_path, outcomes):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ring vcc vss\n.ends\n")
+    for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(netlist)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt"), ("SIGNOFF_VCC", "2.5")):
+        monkeypatch.setenv(name, value)
+    decks = []
+
+    def run_windows(name, title, setup, points, stop, extra=()):
+        decks.append((name, stop))
+        outcome = outcomes[name]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return fake_periods(points), {"iring": -4e-3, "amp": 2.4, "low": 2.1}
+
+    monkeypatch.setattr(ring_bench, "run_windows", run_windows)
+    monkeypatch.setattr(ring_bench, "drift", lambda *arguments: ({"drift_code": 0, "drift_f27_ghz": 3.2,
+                                                                  "drift_pct": 0.1, "reach_left_pct": 1.0,
+                                                                  "drift_margin_pct": 0.9}, {27: (3.2e9, 4e-3)}))
+    return ring_bench.sweep(), decks, (tmp_path / "ring_bench.log")
+
+
+def test_overrun_sweeps_again_with_nominal_windows(monkeypatch, tmp_path):
+    outcomes = {"ring_probe": None, "ring_sweep": ring_bench.WindowOverrun("code 5 at 0.6 V ran past its window"),
+                "ring_sweep_nominal": None}
+    code, decks, log = run_sweep(monkeypatch, tmp_path, outcomes)
+    assert code == 0
+    assert [name for name, _ in decks] == ["ring_probe", "ring_sweep", "ring_sweep_nominal"]
+    assert decks[2][1] == pytest.approx(ring_bench.schedule()[1])
+    assert "swept again with the nominal windows" in log.read_text()
+
+
+def test_failed_probe_takes_nominal_windows(monkeypatch, tmp_path):
+    outcomes = {"ring_probe": ValueError("ngspice failed"), "ring_sweep": None}
+    code, decks, log = run_sweep(monkeypatch, tmp_path, outcomes)
+    assert code == 0
+    assert decks[1] == ("ring_sweep", pytest.approx(ring_bench.schedule()[1]))
+    assert "probe failed" in log.read_text()
+
+
+def test_overrun_with_nominal_windows_fails(monkeypatch, tmp_path):
+    overrun = ring_bench.WindowOverrun("code 63 at 0.6 V ran past its window")
+    outcomes = {"ring_probe": ValueError("ngspice failed"), "ring_sweep": overrun}
+    code, decks, _ = run_sweep(monkeypatch, tmp_path, outcomes)
+    assert code == 1
+    assert len(decks) == 2
+
+
+def test_probed_sweep_is_shorter(monkeypatch, tmp_path):
+    outcomes = {"ring_probe": None, "ring_sweep": None}
+    code, decks, _ = run_sweep(monkeypatch, tmp_path, outcomes)
+    assert code == 0
+    assert decks[1][1] < ring_bench.schedule()[1]
