@@ -39,7 +39,7 @@ c3n i3n 0 5f
 
 * WINDOW WIDTH
 * Acquisition window for the first d32 edge, lock window from 31 ring periods
-* on, ahead of every edge that the ratios are taken from.
+* on.
 vwide wide 0 pwl(0 0 {31/freq} 0 {31/freq+100p} {vcc})
 
 xdut vccd 0 ibd wide inp inn i1p i1n i2p i2n i3p i3n d4p d4n d16p d16n d32p d32n wp wn div32
@@ -80,7 +80,10 @@ let failed = 0
 * The lock point is the phase-0 rising edge that follows the d32 edge. Window
 * figures are in ring periods from the lock point, or from div (the _div ones),
 * at the cml2cmos outputs unless named wcml, and they take the lock window at
-* the third d32 edge. Each figure carries its frequency (f32 is 3.2 GHz).
+* the second d32 edge. Each figure carries its frequency (f32 is 3.2 GHz).
+* The step is a thirtieth of a period, because a sixtieth moved no figure by
+* more than 0.002 periods and took twice as long. The operating point still
+* takes about half the time at fast, where only source stepping finds it.
 set tags = ( 32 30 34 42 50 )
 set freqs = ( 3.2e9 3.0e9 3.4e9 4.2e9 5.0e9 )
 let k = 1
@@ -90,8 +93,8 @@ while k <= 5
   alterparam freq=$fhz
   reset
   let tper = 1/$fhz
-  let tstep = tper/60
-  let tstop = 100*tper
+  let tstep = tper/30
+  let tstop = 76*tper
   tran $&tstep $&tstop 0 $&tstep
   let vck0 = v(inp)-v(inn)
   let vck3 = v(i3p)-v(i3n)
@@ -103,12 +106,17 @@ while k <= 5
   let vsupply = mean(v(vcc))
 
   * RATIOS
-  meas tran t4a when vd4=0 rise=15
-  meas tran t4b when vd4=0 rise=25
-  meas tran t16a when vd16=0 rise=4
-  meas tran t16b when vd16=0 rise=6
-  meas tran t32a when vd32=0 rise=2
-  meas tran t32b when vd32=0 rise=3
+  * The d32 period is taken between falling edges. The first rising edge is
+  * in the acquisition window and the second in the lock window, and the
+  * mode change moves it by about 0.007 periods. The first falling edge
+  * comes 4.5 periods late at 5 GHz at slow, so the ratios start later.
+  meas tran t4a when vd4=0 rise=8
+  meas tran t4b when vd4=0 rise=18
+  meas tran t16a when vd16=0 rise=3
+  meas tran t16b when vd16=0 rise=5
+  meas tran t32a when vd32=0 fall=2
+  meas tran t32b when vd32=0 fall=3
+  meas tran t32l when vd32=0 rise=2
   let d4_ratio_f$tag = (t4b-t4a)/10/tper
   let d16_ratio_f$tag = (t16b-t16a)/2/tper
   let d32_ratio_f$tag = (t32b-t32a)/tper
@@ -123,7 +131,7 @@ while k <= 5
   * FIT FIGURES
   * Edges in ps at the div32 outputs for the divider stand-in, all from the
   * first d32 edge (acquisition window) except the lock window, which is
-  * taken at the third. A sentinel ahead of each measure catches a miss.
+  * taken at the second. A sentinel ahead of each measure catches a miss.
   if k = 1
     let t32f = -1
     meas tran t32f when vd32=0 rise=1
@@ -149,7 +157,7 @@ while k <= 5
     if tp0 < 0 | tp0 > t32f | tao < 0 | tac < 0 | t4n < 0 | t16n < 0 | twra < 0 | twfa < 0 | tdiva < 0
       let fit_ok = 0
     end
-    let tsearch = t32b-2*tper
+    let tsearch = t32l-2*tper
     let tlo = -1
     let tlc = -1
     meas tran tlo when vw=0 rise=1 td=$&tsearch
@@ -161,8 +169,8 @@ while k <= 5
       let fit_d32_ps = (t32f-tp0)*1e12
       let fit_wopen_acq_ps = (tao-t32f)*1e12
       let fit_wclose_acq_ps = (tac-t32f)*1e12
-      let fit_wopen_lock_ps = (tlo-t32b)*1e12
-      let fit_wclose_lock_ps = (tlc-t32b)*1e12
+      let fit_wopen_lock_ps = (tlo-t32l)*1e12
+      let fit_wclose_lock_ps = (tlc-t32l)*1e12
       let fit_d4_after_d32_ps = (t4n-t32f)*1e12
       let fit_d16_after_d32_ps = (t16n-t32f)*1e12
       let win_start_div_acq_f32 = (twra-tdiva)/tper
@@ -176,9 +184,9 @@ while k <= 5
 
   * WINDOW AND DIV AT THE PFD, AND AT THE CML OUTPUTS
   if k <= 3
-    let tsearch = t32b-2*tper
-    let tclk = t32b-0.45*tper
-    meas tran tlock when vck0=0 rise=1 td=$&t32b
+    let tsearch = t32l-2*tper
+    let tclk = t32l-0.45*tper
+    meas tran tlock when vck0=0 rise=1 td=$&t32l
     meas tran tck3 when vck3=0 rise=1 td=$&tclk
     meas tran twr when v(win)=$&vhalf rise=1 td=$&tsearch
     meas tran twf when v(win)=$&vhalf fall=1 td=$&tsearch
@@ -195,7 +203,7 @@ while k <= 5
     let win_end_div_f$tag = (twf-tdiv)/tper
     let wcml_start_f$tag = (tcr-tlock)/tper
     let wcml_end_f$tag = (tcf-tlock)/tper
-    let d32_tcq_ps_f$tag = (t32b-tck3)*1e12
+    let d32_tcq_ps_f$tag = (t32l-tck3)*1e12
     let icc_ma_f$tag = icc*1e3
     let power_mw_f$tag = icc*vsupply*1e3
     print win_width_f$tag win_start_f$tag win_end_f$tag win_centre_f$tag div_edge_f$tag win_start_div_f$tag win_end_div_f$tag wcml_start_f$tag wcml_end_f$tag d32_tcq_ps_f$tag icc_ma_f$tag power_mw_f$tag

@@ -48,6 +48,11 @@ rfen fenx fcp_en 50
 
 .options method=trap reltol=1e-4
 
+* Every transient lets the step grow to 100 ps between edges. Against 10 ps,
+* no dead-zone or gate edge moved by more than 0.002 ring periods at fast or
+* tt, the charges at one ring period by up to 0.6%, and the lock_lo far edge
+* at fast by one fine step.
+
 * Both edge stages start in reset. Their keepers are symmetric, so the
 * operating point would otherwise settle with upb and dnb at mid-rail and
 * both pump inputs on, and the pump's mirror would still carry that
@@ -146,7 +151,7 @@ while r < 4
     alterparam step = $&sp
     reset
     let tstop = (npts+1)*tcyc
-    tran 1p $&tstop 0 10p
+    tran 1p $&tstop 0 100p
     let offs = vector(npts)
     let q = vector(npts)
     let f = vector(npts)
@@ -246,7 +251,7 @@ while r < 2
   alterparam start = 0
   alterparam step = 0
   reset
-  tran 1p 30n 0 10p
+  tran 1p 30n 0 100p
   let vh = v(vddp)[0]/2
   let lo = 2*tcyc+tedge-1.5n
   let hi = 2*tcyc+tedge+1.5n
@@ -285,7 +290,7 @@ while r < 2
   alterparam start = $&off
   alterparam step = 0
   reset
-  tran 1p 40n 0 10p
+  tran 1p 40n 0 100p
   meas tran qc integ i(vtun) from=30n to=40n
   let q1t[r] = qc*1e15
   if r = 0
@@ -308,7 +313,7 @@ alterparam start = -1.5
 alterparam step = 0
 alterparam enoff = 1
 reset
-tran 1p 40n 0 10p
+tran 1p 40n 0 100p
 meas tran qoff integ i(vtun) from=30n to=40n
 let q_en_low_fc = abs(qoff)*1e15
 print q_en_low_fc

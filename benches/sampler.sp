@@ -53,13 +53,14 @@ vvt vt 0 dc 1.25
 xtx vcc 0 ib2 hi hi lo outp outn hi lo vt sstx
 
 * Trap integration stopped on a time step too small at the first clock
-* edge, so this bench runs Gear.
+* edge, so this bench runs Gear. Against a 4 ps step, 8 ps moved the gain by
+* 0.1% and each turn-off by less than 0.4 ps at fast, and halved the run time.
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 set noaskquit
-tran 2p 231.8432n 0 4p
+tran 4p 231.8432n 0 8p
 let dout = v(outp) - v(outn)
 meas tran v0 avg dout from=11.4736n to=11.7861n
 meas tran w0 avg dout from=14.6611n to=14.9736n

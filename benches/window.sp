@@ -59,8 +59,8 @@ vrefx refx 0 pwl(0 0 {tr1-25p} 0 {tr1+25p} {vdd} {tr1+thi-25p} {vdd} {tr1+thi+25
 rref refx ref 50
 
 * WINDOW WIDTH
-* Acquisition window up to 88 ring periods, lock window after.
-vwide wide 0 pwl(0 0 {88/freq} 0 {88/freq+100p} {vcc})
+* Acquisition window up to 53 ring periods, lock window after.
+vwide wide 0 pwl(0 0 {53/freq} 0 {53/freq+100p} {vcc})
 
 * SAMPLER AND ITS CLOCK
 xlv_clk vdd vcc 0 ref sclk sclkb lvlup
@@ -118,18 +118,23 @@ while j <= 3
   alterparam freq=$fhz
   reset
   let tper = 1/$fhz
-  let tstep = tper/60
-  let tstop = 124*tper
+  * The step is a thirtieth of a period. With a sixtieth and a run to 124
+  * periods, the figures at fast differed by at most 0.003 periods.
+  let tstep = tper/30
+  let tstop = 95*tper
   tran $&tstep $&tstop 0 $&tstep uic
   let vheld = v(held_p)-v(held_n)
 
   * WINDOWS
-  * The acquisition window from the first div edge after 40 ring periods,
-  * the lock window from the first after 90.
+  * The acquisition window from the first div edge after 19 ring periods,
+  * the lock window from the first after 61. The divider starts at an unknown
+  * count, so one div edge falls in each 32-period span, and the run ends
+  * after the last possible lock edge. A lock edge 2 periods after wide rose
+  * opened its window 0.035 periods late at slow, so the lock search waits 8.
   let wo = vector(2)
   let wc = vector(2)
   let tdivs = vector(2)
-  compose wfrom values 40 90
+  compose wfrom values 19 61
   let k = 0
   while k < 2
     let tfrom = wfrom[k]*tper
