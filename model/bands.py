@@ -1,5 +1,6 @@
 import numpy as np
 
+from .events import tuning_coefficients
 from .parameters import ParameterError
 
 SEARCH_CODES = range(1, 63)
@@ -7,10 +8,8 @@ SEARCH_RESIDUAL = 0.018          # lock point against the band's middle after th
 
 
 def tuning_curve(parameters, code):
-    """Quadratic frequency against vtune through the band's three measured points, as numpy poly1d."""
-    tunes = [parameters.vtune_low, parameters.vtune_mid, parameters.vtune_high]
-    freqs = [parameters.band_low_hz[code], parameters.band_mid_hz[code], parameters.band_high_hz[code]]
-    return np.poly1d(np.polyfit(tunes, freqs, 2))
+    """Quadratic frequency against vtune, the same curve as the event-driven loop's, as numpy poly1d."""
+    return np.poly1d(tuning_coefficients(parameters, code))
 
 
 def kvco_hz_per_v(parameters, code, vtune):

@@ -5,6 +5,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .bands import kvco_hz_per_v
+from .events import pulse_width_s
 
 
 @dataclass
@@ -24,14 +25,17 @@ class OperatingPoint:
     sampler_curve: tuple = ()           # (phase error in radians, held volts) about the null, one ring period
 
     @classmethod
-    def from_parameters(cls, parameters, code, vtune, gm_code, ref_hz=None, pulse_delay_s=0.0):
+    def from_parameters(cls, parameters, code, vtune, gm_code, ref_hz=None, pulse_delay_s=None):
+        """The lock point at one band and vtune. The pulse is one d4 period at the reference in use."""
         ref_hz = parameters.ref_hz if ref_hz is None else ref_hz
+        delay = parameters.pulse_delay_s if pulse_delay_s is None else pulse_delay_s
         return cls(ref_hz=ref_hz, ring_hz=ref_hz * parameters.ratio,
                    kvco_hz_per_v=kvco_hz_per_v(parameters, code, vtune),
                    gm_a_per_v=parameters.gm_a_per_v[gm_code],
-                   sampler_gain_v_per_rad=parameters.sampler_gain_v_per_rad, pulse_s=parameters.pulse_s,
+                   sampler_gain_v_per_rad=parameters.sampler_gain_v_per_rad,
+                   pulse_s=pulse_width_s(parameters, ref_hz * parameters.ratio),
                    r1_ohm=parameters.r1_ohm, c1_f=parameters.c1_f, c2_f=parameters.c2_f,
-                   clamp_a=parameters.clamp_a, pulse_delay_s=pulse_delay_s)
+                   clamp_a=parameters.clamp_a, pulse_delay_s=delay)
 
     @property
     def period_s(self):

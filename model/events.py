@@ -14,6 +14,33 @@ class ParameterError(ValueError):
     pass
 
 
+# TUNING CURVE
+
+def tuning_coefficients(parameters, code):
+    """Quadratic frequency against vtune for one band, highest power first.
+
+    A band without measured points takes the quadratic through its three table points. A band measured on
+    the ring fed by the bias cell (tuning_points) takes a least-squares quadratic through four points or
+    more, and through two or three it keeps the table's curvature and fits slope and level. Either way a
+    pair of points 0.1 V apart on a quadratic gives its chord as the slope at its middle.
+    """
+    tunes = (parameters.vtune_low, parameters.vtune_mid, parameters.vtune_high)
+    freqs = (parameters.band_low_hz[code], parameters.band_mid_hz[code], parameters.band_high_hz[code])
+    curve = np.polyfit(np.asarray(tunes, dtype=float), np.asarray(freqs, dtype=float), 2)
+    measured = [(vtune, hz) for band, vtune, hz in parameters.tuning_points if int(band) == code]
+    if len(measured) >= 2:
+        tunes, freqs = (np.asarray(values, dtype=float) for values in zip(*measured))
+        if len(measured) >= 4:
+            return np.polyfit(tunes, freqs, 2)
+        curve[1:] = np.polyfit(tunes, freqs - curve[0] * tunes ** 2, 1)
+    return curve
+
+
+def pulse_width_s(parameters, ring_hz):
+    """One d4 period: the measured width scaled from the ring rate at which it was measured."""
+    return parameters.pulse_s * parameters.ref_hz * parameters.ratio / ring_hz
+
+
 # PARAMETER FILE
 
 def _number(source, key, positive=True):
@@ -34,6 +61,22 @@ def _numbers(source, key, count, positive=True):
     if not isinstance(values, (list, tuple)) or len(values) != count:
         raise ParameterError(f"loop parameter {key} must hold {count} numbers")
     return np.array([_number({key: value}, key, positive) for value in values])
+
+
+def _tuning_points(source):
+    points = source.get("tuning_points", [])
+    if not isinstance(points, (list, tuple)):
+        raise ParameterError("loop parameter tuning_points must be a list of (band, vtune, hz)")
+    checked = []
+    for point in points:
+        if not isinstance(point, (list, tuple)) or len(point) != 3:
+            raise ParameterError(f"loop parameter tuning_points holds {point!r}, not (band, vtune, hz)")
+        band = _number({"tuning_points band": point[0]}, "tuning_points band", positive=False)
+        if band != int(band) or not 0 <= band < BAND_CODES:
+            raise ParameterError(f"loop parameter tuning_points names band {point[0]!r}")
+        checked.append((int(band), _number({"tuning_points vtune": point[1]}, "tuning_points vtune"),
+                        _number({"tuning_points hz": point[2]}, "tuning_points hz")))
+    return tuple(checked)
 
 
 @dataclass(frozen=True)
@@ -58,6 +101,8 @@ class LoopParameters:
     window_acq_t: tuple
     window_lock_t: tuple
     ssok_deg: float
+    pulse_delay_s: float = 0.0          # reference edge to the start of the pulse
+    tuning_points: tuple = ()           # (band, vtune, hz) measured on the ring fed by the bias cell
 
     @classmethod
     def from_dict(cls, source):
@@ -96,14 +141,16 @@ class LoopParameters:
             window_acq_t=windows["window_acq_t"],
             window_lock_t=windows["window_lock_t"],
             ssok_deg=_number(source, "ssok_deg"),
+            pulse_delay_s=_number(source, "pulse_delay_s", positive=False),
+            tuning_points=_tuning_points(source),
         )
         if not parameters.vtune_low < parameters.vtune_mid < parameters.vtune_high:
             raise ParameterError("loop parameters vtune_low, vtune_mid and vtune_high must rise in that order")
         if not np.all((parameters.band_low_hz < parameters.band_mid_hz)
                       & (parameters.band_mid_hz < parameters.band_high_hz)):
             raise ParameterError("every band must tune upward from vtune_low to vtune_high")
-        if parameters.pulse_s >= 1.0 / parameters.ref_hz:
-            raise ParameterError("loop parameter pulse_s must be shorter than the reference period")
+        if parameters.pulse_delay_s < 0 or parameters.pulse_delay_s + parameters.pulse_s >= 1.0 / parameters.ref_hz:
+            raise ParameterError("loop parameters pulse_delay_s and pulse_s must end the pulse inside the reference period")
         return parameters
 
     @classmethod
@@ -119,8 +166,13 @@ class LoopParameters:
         result = {}
         for name in self.__dataclass_fields__:
             value = getattr(self, name)
-            result[name] = value.tolist() if isinstance(value, np.ndarray) else (
-                list(value) if isinstance(value, tuple) else value)
+            if isinstance(value, np.ndarray):
+                value = value.tolist()
+            elif name == "tuning_points":
+                value = [list(point) for point in value]
+            elif isinstance(value, tuple):
+                value = list(value)
+            result[name] = value
         return result
 
 
@@ -156,18 +208,21 @@ class Loop:
         self.far = False
         self.ssok = False
         self.pulse_current = 0.0
+        self.pulse_start = -1.0
         self.pulse_end = -1.0
+        self.curves = {}
         self.pumped = 0.0               # FLL charge delivered, magnitude
         self.sample_v = 0.0
         self.ref_position = 0.0         # ring periods from the nearest divider edge at the last ref edge
 
     # ring
     def frequency(self, vtune=None):
-        p = self.p
-        v = self.vtune if vtune is None else vtune
-        points = (p.vtune_low, p.vtune_mid, p.vtune_high)
-        values = (p.band_low_hz[self.band], p.band_mid_hz[self.band], p.band_high_hz[self.band])
-        return self.scale * float(np.interp(v, points, values))
+        # The varactor runs out beyond the usable range, so the curve holds its end values there.
+        v = min(max(self.vtune if vtune is None else vtune, self.p.vtune_low), self.p.vtune_high)
+        if self.band not in self.curves:
+            self.curves[self.band] = tuple(float(c) for c in tuning_coefficients(self.p, self.band))
+        a, b, c = self.curves[self.band]
+        return self.scale * ((a * v + b) * v + c)
 
     def window(self):
         return self.p.window_lock_t if self.wide else self.p.window_acq_t
@@ -215,7 +270,7 @@ class Loop:
 
     def _current(self):
         pump = self._pump_current()
-        pulse = self.pulse_current if self.t < self.pulse_end else 0.0
+        pulse = self.pulse_current if self.pulse_start <= self.t < self.pulse_end else 0.0
         delivered = pump if self.fcp_en else 0.0
         return pump, delivered, delivered + pulse
 
@@ -259,8 +314,9 @@ class Loop:
             boundary = self._next_boundary()
             t_boundary = self.t + self.time_to_phase(boundary)
             t_next = min(t_end, t_boundary)
-            if self.t < self.pulse_end < t_next:
-                t_next = self.pulse_end
+            for moment in (self.pulse_start, self.pulse_end):
+                if self.t < moment < t_next:
+                    t_next = moment
             hit = t_next == t_boundary
             self._step(t_next - self.t)
             if hit:
@@ -290,7 +346,8 @@ class Loop:
         if self.ss_en:
             drive = p.gm_a_per_v[self.gm] * self.sample_v
             self.pulse_current = -min(max(drive, -p.clamp_a), p.clamp_a)
-            self.pulse_end = self.t + p.pulse_s
+            self.pulse_start = self.t + p.pulse_delay_s
+            self.pulse_end = self.pulse_start + pulse_width_s(p, self.frequency())
         if not self.pfd_en:
             self.pfd = 0
         elif self.pfd < 0:

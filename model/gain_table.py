@@ -1,6 +1,7 @@
 import math
 
 from .bands import kvco_hz_per_v, lock_window, picked_band
+from .events import pulse_width_s
 
 REFERENCES_HZ = (96e6, 104e6)
 TARGET_PRODUCT_HZ = 4.2e6        # near the geometric middle of the 3 to 6 MHz row
@@ -18,7 +19,8 @@ def gm_code(table, band):
 
 def loop_gain_product_hz(parameters, code, vtune, gm_code, ref_hz):
     """Kpd R1 Kvco: the crossover, in Hz, of the loop with C1 shorted and C2 left out."""
-    kpd = parameters.gm_a_per_v[gm_code] * parameters.sampler_gain_v_per_rad * parameters.pulse_s * ref_hz
+    pulse_s = pulse_width_s(parameters, ref_hz * parameters.ratio)
+    kpd = parameters.gm_a_per_v[gm_code] * parameters.sampler_gain_v_per_rad * pulse_s * ref_hz
     return kpd * parameters.r1_ohm * kvco_hz_per_v(parameters, code, vtune)
 
 

@@ -46,6 +46,22 @@ def _window(source, key):
     return [low, high]
 
 
+def _tuning_points(source):
+    points = source.get("tuning_points", [])
+    if not isinstance(points, (list, tuple)):
+        raise ParameterError("tuning_points must be a list of (band, vtune, hz)")
+    checked = []
+    for point in points:
+        if not isinstance(point, (list, tuple)) or len(point) != 3:
+            raise ParameterError(f"tuning_points holds {point!r}, not (band, vtune, hz)")
+        band = _number({"tuning_points band": point[0]}, "tuning_points band", positive=False)
+        if band != int(band) or not 0 <= band < BAND_CODES:
+            raise ParameterError(f"tuning_points names band {point[0]!r}")
+        checked.append([int(band), _number({"tuning_points vtune": point[1]}, "tuning_points vtune"),
+                        _number({"tuning_points hz": point[2]}, "tuning_points hz")])
+    return checked
+
+
 # LOOP PARAMETERS
 
 @dataclass
@@ -70,6 +86,8 @@ class LoopParameters:
     window_acq_t: list = field(default_factory=lambda: [-0.3, 0.3])
     window_lock_t: list = field(default_factory=lambda: [-0.75, 0.75])
     ssok_deg: float = 60.0
+    pulse_delay_s: float = 1.0e-9
+    tuning_points: list = field(default_factory=list)      # (band, vtune, hz) on the ring fed by the bias cell
 
     def __post_init__(self):
         if not self.band_mid_hz:
@@ -141,14 +159,16 @@ def from_dict(source):
         "window_acq_t": _window(source, "window_acq_t"),
         "window_lock_t": _window(source, "window_lock_t"),
         "ssok_deg": _number(source, "ssok_deg"),
+        "pulse_delay_s": _number(source, "pulse_delay_s", positive=False),
+        "tuning_points": _tuning_points(source),
     }
     if not values["vtune_low"] < values["vtune_mid"] < values["vtune_high"]:
         raise ParameterError("vtune_low, vtune_mid and vtune_high must rise in that order")
     for code in range(BAND_CODES):
         if not values["band_low_hz"][code] < values["band_mid_hz"][code] < values["band_high_hz"][code]:
             raise ParameterError(f"band {code} does not tune upward with vtune")
-    if values["pulse_s"] >= 1.0 / values["ref_hz"]:
-        raise ParameterError("pulse_s must be shorter than the reference period")
+    if values["pulse_delay_s"] < 0 or values["pulse_delay_s"] + values["pulse_s"] >= 1.0 / values["ref_hz"]:
+        raise ParameterError("pulse_delay_s and pulse_s must end the pulse inside the reference period")
     parameters = LoopParameters.__new__(LoopParameters)
     for name, value in values.items():
         setattr(parameters, name, value)

@@ -25,9 +25,15 @@ def _stepper(a, b, duration):
 
 
 def held_sample(curve, error):
-    """The sampler's measured characteristic about its null, straight between samples and periodic in 2 pi."""
-    phases, volts = zip(*curve)
-    return float(np.interp(error, phases, volts, period=2 * math.pi))
+    """The sampler's measured characteristic about its null, straight between samples.
+
+    A curve that spans the whole ring period is periodic in 2 pi. A shorter one holds its end values beyond
+    its ends, so that no line is drawn across the part that was not measured.
+    """
+    phases, volts = zip(*sorted(curve))
+    if phases[-1] - phases[0] >= 1.8 * math.pi:
+        return float(np.interp(error, phases, volts, period=2 * math.pi))
+    return float(np.interp(error, phases, volts))
 
 
 def phase_step_response(point, step_s, cycles=40, linear=False):

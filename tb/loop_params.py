@@ -34,6 +34,7 @@ def defaults(corner="tt"):
         "window_acq_t": [-0.3, 0.3],
         "window_lock_t": [-0.75, 0.75],
         "ssok_deg": 60,
+        "pulse_delay_s": 1.0e-9,
     }
 
 

@@ -39,16 +39,20 @@ def test_sampler_pulse_against_closed_form(error):
     current = -max(-p.clamp_a, min(p.clamp_a, drive))
     assert math.copysign(1, current) == -math.copysign(1, error)
 
-    loop.advance(p.pulse_s)
+    # nothing flows before the pulse delay, then one d4 period of the ring as it runs
+    width = 4 / loop.frequency()
+    loop.advance(p.pulse_delay_s)
+    assert loop.vtune == 1.25
+    loop.advance(p.pulse_delay_s + width)
     c_total = p.c1_f + p.c2_f
     tau = p.r1_ohm * p.c1_f * p.c2_f / c_total
-    jump = current * p.pulse_s / c_total + current * p.r1_ohm * (p.c1_f / c_total) ** 2 * (
-        1 - math.exp(-p.pulse_s / tau))
+    jump = current * width / c_total + current * p.r1_ohm * (p.c1_f / c_total) ** 2 * (
+        1 - math.exp(-width / tau))
     assert loop.vtune - 1.25 == pytest.approx(jump, rel=1e-6)
 
     # the charge ends up shared over C1 and C2
-    loop.advance(p.pulse_s + 40 * tau)
-    assert loop.vtune - 1.25 == pytest.approx(current * p.pulse_s / c_total, rel=1e-4)
+    loop.advance(p.pulse_delay_s + width + 40 * tau)
+    assert loop.vtune - 1.25 == pytest.approx(current * width / c_total, rel=1e-4)
     assert loop.vc1 == pytest.approx(loop.vtune, abs=1e-9)
 
 

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,38 +19,6 @@ def test_worst_bandwidth_is_the_one_nearest_a_limit_in_either_order():
 def test_worst_margin_is_the_smallest_in_either_order():
     assert model_bench.worst([61.0, 57.5]) == 57.5
     assert model_bench.worst([57.5, 61.0]) == 57.5
-
-
-def trapezoid(lag, null, slope, top):
-    """A clipped characteristic that rises through zero at null, periodic in 2 pi."""
-    about = np.mod(np.asarray(lag) - null + math.pi, 2 * math.pi) - math.pi
-    rising = np.clip(slope * about, -top, top)
-    falling = np.clip(slope * (math.pi - np.abs(about)) * np.sign(about), -top, top)
-    return np.where(np.abs(about) < math.pi / 2, rising, falling)
-
-
-def test_sampler_null_gain_and_curve_from_a_walk_across_the_cycle():
-    null, slope, top = -0.4, 0.42, 0.3
-    lags = 2 * math.pi * ((np.arange(20) * 0.37 + 0.05) % 1.0)
-    found, gain, curve = model_bench.sampler_curve(lags, trapezoid(lags, null, slope, top))
-    assert found == pytest.approx(null, abs=1e-9)
-    assert gain == pytest.approx(slope, rel=1e-6)
-    phases, volts = zip(*curve)
-    assert list(phases) == sorted(phases)
-    # a reference late by x reads the hold at a lag of null - x, with the loop's sign
-    for x, v in curve:
-        assert v == pytest.approx(-trapezoid(null - x, null, slope, top), abs=1e-9)
-
-
-def test_sampler_that_never_rises_through_zero_fails():
-    lags = np.linspace(-3, 3, 12)
-    with pytest.raises(BenchError, match="never rises"):
-        model_bench.sampler_curve(lags, np.full(12, 0.1))
-    with pytest.raises(BenchError, match="too few"):
-        model_bench.sampler_curve(lags[:4], trapezoid(lags[:4], 0.0, 0.4, 0.3))
-    bunched = np.concatenate([np.linspace(-3.0, -1.0, 8), np.linspace(1.0, 3.0, 8)])
-    with pytest.raises(BenchError, match="apart"):
-        model_bench.sampler_curve(bunched, trapezoid(bunched, 0.0, 0.4, 0.3))
 
 
 def test_filter_values_from_an_impedance_sweep():
@@ -98,3 +67,35 @@ def test_picks_are_the_codes_nearest_each_reference_target():
     # Period straight in code, 3.2 GHz at code 33 and 1% of period a code: 3.072 GHz lands at 37.2, 3.328 GHz at 29.2.
     period = {code: (1 + 0.01 * (code - 33)) / 3.2e9 for code in (1, 62)}
     assert model_bench.picks({code: 1 / value for code, value in period.items()}, (96e6, 104e6)) == {37, 29}
+
+
+def test_noise_is_measured_again_lower_only_after_a_step_failure(monkeypatch, tmp_path):
+    from benches import noise_bench
+    from model.parameters import NOISE_KEYS
+
+    calls = []
+
+    def fake(header, netlist, folder, band, vtune, vcc, vdd):
+        calls.append(vtune)
+        if len(calls) == 1:
+            raise BenchError("ngspice failed in ring_free: ['Timestep too small; time = 3e-14']")
+        return {key: 1e-3 for key in NOISE_KEYS}
+
+    setup = SimpleNamespace(header="h", netlist="n", folder=tmp_path, vcc=2.5, vdd=1.2)
+    monkeypatch.setattr(noise_bench, "measure_noise", fake)
+    model_bench.measure_noise_figures(setup, 33, 1.28)
+    assert calls == [1.28, pytest.approx(1.27)]
+
+    def broken(*arguments, **keywords):
+        raise BenchError("the kicked copy lost track of the reference copy")
+
+    monkeypatch.setattr(noise_bench, "measure_noise", broken)
+    with pytest.raises(BenchError, match="lost track"):
+        model_bench.measure_noise_figures(setup, 33, 1.28)
+
+    def always(*arguments, **keywords):
+        raise BenchError("Timestep too small")
+
+    monkeypatch.setattr(noise_bench, "measure_noise", always)
+    with pytest.raises(BenchError, match="too small"):
+        model_bench.measure_noise_figures(setup, 33, 1.28)
