@@ -6,7 +6,7 @@ SIGNOFF := signoff
 CONFIG := signoff/addax.toml
 RUNS := build/runs
 
-.PHONY: all venv lock ring loop-behavioural crossings test pytest signoff pending plots clean
+.PHONY: all venv lock ring loop-behavioural handover crossings test pytest signoff pending plots clean
 
 all: venv
 
@@ -27,6 +27,10 @@ ring: venv
 
 loop-behavioural: venv
 	$(SIGNOFF) sim $(CONFIG) loop_behavioural --corner tt --out $(RUNS)/loop_behavioural_tt
+
+# settling run from the farther acquisition-window edge to the end (about 40 minutes, outside CI)
+handover: venv
+	$(SIGNOFF) sim $(CONFIG) handover --corner tt --out $(RUNS)/handover_tt
 
 # CROSSINGS (outside CI, about 100 minutes on one core)
 crossings: venv

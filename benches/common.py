@@ -17,6 +17,13 @@ TARGET_HZ = REF_HZ * RATIO
 PERIOD = 1 / TARGET_HZ
 MID_TUNE = 1.25
 FIT_TUNES = [0.6, 0.95, 1.25, 1.55, 1.9]
+LOCAL_SPAN = 0.05         # vtune either side of the target for the fit that is returned
+BAND_STEP = "6p"
+BAND_STOP = "7.5n"
+BAND_LONG_STOP = "16n"
+TIMED_OUT = re.compile(r"(?m)^\s*meas tran t2 when .* failed!")
+BAND_FIRST = 6            # rising crossings of phase 0 before the timed ones
+BAND_PERIODS = 12
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)")
 
 # logic outputs held after the handover: FLL and sampler enabled, acquisition window, preset released
@@ -116,8 +123,7 @@ class Setup:
                       f'.include "{ROOT}/benches/lane_load.spice"']
         else:
             lines += [f'.include "{self.folder / "addax_core_fitted.spice"}"', f'.include "{ROOT}/benches/lane_load.spice"',
-                      f'.include "{ROOT}/benches/behavioural/ring_fitted.spice"',
-                      f'.include "{ROOT}/benches/behavioural/div32_fitted.spice"']
+                      f'.include "{ROOT}/benches/behavioural/phase_stand_in.spice"']
         return lines
 
     def logic(self, band, gm_code):
@@ -153,43 +159,69 @@ def block_figures(setup, bench, names):
 # BAND PICK
 
 def ring_with_loads(bias):
-    """The ring, its four phase buffers from ideal 50 uA references, and a pair of followers on each output."""
-    lines = [f"xring vcc 0 {bias} vtune band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
+    """The ring and its four phase buffers as the whole deck has them.
+
+    The bias cell feeds the ring (its output is the node bias) and the buffers, the gate takes the buffers'
+    outputs and the divider's phase followers their isolation outputs. Fed from ideal 50 uA references and
+    loaded by followers alone, the ring ran 2.9% slower than in the whole deck at fast.
+    """
+    idle = ["ib_div", "ib_c2c0", "ib_c2c1", "ib_c2c2", "ib_ss", "ib_tx", "ib_pul", "ib_cp", "ib_gate", "ib_spine"]
+    lines = [f"xbias vcc 0 vcc vbg {bias} ib_buf0 ib_buf1 ib_buf2 ib_buf3 {' '.join(idle)} bias"]
+    lines += [f"vidle_{name} {name} 0 0" for name in idle]
+    # The gate fed by the bias cell stops the operating point at slow. Its current moves the ring by
+    # 0.003% at fast, so an ideal reference stands in.
+    lines += ["igate vcc gate_ref 50u"]
+    lines += [f"xring vcc 0 {bias} vtune band0 band1 band2 band3 band4 band5 p0 p1 p2 p3 n0 n1 n2 n3 ring"]
     for phase in range(4):
-        lines += [f"ibuf{phase} vcc ibuf{phase} 50u",
-                  f"xbuf{phase} vcc 0 ibuf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf",
-                  f"xload{phase} vcc 0 o{phase}p o{phase}n a{phase}p a{phase}n band_load"]
-    lines += [".subckt band_load vcc vss op on ap an",
-              "xq1 vcc op e1 vss npn13G2", "xq2 vcc on e2 vss npn13G2", "xq3 vcc ap e3 vss npn13G2", "xq4 vcc an e4 vss npn13G2",
-              "xr1 e1 vss vss rppd w=0.5u l=8u", "xr2 e2 vss vss rppd w=0.5u l=8u",
-              "xr3 e3 vss vss rppd w=0.5u l=8u", "xr4 e4 vss vss rppd w=0.5u l=8u", ".ends band_load"]
+        lines += [f"xbuf{phase} vcc 0 ib_buf{phase} p{phase} n{phase} o{phase}p o{phase}n a{phase}p a{phase}n phbuf",
+                  f"xfollow{phase} vcc 0 a{phase}p a{phase}n k{phase}p k{phase}n div32_follower cur=60u"]
+    lines += ["xgate vcc 0 gate_ref vcc o0p o0n o1p o1n o2p o2n o3p o3n s0p s0n s1p s1n s2p s2n s3p s3n gate"]
     return lines
 
 
-def band_deck(setup, band, tunes):
-    """Ring with its four phase buffers, loaded as in the loop, at one code and several vtune values."""
+def band_deck(setup, band, tunes, stop=None):
+    """The ring at one code and several vtune values, each from its own operating point and kick.
+
+    The step and options are the whole deck's, so that both integrate the ring alike. Twelve periods are
+    timed from the sixth rising crossing, by which the ring has reached its full swing.
+    """
     lines = setup.head("band pick")[:3] + [f"vcc vcc 0 {setup.vcc}"]
     lines += [f"vb{bit} band{bit} 0 {setup.vcc if band >> bit & 1 else 0}" for bit in range(6)]
-    lines += [f"vtune vtune 0 {tunes[0]}", "ibias vcc ib 50u"] + ring_with_loads("ib")
-    lines += ["ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)", ".control", "set num_threads=1",
-              f"foreach tune {' '.join(map(str, tunes))}",
-              "alter vtune dc=$tune", "tran 2p 5n", "let d = v(p0) - v(n0)", "meas tran t1 when d=0 rise=3",
-              "meas tran t2 when d=0 rise=9", "meas tran swing pp v(p0) from=3n to=5n", "let freq = 6/(t2 - t1)",
+    lines += [f"vtune vtune 0 {tunes[0]}"] + ring_with_loads("ib")
+    lines += ["ikick p0 0 pulse(0 0.3m 0.1n 10p 10p 50p 1)", ".options method=trap reltol=1e-3 klu", ".control",
+              "set num_threads=1", f"foreach tune {' '.join(map(str, tunes))}",
+              "alter vtune dc=$tune", f"tran {BAND_STEP} {stop or BAND_STOP} 0 {BAND_STEP}", "let d = v(p0) - v(n0)",
+              f"meas tran t1 when d=0 rise={BAND_FIRST}", f"meas tran t2 when d=0 rise={BAND_FIRST + BAND_PERIODS}",
+              "meas tran swing pp v(p0) from=$&t1 to=$&t2", f"let freq = {BAND_PERIODS}/(t2 - t1)",
               "echo point $&freq $&swing", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def ring_points(setup, band, tunes):
-    """Frequency and single-ended swing of phase 0 at each vtune."""
-    log = run_ngspice(band_deck(setup, band, tunes), setup.folder, f"band_{band}")
+    """Frequency and single-ended swing of phase 0 at each vtune.
+
+    A code below about 2.5 GHz has not run its timed periods by BAND_STOP, so its deck runs once more
+    to BAND_LONG_STOP.
+    """
+    try:
+        log = run_ngspice(band_deck(setup, band, tunes), setup.folder, f"band_{band}")
+    except BenchError:
+        log = (setup.folder / f"band_{band}.log").read_text()
+        if not TIMED_OUT.search(log) or "operating point could not" in log:
+            raise
+        log = run_ngspice(band_deck(setup, band, tunes, BAND_LONG_STOP), setup.folder, f"band_{band}_long")
+    return parse_points(log, band, tunes)
+
+
+def parse_points(log, band, tunes):
     points = re.findall(r"(?m)^point (\S+) (\S+)\s*$", log)
     try:
         freqs = [float(freq) for freq, _ in points]
         swings = [float(swing) for _, swing in points]
     except ValueError:
         raise BenchError(f"band {band}: a measure found nothing: {points}") from None
-    if len(freqs) != len(tunes) or len(swings) != len(tunes) or not all(map(math.isfinite, freqs + swings)):
-        raise BenchError(f"band {band}: {len(freqs)} frequencies for {len(tunes)} vtune points")
+    if len(freqs) != len(tunes) or not all(map(math.isfinite, freqs + swings)) or min(freqs + swings) <= 0:
+        raise BenchError(f"band {band}: {len(freqs)} frequencies for {len(tunes)} vtune points: {points}")
     return np.array(freqs), np.array(swings)
 
 
@@ -211,14 +243,33 @@ def pick_band(setup):
 
 
 def fit_band(setup, band):
-    """Quadratic frequency against vtune about its middle, the swing, and the vtune that gives the target."""
-    freqs, swings = ring_points(setup, band, FIT_TUNES)
-    curve, slope, centre = np.polyfit(np.array(FIT_TUNES) - MID_TUNE, freqs, 2)
-    if slope <= 0:
-        raise BenchError(f"band {band} tunes the wrong way: {freqs[0]:.4g} Hz at {FIT_TUNES[0]} V, {freqs[-1]:.4g} Hz at {FIT_TUNES[-1]} V")
-    roots = np.roots([curve, slope, centre - TARGET_HZ]) + MID_TUNE
-    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0.6 <= root.real <= 1.9]
-    if not inside:
-        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9} GHz between 0.6 and 1.9 V")
-    return {"fcenter": centre, "kvco": slope, "kcurve": curve, "swing": float(np.median(swings))}, min(inside, key=lambda v: abs(v - MID_TUNE))
+    """Frequency against vtune as a quadratic about MID_TUNE, the swing, and the vtune that gives the target.
 
+    A quadratic over the whole vtune range misses the varactor's steps by up to 0.4%, so it only aims a
+    second deck at the target vtune and LOCAL_SPAN either side, and the quadratic through those three
+    points is the fit that is returned.
+    """
+    freqs, swings = ring_points(setup, band, FIT_TUNES)
+    wide = np.polyfit(np.array(FIT_TUNES) - MID_TUNE, freqs, 2)
+    if wide[1] <= 0:
+        raise BenchError(f"band {band} tunes the wrong way: {freqs[0]:.4g} Hz at {FIT_TUNES[0]} V, {freqs[-1]:.4g} Hz at {FIT_TUNES[-1]} V")
+    aim = target_vtune(wide, band, 0.6 + LOCAL_SPAN, 1.9 - LOCAL_SPAN)
+    tunes = [aim - LOCAL_SPAN, aim, aim + LOCAL_SPAN]
+    near, near_swings = ring_points(setup, band, tunes)
+    local = np.polyfit(np.array(tunes) - MID_TUNE, near, 2)
+    if local[1] + 2 * local[0] * (aim - MID_TUNE) <= 0:
+        raise BenchError(f"band {band} tunes the wrong way near {aim:.3f} V: {near}")
+    vtune = target_vtune(local, band, 0.6, 1.9, aim)
+    curve, slope, centre = local
+    swing = float(np.median(np.concatenate([swings, near_swings])))
+    return {"fcenter": centre, "kvco": slope, "kcurve": curve, "swing": swing}, vtune
+
+
+def target_vtune(coefficients, band, lowest, highest, near=MID_TUNE):
+    """The root of a quadratic about MID_TUNE at the target that lies within the range, nearest near."""
+    curve, slope, centre = coefficients
+    roots = np.roots([curve, slope, centre - TARGET_HZ]) + MID_TUNE
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and lowest <= root.real <= highest]
+    if not inside:
+        raise BenchError(f"band {band} does not reach {TARGET_HZ / 1e9} GHz between {lowest:.2f} and {highest:.2f} V")
+    return float(min(inside, key=lambda root: abs(root - near)))

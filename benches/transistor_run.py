@@ -1,5 +1,7 @@
 import math
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,40 +10,38 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loop_measures, waves  # noqa: E402
 from benches.common import (HELD, PERIOD, RATIO, REF_HZ, TARGET_HZ, BenchError, Session,  # noqa: E402
                             fit_band, pick_band)
-from benches.loop_bench import (correction, core_netlist, probes, ring_edges, sampling_errors,  # noqa: E402
-                                save_names, window_edges, window_pulses)
+from benches.loop_bench import (correction, core_netlist, cycle_charges, probes, ring_edges,  # noqa: E402
+                                sampling_errors, save_names, window_edges, window_pulses)
 from model import gain_table, step  # noqa: E402
 
-RAMP = 2e-9
-KICK = 22e-9              # the bias is up by 20 ns
-PLACE = 120e-9            # the run stops here while the first reference edge is placed, after the
-                          # bias has settled within 1e-4 (row bias_settle)
-PROBE_EDGE = PLACE - 8e-9 # single reference edge that times the sampler's clock and the PFD's reference path
+KICK = 1e-9               # the ring sits balanced at the operating point until this kick
+SETTLED = 4e-9            # ring period and divider steady from here
+PROBE_EDGE = 7e-9         # single reference edge that times the sampler's clock and the PFD's reference path
+PLACE = 15e-9             # the pre-run stops here, one whole window after SETTLED at every corner
+ENABLE_LEAD = 2e-9        # ss_en and pfd_en rise this long before the first reference edge
 TEN = 10
-START_ERROR = 0.1         # ring periods between the first sampling instant and its null
+TAIL = 0.15               # reference periods after the last judged edge, for its sample and window
+START_ERROR = 0.08        # ring periods from the first sampling instant to its null, 25 ps at 3.2 GHz
 SPUR_CYCLES = 5
 
 
-def transistor_deck(setup, band, gm_code, vtune, share):
-    """Every block, gate, spine and loaded taps from a supply ramp, with the filter's C1 at the preset.
+# DECK
 
-    Every held-high logic input ramps with the supplies. The reference is parked a second away and the
-    PFD and sampling path are off until the session places the reference after the probe edge.
+def transistor_deck(setup, band, gm_code, vtune):
+    """Every block, gate, spine and loaded taps from the whole deck's DC operating point.
 
-    An initial condition on vtune itself stops the first step, because the pump's preset pmos has its
-    well on vcc, which starts at zero. C1 alone starts charged, high by the share of C2 that it hands
-    over through R1 in the first few tens of nanoseconds.
+    The filter starts at the preset vtune, C2 included. The reference is parked a second away, and the PFD
+    and sampling path are off until the session places the reference after the probe edge.
     """
     lines = setup.head("transistor loop")
-    ramp = f"pwl(0 0 {RAMP:.3e} {{}})"
-    lines += [f"vcc vcc 0 {ramp.format(setup.vcc)}", f"vdd vdd 0 {ramp.format(setup.vdd)}"]
+    lines += [f"vcc vcc 0 {setup.vcc}", f"vdd vdd 0 {setup.vdd}"]
     levels = dict(HELD) | {"vt_pre": 0, "fcp_en": 1}
     levels |= {f"b{bit}": band >> bit & 1 for bit in range(6)}
     levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(3)}
     for name in ("ss_en", "pfd_en"):
         levels.pop(name, None)
         lines.append(f"vlogic_{name} {name} 0 pulse(0 {setup.vdd} 1 50p 50p 1 2)")
-    lines += [f"vlogic_{name} {name} 0 {ramp.format(setup.vdd) if level else 0}" for name, level in levels.items()]
+    lines += [f"vlogic_{name} {name} 0 {setup.vdd if level else 0}" for name, level in levels.items()]
     half = 0.5 / REF_HZ - 50e-12
     lines += [f"vprobe refprobe 0 pwl(0 0 {PROBE_EDGE:.4e} 0 {PROBE_EDGE + 50e-12:.4e} {setup.vdd} "
               f"{PROBE_EDGE + half:.4e} {setup.vdd} {PROBE_EDGE + half + 50e-12:.4e} 0)",
@@ -50,89 +50,164 @@ def transistor_deck(setup, band, gm_code, vtune, share):
     lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en pfd_en ss_en wide pfd_clr gate_en vtune "
               f"far ssok clk_logic {taps} addax"]
     lines += [f"xlane{lane}_{phase} vcc 0 t{lane}_{phase}p t{lane}_{phase}n lane_load" for lane in range(4) for phase in range(4)]
-    lines += [f"ikick 0 xdut.xcore.r0p pwl(0 0 {KICK:.3e} 0 {KICK + 10e-12:.4e} 200u {KICK + 40e-12:.4e} 200u {KICK + 50e-12:.4e} 0)"]
-    # The kit's cap_cmim holds its charge behind a 55 mohm series resistor, on its internal node 1.
-    preset = vtune * (1 + share)
-    lines += [f".ic v(xdut.xcore.xlf.z)={preset:.5f} v(xdut.xcore.xlf.xc1.1)={preset:.5f}",
-              ".options method=trap reltol=1e-3 klu", ".end"]
+    lines += [f"ikick 0 xdut.xcore.r0p pwl(0 0 {KICK:.3e} 0 {KICK + 10e-12:.4e} 200u {KICK + 40e-12:.4e} 200u "
+              f"{KICK + 50e-12:.4e} 0)"]
+    # Only C1's node is held. An initial condition on vtune itself, on the ring's tail or on the divider's
+    # latches stops the operating point, and vtune follows C1 through R1 at DC anyway.
+    # At slow the operating point fails on floating nodes (vbg, the pulser's reset) without a shunt. 1 Tohm
+    # leaks about 1 pA a node, 0.01 fC a reference cycle on vtune.
+    lines += [f".ic v(xdut.xcore.xlf.z)={vtune:.5f}", ".options method=trap reltol=1e-3 klu rshunt=1e12", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def run(setup):
+def operating_point_usage(text):
+    """Time and Newton iterations of the operating point, from rusage after the first transient."""
+    values = {}
+    for name, key in (("Total iterations", "total"), ("Transient iterations", "tran"),
+                      ("Total analysis time \\(seconds\\)", "total_s"), ("Transient analysis time", "tran_s")):
+        found = re.search(rf"(?m)^{name} = (\S+)\s*$", text)
+        if not found:
+            raise BenchError(f"rusage gave no {name.replace(chr(92), '')}")
+        values[key] = float(found.group(1))
+    return {"op_iterations": values["total"] - values["tran"], "op_s": values["total_s"] - values["tran_s"]}
+
+
+# RUN
+
+def run(setup, model=True, sampler_delay=None):
+    """Band pick and fit, the model's lock point, then the whole deck's ten reference cycles.
+
+    model=False skips the model's measurements and comparison for a development run, which must then give
+    the sampler's null after its clock (sampler_delay, seconds).
+    """
+    started = time.time()
     band, tried = pick_band(setup)
+    print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
     fit, vtune = fit_band(setup, band)
     gm_code = gain_table.gm_code(gain_table.GM_TABLE, band)
     print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
-    point, on_ring = loop_measures.operating_point(setup, band, fit, vtune, gm_code)
-    sample_delay = on_ring["sampler_delay_s"]
-    print(f"sampler on the ring: {on_ring['sampler_gain_v_per_rad']:.4f} V/rad, null {sample_delay * 1e12:.1f} ps "
-          "after the sampler clock's 50% crossing", file=sys.stderr)
-    core_netlist(setup)
-    probe = probes(setup)
-    saves = " ".join(save_names(setup))
-    longest = PLACE + 3e-9 + (TEN + 2) / REF_HZ * 1.02
+    fitted = time.time()
+    point = None
+    if model:
+        point, on_ring = loop_measures.operating_point(setup, band, fit, vtune, gm_code)
+        sampler_delay = on_ring["sampler_delay_s"]
+        print(f"sampler on the ring: {on_ring['sampler_gain_v_per_rad']:.4f} V/rad", file=sys.stderr)
+    elif sampler_delay is None:
+        raise BenchError("a run without the model's measurements needs the sampler's delay")
+    print(f"sampler null {sampler_delay * 1e12:.1f} ps after its clock's 50% crossing", file=sys.stderr)
+    measured = time.time()
 
-    session = Session(transistor_deck(setup, band, gm_code, vtune, point.c2_f / point.c1_f), setup.folder, "transistor")
+    core_netlist(setup)
+    saves = " ".join(save_names(setup))
+    longest = PLACE + ENABLE_LEAD + RATIO * PERIOD * 1.1 + (TEN + 1) / REF_HZ
+    session = Session(transistor_deck(setup, band, gm_code, vtune), setup.folder, "transistor")
     try:
         session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
-                        f"tran 6p {longest:.6e} 0 6p uic")
+                        f"tran 6p {longest:.6e} 0 6p")
+        usage = operating_point_usage(session.command("rusage all"))
+        pre_run = time.time()
         session.command(f"write pre.raw {saves}")
-        data = waves.read_raw(setup.folder / "pre.raw")
-        placed = place_reference(data, setup, sample_delay, fit)
-        on = max(placed["first_edge"] - 2e-9, PLACE + 0.2e-9)
-        period = 1e-9 / placed["ref_mhz"] * 1e3
-        stop = placed["first_edge"] + (TEN + 0.6) * period
+        placed = place_reference(waves.read_raw(setup.folder / "pre.raw"), setup, sampler_delay)
+        on = placed["first_edge"] - ENABLE_LEAD
+        stop = placed["first_edge"] + (TEN + TAIL) / REF_HZ
         session.command("\n".join([
-            f"alter @vref[pulse] = [ 0 {setup.vdd} {placed['first_edge']:.6e} 50p 50p {0.5 * period - 50e-12:.4e} {period:.6e} ]",
+            f"alter @vref[pulse] = [ 0 {setup.vdd} {placed['first_edge']:.6e} 50p 50p {0.5 / REF_HZ - 50e-12:.4e} {1 / REF_HZ:.6e} ]",
             f"alter @vlogic_ss_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
             f"alter @vlogic_pfd_en[pulse] = [ 0 {setup.vdd} {on:.6e} 50p 50p 1 2 ]",
             f"delete all\nstop when time > {stop:.6e}", "resume"]))
         session.command(f"write loop.raw {saves}")
     finally:
         session.close()
+    proper = time.time() - pre_run
     data = waves.read_raw(setup.folder / "loop.raw")
     if data["time"][-1] < stop * 0.999:
         raise BenchError(f"the run ended at {data['time'][-1] * 1e9:.2f} ns of {stop * 1e9:.2f}")
-    figures, errors = ten_cycle_figures(data, setup, sample_delay)
-    _, predicted = step.phase_step_response(point, errors[0], cycles=errors.size)
-    print("model against transistors, ps: " + ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}" for a, b in zip(predicted, errors)),
-          file=sys.stderr)
-    figures["model_err_pct"] = step.largest_difference_pct(predicted, errors, errors[0])
-    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | placed | figures
+    figures, errors = ten_cycle_figures(data, setup, sampler_delay)
+    if point is not None:
+        # The ring runs free_vs_fit_pct off 32 times the reference, so the model gets the same drift on top
+        # of the step. The step alone is kept for the record.
+        drift = drift_per_cycle(placed["free_ghz"] * 1e9)
+        alone = model_response(point, errors[0], 0.0, errors.size)
+        predicted = model_response(point, errors[0], drift, errors.size)
+        print(f"model with {drift * 1e12:+.2f} ps a cycle of drift, model without, transistors, ps: " +
+              ", ".join(f"{a * 1e12:.1f}/{b * 1e12:.1f}/{c * 1e12:.1f}" for a, b, c in zip(predicted, alone, errors)),
+              file=sys.stderr)
+        figures["model_err_pct"] = step.largest_difference_pct(predicted, errors, errors[0])
+        figures["model_step_err_pct"] = step.largest_difference_pct(alone, errors, errors[0])
+    print(f"wall time: fits {fitted - started:.0f} s, model's measurements {measured - fitted:.0f} s, operating point "
+          f"{usage['op_s']:.0f} s ({usage['op_iterations']:.0f} iterations), pre-run to {PLACE * 1e9:.0f} ns "
+          f"{pre_run - measured:.0f} s, run proper {proper:.0f} s for {(stop - PLACE) * 1e9:.1f} ns "
+          f"({proper / ((stop - PLACE) * 1e9):.1f} s a ns), in all {time.time() - started:.0f} s", file=sys.stderr)
+    placed = {key: value for key, value in placed.items() if key != "first_edge"}
+    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | usage | placed | figures
 
 
-def place_reference(data, setup, sample_delay, fit):
+def drift_per_cycle(free_hz):
+    """Seconds of ring time that the free-running ring gains on 32 times the reference in one reference cycle."""
+    if not free_hz > 0:
+        raise BenchError(f"the free-running ring's frequency is {free_hz}")
+    return RATIO * (1 / TARGET_HZ - 1 / free_hz)
+
+
+def model_response(point, start, drift, cycles):
+    """The model's error at each reference edge after a phase step of start, with the reference drifting by
+    drift a cycle against the ring. The drift enters as a further step at every later cycle, which holds
+    while the errors stay inside the transconductor's clamp."""
+    _, response = step.phase_step_response(point, start, cycles=cycles)
+    if drift:
+        _, later = step.phase_step_response(point, drift, cycles=cycles)
+        for cycle in range(1, cycles):
+            response[cycle:] += later[:cycles - cycle]
+    return response
+
+
+def place_reference(data, setup, sample_delay):
     """First reference edge, START_ERROR periods late on the null that the first window after PLACE centres."""
     probe = probes(setup)
     time_axis = data["time"]
     ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2)
     clock = waves.crossings(time_axis, data[probe["clock"]], level=setup.vcc / 2)
     refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2)
-    if ref.size < 1 or clock[clock > ref[0]].size < 1 or refd[refd > ref[0]].size < 1:
+    if ref.size != 1 or clock[clock > ref[0]].size < 1 or refd[refd > ref[0]].size < 1:
         raise BenchError(f"the probe edge gave {ref.size} ref, {clock.size} sampler clock and {refd.size} delayed ref edges")
     sample = clock[clock > ref[0]][0] - ref[0] + sample_delay
     ref_delay = refd[refd > ref[0]][0] - ref[0]
+    # The source's delay sets the start of its edge, which crosses mid-supply about 30 ps later.
+    lag = ref[0] - PROBE_EDGE
     falling = waves.crossings(time_axis, data[probe["ap"]] - data[probe["an"]], edge="fall")
-    falling = falling[falling > KICK + 5e-9]
-    if falling.size < 16:
-        raise BenchError(f"the ring gave {falling.size} falling crossings before {PLACE * 1e9:.0f} ns")
-    ring_period = float(np.mean(np.diff(falling[-9:])))
-    opens, closes, at_gates = window_pulses(data, setup, KICK + 5e-9)
+    falling = falling[falling > SETTLED]
+    ring_period = free_period(falling)
+    opens, closes, at_gates = window_pulses(data, setup, SETTLED)
     opens = opens[opens < closes[-1]]
     if not at_gates:
         print("no window reaches the PFD's gates; the reference is placed on the cml2cmos output's window", file=sys.stderr)
 
-    # The window repeats every 32 ring periods; the last whole one before PLACE is carried on to the start.
+    # The window repeats every 32 ring periods; the last whole one before PLACE is carried on far enough
+    # that the enables can rise ENABLE_LEAD before the first edge.
     centre = 0.5 * (opens[-1] + closes[-1])
-    centre += math.ceil((PLACE + 3e-9 - centre) / (RATIO * ring_period)) * RATIO * ring_period
+    earliest = PLACE + ENABLE_LEAD + lag + ref_delay + ring_period
+    centre += math.ceil((earliest - centre) / (RATIO * ring_period)) * RATIO * ring_period
     reach = np.arange(1, int((centre + 2e-9 - falling[-1]) / ring_period) + 2)
-    future = falling[-1] + reach * ring_period
-    nulls = future - sample
+    nulls = falling[-1] + reach * ring_period - sample
     null = nulls[np.argmin(np.abs(nulls + ref_delay - centre))]
-    # The reference runs at the ring's own rate over 32, so the loop starts in lock with no frequency error.
-    return {"first_edge": float(null + START_ERROR * ring_period), "ref_mhz": 1e-6 / (RATIO * ring_period),
+    first_edge = float(null + START_ERROR * ring_period - lag)
+    return {"first_edge": first_edge, "first_edge_ns": first_edge * 1e9, "ref_lag_ps": lag * 1e12,
             "free_ghz": 1e-9 / ring_period, "free_vs_fit_pct": 100 * (1 / ring_period / TARGET_HZ - 1),
+            "free_vs_fit_abs_pct": abs(100 * (1 / ring_period / TARGET_HZ - 1)),
             "ref_path_ps": ref_delay * 1e12, "sample_path_ps": sample * 1e12}
+
+
+def free_period(falling):
+    """Ring period from a straight line through the crossings, which must hold it to 0.1%."""
+    falling = np.asarray(falling, dtype=float)
+    if falling.size < 16:
+        raise BenchError(f"the ring gave {falling.size} falling crossings in the pre-run, fewer than 16")
+    index = np.arange(falling.size)
+    slope, offset = np.polyfit(index, falling, 1)
+    spread = np.max(np.abs(falling - (slope * index + offset)))
+    if not 0 < slope or spread > 1e-3 * slope * falling.size:
+        raise BenchError(f"the ring does not hold its period: {spread * 1e12:.1f} ps off a straight line")
+    return float(slope)
 
 
 def ten_cycle_figures(data, setup, sample_delay):
@@ -140,17 +215,18 @@ def ten_cycle_figures(data, setup, sample_delay):
     time_axis = data["time"]
     ref = waves.crossings(time_axis, data["v(ref)"], level=setup.vdd / 2, edge="rise")
     ref = ref[ref > PLACE]
+    if ref.size < TEN + 1:
+        raise BenchError(f"{ref.size} reference edges in the run proper, fewer than {TEN + 1}")
+    ref = ref[:TEN + 1]
     clock = waves.crossings(time_axis, data[probe["clock"]], level=setup.vcc / 2, edge="rise")
     instants = np.array([clock[clock > moment][0] for moment in ref]) + sample_delay
     falling = waves.crossings(time_axis, data[probe["ap"]] - data[probe["an"]], edge="fall")
-    if ref.size < TEN + 1:
-        raise BenchError(f"{ref.size} reference edges in the run proper, fewer than {TEN + 1}")
-    errors = sampling_errors(instants[:TEN + 1], falling)
+    errors = sampling_errors(instants, falling)
     ring = ring_edges(data, setup)
     span = waves.phase_at(ring, ref[[0, TEN]])
 
     refd = waves.crossings(time_axis, data[probe["refd"]], level=setup.vdd / 2, edge="rise")
-    refd = np.array([refd[refd > moment][0] for moment in ref[:TEN + 1]])
+    refd = np.array([refd[refd > moment][0] for moment in ref])
     edges = {}
     try:
         opens, closes, at_gates = window_pulses(data, setup, PLACE)
@@ -162,24 +238,25 @@ def ten_cycle_figures(data, setup, sample_delay):
         edges = {"acq_edge_lo_t": float(np.max(low)), "acq_edge_hi_t": float(np.min(high))}
     except BenchError as error:
         print(f"window figures not measured: {error}", file=sys.stderr)
+    charges = cycle_charges(time_axis, data[probe["fll"]], ref)
 
     start, stop = ref[TEN - SPUR_CYCLES], ref[TEN]
     whole = ring[(ring >= start) & (ring <= stop)]
-    ref_hz = TEN / (ref[TEN] - ref[0])
     try:
-        spur = {"spur_dbc": waves.spur_dbc(whole, ref_hz, harmonics=3, trend=2)}
+        spur = {"spur_dbc": waves.spur_dbc(whole, REF_HZ, harmonics=3, trend=2)}
     except waves.MeasureError as error:
         spur = {}
         print(f"spur not measured: {error}", file=sys.stderr)
     power = sum(waves.mean_power(time_axis, volts, data[f"i({name})"], start, stop)
                 for name, volts in (("vcc", setup.vcc), ("vdd", setup.vdd)))
     with open(setup.folder / "errors.csv", "w") as table:
-        table.write("time_s,error_s,vtune_v\n")
-        for moment, value in zip(ref, errors):
-            table.write(f"{moment:.6e},{value:.6e},{np.interp(moment, time_axis, data['v(vtune)']):.6f}\n")
+        table.write("time_s,error_s,vtune_v,fll_charge_c\n")
+        for moment, value, charge in zip(ref, errors, np.append(charges, np.nan)):
+            table.write(f"{moment:.6e},{value:.6e},{np.interp(moment, time_axis, data['v(vtune)']):.6f},{charge:.4e}\n")
     return {
         "start_err_ps": abs(errors[0]) * 1e12, "end_err_ps": abs(errors[-1]) * 1e12,
         "cycles_per_ref": float(span[1] - span[0]) / TEN, "correction": correction(errors),
         **edges, **spur,
+        "fll_charge_fc": float(np.max(np.abs(charges))) * 1e15,
         "power_mw": power * 1e3,
     }, errors
