@@ -322,7 +322,7 @@ def record(runs, corners, started, wall_seconds, keys=KEYS, left_out=(), planned
         f"This set started at {started} UTC and took {wall_seconds / 60:.1f} minutes of wall time for {len(runs)} runs"
         + (f", in {sessions} sessions. " if sessions > 1 else ". ")
         + skipped
-        + ("The ring bench takes 8 to 13 minutes a corner with its drift runs, so it runs only when named (`--bench ring`)." if "ring" in left_out else ""),
+        + ("The ring bench takes about 4 minutes a corner with its drift runs, so it runs only when named (`--bench ring`)." if "ring" in left_out else ""),
         "",
         "A figure is judged only where the block's design gives it a range, and the basis is named in its row. "
         "A relative range (tt ± 5%) is taken against the tt run of the same set. "
@@ -375,7 +375,7 @@ def main(argv=None):
 
     config = tomllib.loads((ROOT / CONFIG).read_text())
     corners = [corner for corner in config["corner"] if not args.corner or corner["name"] in {"tt", *args.corner}]
-    # The ring bench takes 8 to 13 minutes a corner with its drift runs, so it runs only when named.
+    # The ring bench takes about 4 minutes a corner with its drift runs, so it runs only when named.
     benches = [bench["name"] for bench in config["bench"] if bench["name"] in args.bench] if args.bench \
         else [bench["name"] for bench in config["bench"] if bench["name"] != "ring"]
     out = ROOT / args.out

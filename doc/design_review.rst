@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6, and the first loop and the changed plan were read again (L1 to L7, C1 to C5). Every fix below is in the design, and no requirement was eased.
+The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6, and the first loop and the changed plan were read again (L1 to L7, C1 to C5). The loop at every corner, with its model and logic, was read a third time (K, G, T and H items), and the plan changed after it once more (D1 to D5). Every fix below is in the design, and no requirement was eased.
 
 A run named here is a bench of ``signoff/addax.toml``. Where the covering run isn't built yet, the entry says so, and the item stands in ``signoff/pending``.
 
@@ -138,13 +138,13 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
    * - L2
      - The settling run's divider was not fitted, and its start was chosen. The stand-in's d32 left 75 ps away from where the transistor divider's leaves, which centred the null and hid L1.
      - major
-     - The stand-in is fitted at the corner from the ``div32`` bench's ``fit_*`` figures (d32, both windows, d4 and d16), and the run starts at the acquisition edge farther from the null. The run prints ``divider_fit_error_ps``.
-     - ``loop`` bench at every corner.
+     - The stand-in is fitted at the corner from a short divider fit deck (the transistor div32 on four phase buffers) that gives the ``div32`` bench's ``fit_*`` figures (d32, both windows, d4 and d16). Its pre-run prints the stand-in's d32 and window edges against that fit. The farther acquisition edge is the capture run's start (D4).
+     - ``loop`` and ``capture`` benches at every corner.
    * - L3
      - Nothing ran on transistors alone, and the bias took 200 to 500 ns to start.
      - major
      - The ten-cycle run (every block, gate, spine and 16 loaded taps) from a supply ramp with ``uic``, with a power-up kick in the bias.
-     - ``transistor_loop`` bench (rows ``transistor_*``, ``spur``, ``power``, ``model_agreement``), and the ``bias_start`` and ``bias_settle`` rows. The bias's core loop runs at four times its first current, so its outputs settle within 1e-4 in under 90 ns after a fast ramp (note bias-power-up-tail), and the ten-cycle run places its reference at 120 ns. The off band plates still float after power-up and put the ring about 1% above its fit (note ring-off-plate-float).
+     - ``transistor_loop`` bench (rows ``transistor_*``, ``spur``, ``power``, ``model_agreement``), and the ``bias_start`` and ``bias_settle`` rows. The bias's core loop runs at four times its first current, so its outputs settle within 1e-4 in under 90 ns after a fast ramp (note bias-power-up-tail). The ten-cycle run now starts from the deck's operating point instead (T4), and its band fit is taken on the ring as the deck has it (note ring-fit-whole-deck-offset).
    * - L4
      - The sampler was not bootstrapped, so its turn-off followed the input level and the corner.
      - major
@@ -164,7 +164,7 @@ The first loop (every block as first-cut transistors, the settling run in CI) wa
      - The closed-loop runs exceeded their CPU budget.
      - major
      - Small shifters for static controls, KLU, and a settling run that ends once its last 20 reference cycles are settled.
-     - ``.ci/run`` prints each bench's wall time; the figures are in the README.
+     - ``.ci/run`` prints each run's wall time against its budget; the figures are in the README. The budgets were set again after the third review (T1 to T4, D5).
 
 Review of the changed plan
 --------------------------
@@ -201,7 +201,112 @@ Review of the changed plan
    * - C5
      - The ten-cycle run could not start in lock from ``uic``.
      - minor
-     - The filter's C1 node starts at the preset through ``.ic`` (an initial condition on vtune itself forward-biases the pump's preset pmos and stops the first step); the run stops at 120 ns, places the reference on a null and goes on.
-     - ``transistor_loop`` bench, which prints ``free_vs_fit_pct``. The initial condition sits on both the filter node and the capacitor's internal node, and the run stops ten and a half reference periods after the placed first edge (note loop-ten-cycle-run-start).
+     - The run starts from the whole deck's DC operating point, with the filter's C1 node at the preset through ``.ic``; vtune and C2 follow it at DC (note transistor-operating-point-vtune-ic). A pre-run stops at 15 ns, places the reference on a null and the run goes on.
+     - ``transistor_loop`` bench, whose pre-run prints ``free_vs_fit_pct`` against the band fit, held by ``transistor_ring_fit``.
 
 The reviewer also found that the pump's charge on enabling and disabling was not measured. The ``fcp`` bench prints both, held by ``fcp_enable_charge`` and ``fcp_disable_charge``.
+
+Review after the model, the logic and every corner
+--------------------------------------------------
+
+The loop at every corner, the model and the logic were read again with a clean-clone CI run, its parameter files and the failure notes. The readers worked by reading and arithmetic, timed slices of the two closed-loop decks, and ran cases on the model and the logic bench that the bench had not used. The items of the run times and of the model's measurements are answered below. The loop-gain calibration (K3) and the logic's repairs (G1 to G5) are not built yet and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The model held the pulse at its 3.2 GHz width, so the gain was 4% high at 104 MHz and 4% low at 96 MHz.
+     - minor
+     - The pulse is one d4 period, so the model takes Tp from the reference in use (Tp·fref is 1/8).
+     - ``model`` bench's ``bw_mhz`` at 96 and 104 MHz. Unit tests hold the width at both references against 1/(8·fref).
+   * - K2
+     - The model's parameters were measured outside the loop: the clamp from ideal levels, Kvco from a ring fed by an ideal 50 µA, the sampler's gain read before its output settled. Those explained most of the 33 to 43% disagreement with the ten-cycle run.
+     - major
+     - The phase detector's charge per reference cycle against the sampling lag comes from a deck built like the loop (bias cell, ring with its buffers and loads, div32, the sampler through lvlup, the pulser on the divider's d4), with the charge per volt from a 10 ns transconductor deck at the gm code in use. Kvco comes from frequencies at each lock vtune ±50 mV on the ring fed by the bias cell.
+     - ``transistor_loop`` row ``model_agreement`` at every corner. The sampled charge curve still comes from two decks, because no deck that holds the transconductor beside the running ring starts (note model-loop-deck-operating-point).
+   * - K3
+     - No gm table indexed by band can hold the loop in 3 to 6 MHz, because the sampler's gain spreads about 2:1 with temperature and supply.
+     - blocker
+     - The loop-gain calibration of the architecture (window comparator's duty over a sweeping phase, a 4-bit geometric gm).
+     - Not built yet. ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` stand pending.
+   * - K4
+     - The agreement row and the spread budget did not close together, and the ten-cycle run started at 59.6 ps, where the transconductor slews on its clamp.
+     - major
+     - The ten-cycle run starts 20 to 30 ps from the null. Its old 60 ps start was the reference source's own lag to its mid-supply crossing, which the placement now takes off (note transistor-start-error-source-lag). The spread is aimed at 1.39:1 with the calibration.
+     - ``transistor_start`` (at least 20 ps) and ``model_agreement`` at every corner; ``loop_gain_spread`` stays pending with K3.
+   * - K5
+     - gm per code at slow stepped 1.5 to 4.8% where tt stepped up to 36%, because the charge deck's 7.05 ns reference was not a whole number of d4 periods, and Kvco came from a quadratic across the varactor's steps.
+     - major
+     - A 10 ns reference, two cycles per setting, and Kvco from the frequencies at the lock vtune ±50 mV.
+     - ``model`` bench, which prints gm per code and Kvco at each lock point at every corner.
+   * - T1
+     - CI ran 113 to 118 minutes on 8 cores, because the two closed-loop runs started late and each reran block decks before its own deck.
+     - blocker
+     - The closed-loop rows come first in the locked file, each closed-loop bench makes its band pick and fits from short decks, and the block benches over 3 minutes were shortened (notes ring-bench-time and block-bench-time).
+     - ``.ci/run`` prints each run's wall time against its budget. The CI time and the benches still over budget stand in ``signoff/pending`` (``ci_time``, ``bench_time``).
+   * - T2
+     - The settling run's start from the farther window edge doubled its length on the filter zero's tail.
+     - major
+     - The settling run starts 25 ps from the settled null, and the farther-edge start is ``make handover``, outside CI (note handover).
+     - ``lock_start`` and the settling run's wall time; ``make handover`` at tt.
+   * - T3
+     - The behavioural ring pinned the step at 6 ps, and the XSPICE divider forced trtol to 1.
+     - major
+     - One phase-domain stand-in for ring and divider, with no XSPICE: a capacitor holds the ring's phase, and the phases, d4, d16, d32 and both windows are functions of it. A longer step moved the settled offset by 0.105 to 0.195 ps against the 0.1 ps allowed, so the run keeps 6 ps (note settling-step). The deck sets trtol to 1 itself, because a reference edge at a coarse step stopped the run (note loop-reference-edge-timestep).
+     - ``loop`` bench at every corner, whose pre-run prints the stand-in's frequency and edges against the fits.
+   * - T4
+     - The ten-cycle run spent 120 of its 229 ns waiting for the bias after a supply ramp.
+     - major
+     - The run starts from the whole deck's DC operating point (gmin stepping), kicks the ring at 1 ns and places the reference about 20 ns in. At slow the operating point needs a 1 TΩ shunt (note transistor-slow-operating-point).
+     - ``transistor_loop`` wall time and its pre-run, which prints ``free_vs_fit_pct``, held within 0.3% by ``transistor_ring_fit``.
+   * - H1
+     - The loop that closes the logic had more margin than the rows: the event loop started the charge at the reference edge on a straight tuning line, while the sampled form used the pulse delay and the fitted curve.
+     - minor
+     - The event loop takes the sampled form's pulse delay and tuning curve.
+     - ``model`` bench's ``coldstart_us``, ``gate_shut_ns`` and ``relock_us``, and a unit test that both forms give the same tuning curve.
+
+The repairs of the logic (G1 to G5) are not built yet: the two rising-edge synchroniser stages, the short ``lor`` limit in every attempt, the search's gap rule and ``lor`` in ``cal_fail``, budgets in reference toggles, and the registered outputs for the flow. They stand in ``signoff/pending`` under ``logic_repairs``.
+
+Review of the plan changed after that review
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The gain count can read a sampled phase that doesn't sweep, and a stuck comparator passes.
+     - blocker
+     - vtune sweeps about 150 mV during the count, and an impossible count repeats once and then sets ``cal_fail``.
+     - Not built yet (pending ``calibration``).
+   * - D2
+     - The cold start exceeds 20 µs with the calibration unless the count overlaps the search.
+     - major
+     - The count overlaps time that the sequence spends anyway.
+     - Not built yet (pending ``calibration``).
+   * - D3
+     - The loop-gain product can't reach 1.39:1 with Kvco at 1.65:1 across a window.
+     - major
+     - Kvco within 1.2:1 across each lock window, held by the ring or trimmed after lock.
+     - Not built yet (pending ``calibration``). The ``model`` bench prints Kvco at each lock point.
+   * - D4
+     - The settling run no longer tests the handover once it starts inside the window.
+     - major
+     - A capture run from the farther acquisition-window edge for 15 reference cycles at every corner.
+     - ``capture`` bench rows ``capture_start``, ``capture_correction``, ``capture_clamp``, ``capture_far`` and ``capture_fll_charge`` at every corner.
+   * - D5
+     - The run budgets did not close, because the ten-cycle run reran the model's block measurements, about 23 to 26 minutes.
+     - major
+     - One loop-like sampling deck replaces the four runs of the sampler on the running ring, and the ten-cycle run's comparison takes its parameters from the same short decks through one call.
+     - ``.ci/run`` wall times per bench and corner.

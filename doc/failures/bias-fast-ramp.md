@@ -2,7 +2,7 @@
 
 ## What failed
 
-With vcc and vdd ramped from zero in 5 ns, the bias alone (with its enable shifter and 15 diode loads) held vbg near 0.05 V for 100 ns and reached 1.201 V only between 200 and 500 ns (tt, scratch runs pu1 and pu_long). Its own bench ramps vcc over 1 us and starts in 1.07 us, so it never showed this.
+With vcc and vdd ramped from zero in 5 ns, the bias alone (with its enable shifter and 15 diode loads) held vbg near 0.05 V for 100 ns and reached 1.201 V only between 200 and 500 ns (tt, development runs). Its own bench ramps vcc over 1 us and starts in 1.07 us, so it never showed this.
 
 ## Cause
 

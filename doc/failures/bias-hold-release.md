@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first replica hold had its gate on pref and was switched at its drain. When the hold let go, the outputs stepped down by 10% in 2 ns, and the slow core loop took more than 50 ns to bring them back (tt and slow, scratch runs `e1t` and `e1s` in /work/runs/bias/scratch). At slow this held the outputs below 90% from 52 to about 75 ns.
+The first replica hold had its gate on pref and was switched at its drain. When the hold let go, the outputs stepped down by 10% in 2 ns, and the slow core loop took more than 50 ns to bring them back (development runs at tt and slow). At slow this held the outputs below 90% from 52 to about 75 ns.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the kick and the hold enabled by the static start-up node ys, the bias bench failed at fast. The temperature sweep stopped at -35 C with "timestep too small" in xq1a, and the run printed no figures (signoff run `fin_fast` in /work/runs/bias). Parking the replica at vcc with a small pmos then also broke the operating point itself.
+With the kick and the hold enabled by the static start-up node ys, the bias bench failed at fast. The temperature sweep stopped at -35 C with "timestep too small" in xq1a, and the run printed no figures (signoff run of the bias bench at fast). Parking the replica at vcc with a small pmos then also broke the operating point itself.
 
 ## Cause
 
@@ -14,4 +14,4 @@ The kick and the hold are enabled by their own node yk, which only the supply ra
 
 We also dropped the pmos that parked the replica at vcc while the bias runs. At 125 C in ff, the reverse-biased drain of xmpass leaked into pref and lowered vbg by 0.12 mV (vbg_tc_ppm 16.97 against 16.38). With the replica floating near vcc less a threshold, the shift is 0.05 mV (16.64).
 
-With en low, the first version of this fix left sense and replica floating, and the shut-down operating point failed at ss, 2.375 V and -40 C (run `cold_new` in /work/runs/bias; the crossings run in crossings-bias-shutdown-op.md met the same failure). Two small pmos now park both nodes at vcc while en is low, and the same corner passes (run `cold_new2`).
+With en low, the first version of this fix left sense and replica floating, and the shut-down operating point failed at ss, 2.375 V and -40 C (the crossings run in crossings-bias-shutdown-op.md met the same failure). Two small pmos now park both nodes at vcc while en is low, and the same corner passes.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-A plain start-up pull-down on pref, strong enough to start the core within 10 ns of a 2 ns supply ramp, drove the outputs to 1.3 to 2.7 times their final current. Core then rose to 1.4 to 1.8 V and vbg to 1.6 to 1.9 V for 20 to 30 ns before they recovered (scratch runs `a1`, `a2` and `a2w` in /work/runs/bias/scratch, with the core currents scaled by five and a pull-down released by core). In the unscaled core, even the old weak start-up left the outputs 30% high and vbg at 1.48 V, and the recovery took over 100 ns (run `orig`).
+A plain start-up pull-down on pref, strong enough to start the core within 10 ns of a 2 ns supply ramp, drove the outputs to 1.3 to 2.7 times their final current. Core then rose to 1.4 to 1.8 V and vbg to 1.6 to 1.9 V for 20 to 30 ns before they recovered (development runs with the core currents scaled by five and a pull-down released by core). In the unscaled core, even the old weak start-up left the outputs 30% high and vbg at 1.48 V, and the recovery took over 100 ns.
 
 ## Cause
 

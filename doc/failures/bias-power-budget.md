@@ -2,11 +2,11 @@
 
 ## What failed
 
-The bias bench gives power_mw 2.115 at tt (run /work/runs/biaspower/base_tt), against the 2 mW that the architecture gives the block. The old cell drew 1.979 mW. The extra current came with the faster core loop (see bias-power-up-tail.md).
+The bias bench gives power_mw 2.115 at tt, against the 2 mW that the architecture gives the block. The old cell drew 1.979 mW. The extra current came with the faster core loop (see bias-power-up-tail.md).
 
 ## Where the current goes
 
-Operating point at tt with a zero-volt source in the supply lead of every pmos (scratch run `op0` in /work/runs/biaspower/dev):
+Operating point at tt with a zero-volt source in the supply lead of every pmos:
 
 | Branch | Current (uA) |
 |---|---|
@@ -29,9 +29,9 @@ The core and the tap set the settling time, and together they take 72 uA, which 
 
 ## What we tried
 
-- Tap at half the current (xmref as two 4 um fingers, xrtop 31 um and xrref 202.78 um, retrimmed at tt to vbg 1.2011 V and 50.05 uA). It saves 50 uW at tt (2.065 mW), but at slow settle_ns grows from 86.2 to 156.5, the output is 0.39% high (45.287 against 45.113 uA) and vbg_tc_ppm is 20.9 (bias bench, run /work/runs/biaspower/t20_slow).
-- vbg buffer at half the current (xrtail 168 um). It saves 27 uW at tt (2.089 mW) and moves no output by more than 0.02%, but the preset recovery takes 1.85 and 2.40 us instead of 1.02 and 1.28 us (run /work/runs/biaspower/buf10_tt).
-- In an earlier version of the cell, core and tap at three times the old current gave 2.07 mW and 166.6 ns at slow (scratch run `f_3_3_slow` in /work/runs/biastrim/dev).
+- Tap at half the current (xmref as two 4 um fingers, xrtop 31 um and xrref 202.78 um, retrimmed at tt to vbg 1.2011 V and 50.05 uA). It saves 50 uW at tt (2.065 mW), but at slow settle_ns grows from 86.2 to 156.5, the output is 0.39% high (45.287 against 45.113 uA) and vbg_tc_ppm is 20.9 (bias bench at slow).
+- vbg buffer at half the current (xrtail 168 um). It saves 27 uW at tt (2.089 mW) and moves no output by more than 0.02%, but the preset recovery takes 1.85 and 2.40 us instead of 1.02 and 1.28 us.
+- In an earlier version of the cell, core and tap at three times the old current gave 2.07 mW and 166.6 ns at slow.
 
 None of these meets the budget, and the first two together would still give about 2.04 mW while failing the settle row at slow. The cell is therefore left as it was.
 

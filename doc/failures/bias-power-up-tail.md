@@ -4,11 +4,11 @@
 
 After a 2 ns supply ramp from zero with `uic`, every output reaches 90% within 6 ns, but it then creeps to its final current with a time constant of about 47 ns. At 100 ns the ring's tail current is still 2.5% high and drifts by several tenths of a percent every 10 ns, which is far too much for the ten-cycle transistor run. The bias bench reports the tail as `settle_ns`, the last moment after 20 ns at which any output is more than 1e-4 away from its own value at 250 ns.
 
-| Corner | settle_ns | Run |
-|---|---|---|
-| tt | 246.0 | /work/runs/biashelper/bias_tt |
-| slow | 247.5 | /work/runs/biashelper/bias_slow |
-| fast | 244.1 | /work/runs/biashelper/bias_fast |
+| Corner | settle_ns |
+|---|---|
+| tt | 246.0 |
+| slow | 247.5 |
+| fast | 244.1 |
 
 The ten-cycle run needs 80 ns or less.
 
@@ -16,7 +16,7 @@ The ten-cycle run needs 80 ns or less.
 
 The tail came from the core loop itself, not from the kick or the hold.
 
-- A 20 nA step into pref from the operating point, with the power-up circuits idle, settled with the same 47 ns time constant (tt, scratch run `step` in /work/runs/biashelper/dev).
+- A 20 nA step into pref from the operating point, with the power-up circuits idle, settled with the same 47 ns time constant (tt, a development run).
 - Broken at the gate of xmref, the loop crossed unity at 2.4 MHz with 79 degrees of margin (1.8 MHz at slow, 2.8 MHz at fast).
 - pref carries 2.39 pF, nearly all of it the gates of the 15 output mirrors and the sense copy. The core drove it with only 34 uS, which is the Brokaw error transconductance of about 10 uS times the gain of 3.5 from pref to core through xmref and xrref.
 - The next pole is at the core node, where about 0.14 pF (mostly bases) sat behind about 100 kohm of xrref, at 8 to 9 MHz. The crossover therefore could not be raised without also lowering xrref.
@@ -34,14 +34,14 @@ We scaled both parts of the loop and retrimmed the bandgap.
 - xmref and the core loads are drawn as fingers of the old width (4 um and 2 um). With xmref as one 16 um finger, the ratio to the outputs moved with the corner and the slow output current came out 0.7% low (see bias-tap-finger-width.md).
 - xr1, xrtop and xrref were retrimmed at tt for vbg at 1.201 V, the output at 50.05 uA and the ends of the temperature sweep about 0.6 mV apart, which balances the coefficient at slow and fast.
 - xmlift pulls replica to vcc once yk_d has fallen, so the hold's node no longer creeps after the hand-over. It carries no current at DC, because xmpass is off and xrhold is open there.
-- xrhold is shorter (34 um instead of 42 um), so the hold passes more current. At slow the hold lets go last, and with the old xrhold the outputs were then still 3% low, which set the 108.6 ns there (scratch run `tail84_slow` in /work/runs/biastrim/dev). With 34 um they are 11%, 34% and 64% high at slow, tt and fast when the hold lets go, and the loop takes that out sooner.
-- xrtail is 2% shorter. With the stiffer tap, top no longer dips while the buffer recovers from a preset, and the preset recovery at slow had become 8 to 10 ns longer than before (scratch run `c4t4r_slow` in /work/runs/biastrim/dev).
+- xrhold is shorter (34 um instead of 42 um), so the hold passes more current. At slow the hold lets go last, and with the old xrhold the outputs were then still 3% low, which set the 108.6 ns there (a development run at slow). With 34 um they are 11%, 34% and 64% high at slow, tt and fast when the hold lets go, and the loop takes that out sooner.
+- xrtail is 2% shorter. With the stiffer tap, top no longer dips while the buffer recovers from a preset, and the preset recovery at slow had become 8 to 10 ns longer than before (a development run at slow).
 
-Broken at the gate of xmref, the loop now crosses unity at 10.0, 7.9 and 11.9 MHz with 71, 73 and 70 degrees of margin at tt, slow and fast (scratch runs `lgx_tt`, `lgx_slow` and `lgx_fast` in /work/runs/biastrim/dev, made before xrhold was shortened, which is open at DC).
+Broken at the gate of xmref, the loop now crosses unity at 10.0, 7.9 and 11.9 MHz with 71, 73 and 70 degrees of margin at tt, slow and fast (development runs made before xrhold was shortened, which is open at DC).
 
 ## Results
 
-Bias bench, runs /work/runs/biastrim/bias_tt, bias_slow and bias_fast, against the old cell in /work/runs/biashelper/bias_tt, bias_slow and bias_fast.
+Bias bench at tt, slow and fast, with the new cell against the old cell.
 
 | Figure | tt old | tt new | slow old | slow new | fast old | fast new |
 |---|---|---|---|---|---|---|
@@ -62,14 +62,14 @@ Bias bench, runs /work/runs/biastrim/bias_tt, bias_slow and bias_fast, against t
 
 The block now uses 2.115 mW at tt, which is 6% over its 2 mW budget. The extra 55 uA is the price of the faster loop. Why it cannot be taken back without losing the settling is in bias-power-budget.md. The temperature coefficient and the slow output current moved slightly but stay within their limits (20 ppm/K and 1%), and the start and recovery figures are all shorter.
 
-At every corner the outputs are now above final when the hold lets go, and the loop's own decay sets the settling. They undershoot by 0.07% at tt and 0.5% at fast on the way (scratch runs `h34_tt` and `h34_fast`, same netlist).
+At every corner the outputs are now above final when the hold lets go, and the loop's own decay sets the settling. They undershoot by 0.07% at tt and 0.5% at fast on the way (development runs of the same netlist).
 
 ## What did not work
 
-- Core and tap at three times the current (77 uA own at tt, 2.07 mW) gave 166.6 ns at slow, and 151.8 ns with xmlift (scratch runs `f_3_3_slow` and `lift33_slow` in /work/runs/biastrim/dev).
-- Without xmlift and with the old xrhold, the faster loop gave 92.5 ns at tt and 127.9 ns at slow (scratch runs `pu44_tt` and `pu44_slow`). xmlift alone brought this to 78.5, 108.6 and 70.4 ns at tt, slow and fast (scratch runs `lift_tt`, `tail84_slow` and `lift_fast`).
-- xrhold at 38 um gave 81.1, 95.2 and 70.8 ns (scratch runs `h38_tt`, `h38_slow` and `h38_fast`). We did not try shorter than 34 um, where tt already settles later than with 42 um.
-- Wider resistors with the same squares (w 2 um) did not move the corner spread of the output current (scratch runs `w_*` in /work/runs/biastrim/dev), and they would add capacitance at core.
+- Core and tap at three times the current (77 uA own at tt, 2.07 mW) gave 166.6 ns at slow, and 151.8 ns with xmlift.
+- Without xmlift and with the old xrhold, the faster loop gave 92.5 ns at tt and 127.9 ns at slow. xmlift alone brought this to 78.5, 108.6 and 70.4 ns at tt, slow and fast.
+- xrhold at 38 um gave 81.1, 95.2 and 70.8 ns. We did not try shorter than 34 um, where tt already settles later than with 42 um.
+- Wider resistors with the same squares (w 2 um) did not move the corner spread of the output current, and they would add capacitance at core.
 
 ## Open
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The fcp bench at the slow corner (out folder /tmp/addax/fll/so_fcp_slow) gave 1.52 nA into vtune with en low, against the 1 nA limit. The tt run gave 0.003 nA.
+The fcp bench at the slow corner gave 1.52 nA into vtune with en low, against the 1 nA limit. The tt run gave 0.003 nA.
 
 ## Cause
 
@@ -10,4 +10,4 @@ With en low the mirror gate is pulled to vcc, but the 120 um output pmos still c
 
 ## Fix
 
-A pass gate of two 60 um thick-oxide devices, driven by the enable level shifter, now sits between the mirror output and vtune. A first try at 20 um dropped the up current at vtune 1.9 V and 2.375 V to 385 uA. With 60 um the slow run (out folder /tmp/addax/fll/so_fcp_slow3) gives 0.60 nA with en low and 426 uA up at vtune 1.9 V.
+A pass gate of two 60 um thick-oxide devices, driven by the enable level shifter, now sits between the mirror output and vtune. A first try at 20 um dropped the up current at vtune 1.9 V and 2.375 V to 385 uA. With 60 um the slow run gives 0.60 nA with en low and 426 uA up at vtune 1.9 V.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With up and dn low and vtune on the loop filter at 1.25 V, raising `en` put 136 fC on vtune within 20 ns and lowering it took 68 fC off, at tt (probe deck /work/runs/fcp/probe.sp, out folder /work/runs/fcp/out_probe0). The loop's sampler corrects only about 37.5 fC a reference cycle.
+With up and dn low and vtune on the loop filter at 1.25 V, raising `en` put 136 fC on vtune within 20 ns and lowering it took 68 fC off, at tt (a probe deck). The loop's sampler corrects only about 37.5 fC a reference cycle.
 
 ## Cause
 
@@ -16,4 +16,4 @@ With up and dn low and vtune on the loop filter at 1.25 V, raising `en` put 136 
 - The cancelling sink is steered between vtune and vcc by mo and its inverse, so it starts and stops with the mirror output.
 - The 2.5 V step of mo kicks the mirror gate through the output's overlap, which alone left -53 fC on vtune over 100 ns at tt. A full-size dummy output driven the other way cancelled it at every corner (within 2.5 fC) but slowed the mirror, and a MIM capacitor alone left 7 fC at slow. A half-size dummy and a 2.6 um MIM capacitor now share the work.
 
-The fcp bench gives q_enable_fc 2.25, 3.45 and 0.40 and q_disable_fc -1.24, -0.66 and -2.26 at tt, slow and fast (out folders /work/runs/fcp/out_final_tt, out_final_slow and out_final_fast).
+The fcp bench gives q_enable_fc 2.25, 3.45 and 0.40 and q_disable_fc -1.24, -0.66 and -2.26 at tt, slow and fast.

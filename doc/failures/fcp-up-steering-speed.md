@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first pump steered a wide sg13_hv_pmos source between vtune and a dump with a pair of thick-oxide pmos switches, driven by a cross-coupled level shifter and two hv inverters. In an early tt run of the pfd bench (out folder /tmp/addax/fll/so_pfd, since overwritten), an up pulse of 180 ps from the pfd moved the switch gate only from 2.5 to 1.8 V, and the pump delivered no up charge at -1.3 ring periods of error, where about 77 fC was expected. The dn side, on npn switches, was fine.
+The first pump steered a wide sg13_hv_pmos source between vtune and a dump with a pair of thick-oxide pmos switches, driven by a cross-coupled level shifter and two hv inverters. In an early tt run of the pfd bench, an up pulse of 180 ps from the pfd moved the switch gate only from 2.5 to 1.8 V, and the pump delivered no up charge at -1.3 ring periods of error, where about 77 fC was expected. The dn side, on npn switches, was fine.
 
 ## Cause
 
@@ -12,4 +12,4 @@ The first pump steered a wide sg13_hv_pmos source between vtune and a dump with 
 
 ## Fix
 
-The up current is now an npn-steered tail, like dn, whose on side draws from the diode of a 1:1 pmos mirror that sources into vtune. The npn pair sets the timing from 1.2 V logic. The mirror is slow, but its output charge equals its input charge whatever the pulse width, because the mirror gate returns to the same rest voltage after each pulse. The fcp bench at tt (out folder /tmp/addax/fll/final_fcp_tt) gives 451 uA up and 447 uA dn at vtune 1.25 V.
+The up current is now an npn-steered tail, like dn, whose on side draws from the diode of a 1:1 pmos mirror that sources into vtune. The npn pair sets the timing from 1.2 V logic. The mirror is slow, but its output charge equals its input charge whatever the pulse width, because the mirror gate returns to the same rest voltage after each pulse. The fcp bench at tt gives 451 uA up and 447 uA dn at vtune 1.25 V.

@@ -13,4 +13,4 @@ Each latch needed 70 to 80 ps from data to output. Three of them in a row did no
 - Latches 1 to 3 take their data from latch 0 instead of from the latch before, so only two latch delays ever stand before a phase edge.
 - The latch swing is 0.2 V, with 120 uA in latch 0 (it drives four loads) and 90 uA in latches 1 to 3.
 
-With the final gate, run /tmp/addax/buf/final2_gate_open_tt gives min_pulse_pct = 49.3 and stop lags of 39.1, 78.7 and 118.0 ps for phases 1 to 3.
+With the final gate, the gate_open run at tt gives min_pulse_pct = 49.3 and stop lags of 39.1, 78.7 and 118.0 ps for phases 1 to 3.

@@ -14,4 +14,4 @@ With the corrected coupling, the open gate at tt still showed phase 0 about 1.4 
 - Phases 1 to 3 carry 4.5 fF on each coupled clock node in place of the master's clock pair.
 - The stop cascode takes its base from the same enable node, and a dummy held off from vlow balances the collectors.
 
-With the final gate, run /tmp/addax/buf/final2_gate_open_tt gives spacing_err_ps = 0.68 with no mismatch, and /tmp/addax/buf/final2_gate_open_slow gives 1.69. What remains is a duty-cycle error inside the gate (falling crossings early by 0.5 ps at tt and 1.7 ps at slow) that we have not traced. Extra capacitance on the cascode side of the clock pair moves it by about 0.15 ps per fF, so it is not mainly a load imbalance.
+With the final gate, the gate_open run at tt gives spacing_err_ps = 0.68 with no mismatch, and the one at slow gives 1.69. What remains is a duty-cycle error inside the gate (falling crossings early by 0.5 ps at tt and 1.7 ps at slow) that we have not traced. Extra capacitance on the cascode side of the clock pair moves it by about 0.15 ps per fF, so it is not mainly a load imbalance.

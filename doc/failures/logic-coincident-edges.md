@@ -2,7 +2,7 @@
 
 ## What failed
 
-In the first run of the cold-start cases (`tb/run_logic.py --cases cold`, run folder `/work/runs/logic/dev`), the loop at the slow band table and 100 MHz locked and then dropped lock 170 ns later with `ssok` still high. The reference edge sat 1e-9 ring periods from the divider edge at that point, and `far` had been set with the pump off.
+In the first run of the cold-start cases (`tb/run_logic.py --cases cold`), the loop at the slow band table and 100 MHz locked and then dropped lock 170 ns later with `ssok` still high. The reference edge sat 1e-9 ring periods from the divider edge at that point, and `far` had been set with the pump off.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The planted fault that swaps the two loss-of-reference limits (16 clk cycles in lock instead of 4) left the logic bench passing, with `failures = 0` (run folder `/work/runs/logic/fault_run`, before the fix below). Every stop still shut the gate 26 ns after the last reference edge.
+The planted fault that swaps the two loss-of-reference limits (16 clk cycles in lock instead of 4) left the logic bench passing, with `failures = 0` (before the fix below). Every stop still shut the gate 26 ns after the last reference edge.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first reset test (`tb/run_reset.py`, run folder `/work/runs/logic/dev`) reported `unknown_outputs = 1`. The unknown output was `sdo`.
+The first reset test (`tb/run_reset.py`) reported `unknown_outputs = 1`. The unknown output was `sdo`.
 
 ## Cause
 

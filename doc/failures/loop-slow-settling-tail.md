@@ -6,7 +6,7 @@ In the clean-clone CI run of fc641c0 the settling run at slow reached its 0.6 µ
 
 ## Cause
 
-The loop's slow tail. A run of the same bench at slow with a 0.9 µs limit (run long_slow, loop bench on commit 417476c) gives these offsets of ref against the ring:
+The loop's slow tail. A run of the same bench at slow with a 0.9 µs limit (loop bench on commit 417476c) gives these offsets of ref against the ring:
 
 | Time (ns) | 3 | 63 | 153 | 273 | 333 | 393 | 423 |
 |---|---|---|---|---|---|---|---|

@@ -17,12 +17,12 @@ Earlier development runs had stopped at the first step, because an initial condi
 
 ## Fix
 
-- C1 starts charged on both z and its internal node, and vtune reaches 1.191 V of the 1.190 V preset by the placement (development run /work/runs/tl_tt, tt).
+- C1 starts charged on both z and its internal node, and vtune reaches 1.191 V of the 1.190 V preset by the placement (development run of the ten-cycle run at tt).
 - The run stops ten and a half reference periods after the placed first edge, with a transient long enough for any placement.
 - A spur that can't be measured is left out with a message, and the other figures are still printed.
 - The placement waits until 100 ns and carries the last whole window before it forward, instead of the first window after the ring's kick.
 
-With these, the tt run gave every figure (run /work/runs/tl_tt, 2,400 s on a loaded machine): start 56.1 ps, count 31.958, correction 2.27, spur -37.7 dBc, power 83.4 mW and 115% against the model.
+With these, the tt run gave every figure (2,400 s on a loaded machine): start 56.1 ps, count 31.958, correction 2.27, spur -37.7 dBc, power 83.4 mW and 115% against the model.
 
 ## What was still wrong after that
 
@@ -44,7 +44,7 @@ In the CI run of this change the ten-cycle run meets its start, count, correctio
 
 The phase steps differ from the model's by 43 to 62%. At slow no acquisition window reaches the PFD's gates in the whole deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt.
 
-A rerun of the ten-cycle run at tt on commit 417476c that also saved the sampler's held outputs, the pulse and the filter's C1 node (development run /work/runs/tl3_tt, with four more saved nodes than the bench) shows where the disagreement comes from. The loop does settle on the sampler's null. What the bench calls the null is off it, and the sampler works with more gain in the deck than in its own bench:
+A rerun of the ten-cycle run at tt on commit 417476c that also saved the sampler's held outputs, the pulse and the filter's C1 node (a development run with four more saved nodes than the bench) shows where the disagreement comes from. The loop does settle on the sampler's null. What the bench calls the null is off it, and the sampler works with more gain in the deck than in its own bench:
 
 | Cycle | 0 | 1 | 2 | 3 | 4 | 5 | 7 | 10 |
 |---|---|---|---|---|---|---|---|---|

@@ -2,19 +2,19 @@
 
 ## What failed
 
-The lvlup bench loaded out with 30 fF, but the sampler's clock pin draws about 68 fF, taken from the charge of a 2.5 V edge in a private deck at tt (run /work/runs/lvlfast/cap_tt). The replica's clock pin draws 32 fF. With a sampler on out, the previous cell gave 307 ps rising and 315 ps falling at tt, with a 10 to 90% rise of 399 ps (run /work/runs/lvlfast/old_tt). That matches the 400 ps seen on sclk in the whole transistor deck. Its second copy drives the lighter replica, so rclk ran 59 ps ahead of sclk.
+The lvlup bench loaded out with 30 fF, but the sampler's clock pin draws about 68 fF, taken from the charge of a 2.5 V edge in a private deck at tt. The replica's clock pin draws 32 fF. With a sampler on out, the previous cell gave 307 ps rising and 315 ps falling at tt, with a 10 to 90% rise of 399 ps. That matches the 400 ps seen on sclk in the whole transistor deck. Its second copy drives the lighter replica, so rclk ran 59 ps ahead of sclk.
 
 ## Cause
 
-- Both edges waited on thick-oxide nmos with 1.2 V of gate drive. Private operating points give 53 uA/um at tt and 27 at slow, against 308 and 198 with 2.5 V on the gate (runs iv_tt and iv_slow).
+- Both edges waited on thick-oxide nmos with 1.2 V of gate drive. Private operating points give 53 uA/um at tt and 27 at slow, against 308 and 198 with 2.5 V on the gate.
 - The output pull-up was 10 um in series with 10 um, sized for 30 fF.
 - The input inverter's 1.5 um nmos discharged about 100 fF of thick-oxide gates.
 
 ## What did not work
 
-These trials ran the cell into 70 fF (private bench lvlcap, runs under /work/runs/lvlfast).
+These trials ran the cell into 70 fF (a private bench).
 
-- A latch followed by three thick-oxide inverters. Each inverter took about 80 ps at tt and the latch node fell slowly against its own pull-ups, so out rose 677 ps after in (run c2_tt).
+- A latch followed by three thick-oxide inverters. Each inverter took about 80 ps at tt and the latch node fell slowly against its own pull-ups, so out rose 677 ps after in.
 - Thin-oxide nmos under thick-oxide cascodes with their gates on vdd. The cascode still has at most 1.2 V of drive, and the slow run gave 358 and 314 ps, slower than gating the thick-oxide nmos directly.
 - A second latch node that raises pg early on the falling edge. It changed neither the fall delay nor the power.
 
@@ -24,15 +24,15 @@ In the trial cell, in drives the pg pull-down itself, and one thin-oxide inverte
 
 The lvlup bench now drives a sampler from out and the replica from a second copy, and prints the 10 to 90% edges of out. This bench change is kept, with the previous cell.
 
-| Corner | Delay rise (ps) | Delay fall (ps) | Rise 10-90% (ps) | Fall 10-90% (ps) | Power (uW) | Run |
-|---|---|---|---|---|---|---|
-| tt | 188 | 163 | 169 | 160 | 310 | final_tt |
-| slow | 281 | 264 | 244 | 294 | 287 | final_slow |
-| fast | 133 | 107 | 122 | 97 | 347 | final_fast |
-| slow_cold | 235 | 220 | 185 | 214 | 255 | final_slow_cold |
-| ss_bcs | 225 | 204 | 197 | 204 | 298 | final_ss_bcs |
+| Corner | Delay rise (ps) | Delay fall (ps) | Rise 10-90% (ps) | Fall 10-90% (ps) | Power (uW) |
+|---|---|---|---|---|---|
+| tt | 188 | 163 | 169 | 160 | 310 |
+| slow | 281 | 264 | 244 | 294 | 287 |
+| fast | 133 | 107 | 122 | 97 | 347 |
+| slow_cold | 235 | 220 | 185 | 214 | 255 |
+| ss_bcs | 225 | 204 | 197 | 204 | 298 |
 
-The runs are in /work/runs/lvlfast. The price is power and input load:
+The price is power and input load:
 
 - At tt the cell takes 310 uW at 100 MHz, against 167 uW for the previous cell into the same load and 0.1 mW in the plan. The sampler's pin accounts for 42 uW of it, and the rest charges the gates and junctions of the wide devices.
 - in loads ref with 193 fF for each copy, against 64 fF before.
@@ -40,9 +40,9 @@ The runs are in /work/runs/lvlfast. The price is power and input load:
 
 ## Effect on the replica
 
-rclk now runs 15 ps ahead of sclk at tt (21 ps at slow, 12 ps at fast), against 59 ps before. The replica relied on that lead. With the previous cell its copied gate crossed vth 31 ps before the sampler's switch gate crossed 1.4 V, which covered the detector's own 30 ps. With the new cell the copy crosses only 2 ps early and the detector takes 35 ps (private waveform runs rg_tt and rg_old_tt at tt).
+rclk now runs 15 ps ahead of sclk at tt (21 ps at slow, 12 ps at fast), against 59 ps before. The replica relied on that lead. With the previous cell its copied gate crossed vth 31 ps before the sampler's switch gate crossed 1.4 V, which covered the detector's own 30 ps. With the new cell the copy crosses only 2 ps early and the detector takes 35 ps (private waveform runs at tt).
 
-The window bench at tt therefore moves the sampler's null from 0.030 to 0.188 ring periods after the window centre (runs /work/runs/lvlfast/window_old_tt and window_tt). Its four rows fail with the new cell:
+The window bench at tt therefore moves the sampler's null from 0.030 to 0.188 ring periods after the window centre. Its four rows fail with the new cell:
 
 | Figure | Previous cell | New cell | Row |
 |---|---|---|---|

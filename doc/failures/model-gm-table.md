@@ -24,7 +24,7 @@ The margin stayed between 56 and 62 degrees in every case, and was 58.8 degrees 
 
 ## Second round, after the bootstrapped sampler
 
-The bootstrapped sampler gives 0.252 V/rad at tt instead of 0.317, so the model bench at each corner (runs model_tt, model_slow and model_fast with the proposed table) put the loop's crossover at 3.07, 3.04 and 3.68 MHz at worst, only just above the 3 MHz row. The rule in `propose()` over those three runs gives (5, 5, 5, 2, 2, 2, 1, 1). We keep entry 6 at 0, because with 1 the fast corner's 104 MHz lock points reach 5.7 MHz, and `GM_TABLE` is now (5, 5, 5, 2, 2, 2, 0, 1). Its loop-gain products run 3.38 to 5.14 MHz over the twelve lock points (1.52:1), computed from those runs' parameter files.
+The bootstrapped sampler gives 0.252 V/rad at tt instead of 0.317, so the model bench at each corner (with the proposed table) put the loop's crossover at 3.07, 3.04 and 3.68 MHz at worst, only just above the 3 MHz row. The rule in `propose()` over those three runs gives (5, 5, 5, 2, 2, 2, 1, 1). We keep entry 6 at 0, because with 1 the fast corner's 104 MHz lock points reach 5.7 MHz, and `GM_TABLE` is now (5, 5, 5, 2, 2, 2, 0, 1). Its loop-gain products run 3.38 to 5.14 MHz over the twelve lock points (1.52:1), computed from those runs' parameter files.
 
 ## Third round, after the ring's new tail bias
 

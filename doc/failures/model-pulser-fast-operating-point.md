@@ -2,7 +2,7 @@
 
 ## What failed
 
-The model bench measures the pulse width and its delay from the reference with the pulser driving a transconductor, as in the pulser bench. At the fast corner the operating point failed (gmin and source stepping, then "timestep too small" in the pulser's d4 follower xqfp), after the kit's self-heating npn13G2 reported a NaN temperature. The pulser bench itself fails the same way at fast (`signoff sim` of bench pulser, run folder `/work/runs/model/blk_pulser_fast`).
+The model bench measures the pulse width and its delay from the reference with the pulser driving a transconductor, as in the pulser bench. At the fast corner the operating point failed (gmin and source stepping, then "timestep too small" in the pulser's d4 follower xqfp), after the kit's self-heating npn13G2 reported a NaN temperature. The pulser bench itself fails the same way at fast (`signoff sim` of bench pulser at fast).
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The ten-cycle run corrected its phase step about twice as fast as the model, which read the sampler's gain from a sine of 0.32 V behind 585 ohm, clocked by a 50 ps edge through 200 ohm, and the transconductor's gm from operating points. The loop-ten-cycle-run-start note traced part of it to the sampler's surroundings. We then looked at the deck's waveforms (development run /work/runs/tl3_tt, tt):
+The ten-cycle run corrected its phase step about twice as fast as the model, which read the sampler's gain from a sine of 0.32 V behind 585 ohm, clocked by a 50 ps edge through 200 ohm, and the transconductor's gm from operating points. The loop-ten-cycle-run-start note traced part of it to the sampler's surroundings. We then looked at the deck's waveforms (a development run of the ten-cycle run at tt):
 
 - Phase 0 at the sampler's input is not a sine. Its differential peak is 0.385 V, but its fundamental is 0.440 V with a third harmonic of 0.078 V, and its slope at the falling crossing equals that of a 0.86 V sine. The sampler's gain follows that slope.
 - lvlup drives the sampler's clock with a 400 ps rise, so the switch opens about 20 ps before the clock's 50% crossing. The sampler bench, with its 50 ps edge, puts it 11 ps after.
@@ -23,7 +23,7 @@ The model bench and the ten-cycle run now take the sampler from the loop's surro
 | slow | 0.201 | 0.273 | -16.6 |
 | fast | 0.319 | 0.615 | -20.8 |
 
-These come from development runs of the measurement alone (run folders /work/runs/me/sring/o_tt, o_slow and o_fast) on the cells of the CI run of 47e38bb. With the ring's new tail bias, the CI run of 35dc7ec gave 0.417, 0.287 and 0.566 V/rad, with the null 17.9, 16.7 and 21.1 ps before the clock's 50% crossing.
+These come from development runs of the measurement alone at tt, slow and fast on the cells of the CI run of 47e38bb. With the ring's new tail bias, the CI run of 35dc7ec gave 0.417, 0.287 and 0.566 V/rad, with the null 17.9, 16.7 and 21.1 ps before the clock's 50% crossing.
 
 In that CI run the ten-cycle run measured about the new null and the model used both changes:
 

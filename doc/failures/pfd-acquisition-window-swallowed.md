@@ -10,4 +10,4 @@ The PFD opens its window only once a copy of `win` through four inverters is als
 
 ## Fix
 
-The AND is gone. `win` now passes two inverters, the same as ref and div, so `wind` carries the window's own edges. With the loop's `win` waveform from the tt transistor run (reproduction deck /work/runs/pfdhelper/w.sp, the cells of /work/runs/me/transistor_loop_tt with the new pfd), `wind` rises to 1.24 V and stays above vdd/2 for 180 ps, against 175 ps at the input. The stretch that the pump's lost pulses need was moved from the window onto the pulses, as described in pfd-acquisition-edges-from-gate-delays.md. The pfd bench at tt (run /work/runs/pfdhelper/pfd_tt) places `wind` at -0.274 and +0.360 ring periods from refd with the acquisition window, and at -0.740 and +0.792 with the lock window.
+The AND is gone. `win` now passes two inverters, the same as ref and div, so `wind` carries the window's own edges. With the loop's `win` waveform from the tt transistor run (a reproduction deck with the cells of a development run of the ten-cycle transistor loop at tt and the new pfd), `wind` rises to 1.24 V and stays above vdd/2 for 180 ps, against 175 ps at the input. The stretch that the pump's lost pulses need was moved from the window onto the pulses, as described in pfd-acquisition-edges-from-gate-delays.md. The pfd bench at tt places `wind` at -0.274 and +0.360 ring periods from refd with the acquisition window, and at -0.740 and +0.792 with the lock window.

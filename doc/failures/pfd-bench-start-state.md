@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the new window gating, a tt run of the pfd at zero offset (run /work/runs/pfdhelper/q2.sp) pumped 10.2 fC in the first judged cycle and 3.6 fC in the next, with no pulse at either output. That is more than the 1 fC at which the bench places a charge edge.
+With the new window gating, a tt run of the pfd at zero offset pumped 10.2 fC in the first judged cycle and 3.6 fC in the next, with no pulse at either output. That is more than the 1 fC at which the bench places a charge edge.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-In a development run of the ten-cycle transistor loop at tt (run folder /work/runs/me/transistor_loop_tt, code 33), the ring ran 4.4% above its fit at the preset vtune when the reference was placed. A ring deck at code 33 and a fixed vtune of 1.19 V, with ideal 50 uA bias and the four phase buffers, was then run twice for 80 ns (run folder /work/runs/drift). From its operating point it held 3.1908 GHz. From a 2 ns supply ramp with `uic`, as in the whole deck, it started at 3.2393 GHz and settled at 3.2224 GHz, 1.0% higher, with the off bottom plates at about 2 V.
+In a development run of the ten-cycle transistor loop at tt (code 33), the ring ran 4.4% above its fit at the preset vtune when the reference was placed. A ring deck at code 33 and a fixed vtune of 1.19 V, with ideal 50 uA bias and the four phase buffers, was then run twice for 80 ns. From its operating point it held 3.1908 GHz. From a 2 ns supply ramp with `uic`, as in the whole deck, it started at 3.2393 GHz and settled at 3.2224 GHz, 1.0% higher, with the off bottom plates at about 2 V.
 
 ## Cause
 
@@ -10,7 +10,7 @@ An off plate has no DC path except the leakage of its own off switch. The supply
 
 ## What was tried
 
-A long, narrow hv pmos from each plate to vcc, gated by the plate's band bit, holds an off plate at vcc. It was not kept. Weak enough to add no loss at the off plate, it takes tens of nanoseconds to lift a large plate, and the ring bench hops codes every 0.2 to 0.8 ns. Its tt run (run folder /work/runs/ring_new_tt) did not finish within its 10 minutes on the loaded machine.
+A long, narrow hv pmos from each plate to vcc, gated by the plate's band bit, holds an off plate at vcc. It was not kept. Weak enough to add no loss at the off plate, it takes tens of nanoseconds to lift a large plate, and the ring bench hops codes every 0.2 to 0.8 ns. Its tt run of the ring bench did not finish within its 10 minutes on the loaded machine.
 
 ## Status
 

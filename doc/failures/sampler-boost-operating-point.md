@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the first bootstrapped switch, the operating point failed at the fast corner (gmin and source stepping, then the transient operating point with "timestep too small"). The track-mode probe runs p_a_fast and p_b1_fast in the sampler's run folder stopped before the first time step. At tt the bench's first sample came out nearly equal to the second (quick run b_k_tt), because the boost capacitor starts the transient partly charged.
+With the first bootstrapped switch, the operating point failed at the fast corner (gmin and source stepping, then the transient operating point with "timestep too small"). Two track-mode probe runs at fast stopped before the first time step. At tt the bench's first sample came out nearly equal to the second (a quick run on a short copy of the bench), because the boost capacitor starts the transient partly charged.
 
 ## Cause
 
@@ -10,5 +10,5 @@ The bench and the loop decks start with clk low, so the operating point is taken
 
 ## Fix
 
-- A long pmos (0.15/20 um) from vcc to each top plate, gate grounded, gives the node a DC level. It leaks about 0.1 uA while the top plate sits above vcc, a few millivolts over a 5 ns track. The operating point now converges at every corner without nodesets (run p_e1_fast).
+- A long pmos (0.15/20 um) from vcc to each top plate, gate grounded, gives the node a DC level. It leaks about 0.1 uA while the top plate sits above vcc, a few millivolts over a 5 ns track. The operating point now converges at every corner without nodesets.
 - The bench puts one 4 ns hold before the first sample, so that every sample follows a charged boost capacitor.

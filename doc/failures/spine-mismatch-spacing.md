@@ -2,7 +2,7 @@
 
 ## What failed
 
-We ran phase buffers, gate, spine and lane loads together at tt with the kit's mismatch models (hbt_typ_mismatch, res_typ_mismatch) for seeds 1 to 5 (decks /tmp/addax/buf/mc/c_final_N.sp). With the final cells the worst spacing error at any tap was 3.93, 2.21, 3.66, 3.20 and 3.59 ps, against 4 ps. The gate outputs alone gave 0.8 to 1.8 ps. With 20 samples, one is likely to pass 4 ps.
+We ran phase buffers, gate, spine and lane loads together at tt with the kit's mismatch models (hbt_typ_mismatch, res_typ_mismatch) for seeds 1 to 5. With the final cells the worst spacing error at any tap was 3.93, 2.21, 3.66, 3.20 and 3.59 ps, against 4 ps. The gate outputs alone gave 0.8 to 1.8 ps. With 20 samples, one is likely to pass 4 ps.
 
 ## Cause
 

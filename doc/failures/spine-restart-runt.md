@@ -2,7 +2,7 @@
 
 ## What failed
 
-We ran phase buffers, gate, spine and lane loads together at the slow corner (ss, 2.375 V, 125 C, no mismatch, deck /tmp/addax/buf/mc/chain_en_slow.sp) with one enable fall and rise. The first pulse after the restart was 43.5% of the period at the taps and 46.4% at the gate outputs, against the 45% row. Every other pulse was above 48%.
+We ran phase buffers, gate, spine and lane loads together at the slow corner (ss, 2.375 V, 125 C, no mismatch) with one enable fall and rise. The first pulse after the restart was 43.5% of the period at the taps and 46.4% at the gate outputs, against the 45% row. Every other pulse was above 48%.
 
 ## Cause
 

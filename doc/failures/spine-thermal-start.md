@@ -10,4 +10,4 @@ The phase sources started at their own phase angle, so at the operating point ph
 
 ## Fix
 
-Every bench source now starts balanced and begins its sine after a delay of k x T/8. Run /tmp/addax/buf/final2_spine_load_tt then gives spacing_err_ps = 0.016. Any bench that measures spacing must start its phases balanced, or wait for the thermal nodes to settle.
+Every bench source now starts balanced and begins its sine after a delay of k x T/8. The spine_load run at tt then gives spacing_err_ps = 0.016. Any bench that measures spacing must start its phases balanced, or wait for the thermal nodes to settle.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first window bench started the divider at a known count with `.ic` on its latches, as the div32 bench does. With the bootstrapped sampler in the same deck the operating point failed at tt (dynamic and true gmin stepping, source stepping, then "timestep too small" in the sampler's input follower, run /work/runs/window/window_tt_1). `.nodeset` on the same nodes failed the same way after four minutes. Without either, the operating point converges in about 10 s.
+The first window bench started the divider at a known count with `.ic` on its latches, as the div32 bench does. With the bootstrapped sampler in the same deck the operating point failed at tt (dynamic and true gmin stepping, source stepping, then "timestep too small" in the sampler's input follower). `.nodeset` on the same nodes failed the same way after four minutes. Without either, the operating point converges in about 10 s.
 
 ## Cause
 
