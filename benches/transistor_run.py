@@ -8,12 +8,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loop_measures, waves  # noqa: E402
-from benches.common import (HELD, PERIOD, RATIO, REF_HZ, TARGET_HZ, BenchError, Session,  # noqa: E402
+from benches.common import (HELD, MID_TUNE, PERIOD, RATIO, REF_HZ, TARGET_HZ, BenchError, Session,  # noqa: E402
                             fit_band, pick_band)
 from benches.loop_bench import (correction, core_netlist, cycle_charges, probes, ring_edges,  # noqa: E402
                                 sampling_errors, save_names, window_edges, window_pulses)
 from model import gain_table, step  # noqa: E402
 
+SHUNTS = (None, "1e12")     # the operating point's tries: none, then a shunt on every node
+PRESET_PASSES = 2
+PRESET_TOLERANCE = 2e-4   # ring frequency from 32 times the reference that needs no second pass
 KICK = 1e-9               # the ring sits balanced at the operating point until this kick
 SETTLED = 4e-9            # ring period and divider steady from here
 PROBE_EDGE = 7e-9         # single reference edge that times the sampler's clock and the PFD's reference path
@@ -27,7 +30,7 @@ SPUR_CYCLES = 5
 
 # DECK
 
-def transistor_deck(setup, band, gm_code, vtune):
+def transistor_deck(setup, band, gm_code, vtune, shunt=None):
     """Every block, gate, spine and loaded taps from the whole deck's DC operating point.
 
     The filter starts at the preset vtune, C2 included. The reference is parked a second away, and the PFD
@@ -54,9 +57,11 @@ def transistor_deck(setup, band, gm_code, vtune):
               f"{KICK + 50e-12:.4e} 0)"]
     # Only C1's node is held. An initial condition on vtune itself, on the ring's tail or on the divider's
     # latches stops the operating point, and vtune follows C1 through R1 at DC anyway.
-    # At slow the operating point fails on floating nodes (vbg, the pulser's reset) without a shunt. 1 Tohm
-    # leaks about 1 pA a node, 0.01 fC a reference cycle on vtune.
-    lines += [f".ic v(xdut.xcore.xlf.z)={vtune:.5f}", ".options method=trap reltol=1e-3 klu rshunt=1e12", ".end"]
+    # At slow the operating point fails on floating nodes (vbg, the pulser's reset) without a shunt, and at tt
+    # and fast it fails with one, so the run tries both. 1 Tohm leaks about 1 pA a node, 0.01 fC a reference
+    # cycle on vtune.
+    options = "method=trap reltol=1e-3 klu" + (f" rshunt={shunt}" if shunt else "")
+    lines += [f".ic v(xdut.xcore.xlf.z)={vtune:.5f}", f".options {options}", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -100,14 +105,27 @@ def run(setup, model=True, sampler_delay=None):
     core_netlist(setup)
     saves = " ".join(save_names(setup))
     longest = PLACE + ENABLE_LEAD + RATIO * PERIOD * 1.1 + (TEN + 1) / REF_HZ
-    session = Session(transistor_deck(setup, band, gm_code, vtune), setup.folder, "transistor")
+    # The fit's own error in the deck is the row's figure. The ring then starts again at a preset moved by
+    # that error, because 0.1% of frequency walks 10 ps a reference cycle against a 25 ps step.
+    preset = vtune
+    for attempt in range(PRESET_PASSES):
+        session, usage = pre_run_session(setup, band, gm_code, preset, saves, longest)
+        try:
+            session.command(f"write pre.raw {saves}")
+            placed = place_reference(waves.read_raw(setup.folder / "pre.raw"), setup, sampler_delay)
+        except BenchError:
+            session.close()
+            raise
+        if attempt == 0:
+            fit_check = {key: placed[key] for key in ("free_vs_fit_pct", "free_vs_fit_abs_pct")}
+        offset_hz = placed["free_ghz"] * 1e9 - TARGET_HZ
+        print(f"pre-run {attempt + 1}: ring {placed['free_ghz']:.5f} GHz at vtune {preset:.4f} V", file=sys.stderr)
+        if attempt == PRESET_PASSES - 1 or abs(offset_hz) <= PRESET_TOLERANCE * TARGET_HZ:
+            break
+        session.close()
+        preset -= offset_hz / (fit["kvco"] + 2 * fit["kcurve"] * (preset - MID_TUNE))
+    pre_run = time.time()
     try:
-        session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
-                        f"tran 6p {longest:.6e} 0 6p")
-        usage = operating_point_usage(session.command("rusage all"))
-        pre_run = time.time()
-        session.command(f"write pre.raw {saves}")
-        placed = place_reference(waves.read_raw(setup.folder / "pre.raw"), setup, sampler_delay)
         on = placed["first_edge"] - ENABLE_LEAD
         stop = placed["first_edge"] + (TEN + TAIL) / REF_HZ
         session.command("\n".join([
@@ -138,8 +156,25 @@ def run(setup, model=True, sampler_delay=None):
           f"{usage['op_s']:.0f} s ({usage['op_iterations']:.0f} iterations), pre-run to {PLACE * 1e9:.0f} ns "
           f"{pre_run - measured:.0f} s, run proper {proper:.0f} s for {(stop - PLACE) * 1e9:.1f} ns "
           f"({proper / ((stop - PLACE) * 1e9):.1f} s a ns), in all {time.time() - started:.0f} s", file=sys.stderr)
-    placed = {key: value for key, value in placed.items() if key != "first_edge"}
-    return {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | usage | placed | figures
+    placed = {key: value for key, value in placed.items() if key not in ("first_edge", "free_vs_fit_abs_pct")}
+    placed["free_vs_preset_pct"] = placed.pop("free_vs_fit_pct")
+    return ({"band_code": band, "gm_code": gm_code, "vtune_fit_v": vtune, "vtune_preset_v": preset} | usage | fit_check |
+            placed | figures)
+
+
+def pre_run_session(setup, band, gm_code, vtune, saves, longest):
+    """The whole deck from its operating point to PLACE, trying each shunt until the operating point holds."""
+    for shunt in SHUNTS:
+        session = Session(transistor_deck(setup, band, gm_code, vtune, shunt), setup.folder, "transistor")
+        try:
+            session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
+                            f"tran 6p {longest:.6e} 0 6p")
+            return session, operating_point_usage(session.command("rusage all"))
+        except BenchError as error:
+            session.close()
+            if shunt == SHUNTS[-1]:
+                raise
+            print(f"operating point with rshunt {shunt}: {error}; trying the next", file=sys.stderr)
 
 
 def drift_per_cycle(free_hz):

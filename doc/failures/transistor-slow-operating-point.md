@@ -15,3 +15,7 @@ Not found. The singular nodes are high-impedance nodes (the bandgap's output bef
 The whole deck runs with `rshunt=1e12`, 1 Tohm from every node to ground. With it the operating point converges at slow (3,170 iterations including the first time step, 21 s, vbg at 1.2086 V, vtune 1.2718 V for 1.2719 V). With 1 Gohm it also converged, but moved vbg by 4 mV and would leak 13 fC a reference cycle from vtune, so the larger value is kept. At 1 Tohm the leak is about 1 pA a node.
 
 The transistor_loop bench's runs at tt and fast were made before the shunt was added, and the whole bench has not been run at slow with it.
+
+## The shunt at tt and fast
+
+In the clean-clone CI of ecb2001 the deck with the shunt found no operating point at tt and fast ("Transient op failed, timestep too small"), so the bench gave no figures at either corner, while slow ran to the end. The run now tries the operating point without the shunt first and adds it only when that fails, which costs about a minute at slow.
