@@ -229,7 +229,7 @@ The loop at every corner, the model and the logic were read again with a clean-c
      - The model's parameters were measured outside the loop: the clamp from ideal levels, Kvco from a ring fed by an ideal 50 µA, the sampler's gain read before its output settled. Those explained most of the 33 to 43% disagreement with the ten-cycle run.
      - major
      - The phase detector's charge per reference cycle against the sampling lag comes from a deck built like the loop (bias cell, ring with its buffers and loads, div32, the sampler through lvlup, the pulser on the divider's d4), with the charge per volt from a 10 ns transconductor deck at the gm code in use. Kvco comes from frequencies at each lock vtune ±50 mV on the ring fed by the bias cell.
-     - ``transistor_loop`` row ``model_agreement`` at every corner. The sampled charge curve still comes from two decks, because no deck that holds the transconductor beside the running ring starts (note model-loop-deck-operating-point).
+     - ``transistor_loop`` row ``model_agreement`` at every corner, met at 10.5 to 13.6% in runs of that bench at bf0ede8 once the ring starts at 32 times the reference. The sampled charge curve still comes from two decks, because no deck that holds the transconductor beside the running ring starts (note model-loop-deck-operating-point).
    * - K3
      - No gm table indexed by band can hold the loop in 3 to 6 MHz, because the sampler's gain spreads about 2:1 with temperature and supply.
      - blocker
@@ -263,7 +263,7 @@ The loop at every corner, the model and the logic were read again with a clean-c
    * - T4
      - The ten-cycle run spent 120 of its 229 ns waiting for the bias after a supply ramp.
      - major
-     - The run starts from the whole deck's DC operating point (gmin stepping), kicks the ring at 1 ns and places the reference about 20 ns in. At slow the operating point needs a 1 TΩ shunt (note transistor-slow-operating-point).
+     - The run starts from the whole deck's DC operating point (gmin stepping), kicks the ring at 1 ns and places the reference about 20 ns in. At slow the operating point needs a 1 TΩ shunt, which breaks it at tt and fast, so the shunt is tried second (note transistor-slow-operating-point). When the first pre-run finds the ring more than 0.02% off, the deck starts again with the preset moved by that error (note transistor-drift-against-the-step).
      - ``transistor_loop`` wall time and its pre-run, which prints ``free_vs_fit_pct``, held within 0.3% by ``transistor_ring_fit``.
    * - H1
      - The loop that closes the logic had more margin than the rows: the event loop started the charge at the reference edge on a straight tuning line, while the sampled form used the pulse delay and the fitted curve.

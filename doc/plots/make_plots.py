@@ -37,7 +37,7 @@ def lock_transient(source):
     times = [row["time_s"] * 1e9 for row in table]
     top.plot(times, [row["offset_s"] * 1e12 for row in table], marker=".", markersize=3)
     top.set_ylabel("ref minus ring edge (ps)")
-    top.set_title("Settling run at tt: ring and divider fitted, other blocks on transistors")
+    top.set_title("Settling run at tt, phase-domain ring and divider")
     bottom.plot(times, [row["vtune_v"] for row in table], marker=".", markersize=3, color="tab:green")
     bottom.set_ylabel("vtune at ref edge (V)")
     bottom.set_xlabel("time (ns)")

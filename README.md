@@ -19,66 +19,95 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`.
 |---|---|---|
 | Analog blocks (`cells/`) | schematic with estimated wire loads | every block on transistors; nothing drawn yet |
 | Logic (`rtl/`) | RTL, Icarus | self-checking bench around the model's event-driven loop, reset test; the OpenROAD flow is not written yet |
-| Loop model (`model/`) | Python | time-invariant and sampled loops, folded plateau, jitter by source, phase step, gm table |
-| Closed loop | schematic | settling run (fitted ring and divider) and ten-cycle run on transistors alone, both in CI at every corner |
+| Loop model (`model/`) | Python | time-invariant and sampled loops, folded plateau, jitter by source, phase step, gm table; parameters measured in decks built like the loop |
+| Closed loop | schematic | settling run and capture run (phase-domain ring and divider, every other loop block on transistors) and ten-cycle run on transistors alone, all in CI at every corner |
 
 ## Results
 
-Every figure is from the clean-clone CI run of commit 35dc7ec (`.ci/run`, `signoff run` on `signoff/addax.toml`), at the three corners of the locked limits. The commits after it change only the pending list, the documents, the planted transconductor fault's target, and the way the model bench writes its ring, which we checked gives the same decks byte for byte. Its `signoff run` took 126 minutes on this machine, 101 of them in the spec check, where the settling runs take the longest, and 25 in the planted faults. Its verdict was SIGNOFF FAIL for one reason only, the loop-gain spread at slow and fast, which was not yet on the pending list and now is. The planted transconductor fault ran the model bench at every corner there, and it now aims at the sampler bench's window_lead row instead, because the model's bandwidth row fails without it. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures on the block schematics at the same corner. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The table is printed by `doc/results_table.py` from the run's `build/signoff/addax/spec`.
+The figures come from the clean-clone CI run of commit ecb2001 (`.ci/run`, `signoff run` on `signoff/addax.toml`) at the three corners of the locked limits, except the `transistor_loop` rows. In that run the ten-cycle run failed at tt and fast, because its deck then carried a 1 TΩ shunt on every node that only the slow corner's operating point needs, and at slow it started with the ring 0.125% fast, which walked 12.5 ps a reference cycle and left `transistor_correction` at -0.09 (doc/failures/transistor-drift-against-the-step.md). The bench now tries the operating point without the shunt first, and starts the ring a second time with its preset moved by the error that the first pre-run measured. Its rows below come from runs of that bench alone at each corner (`signoff sim signoff/addax.toml transistor_loop`) at commit bf0ede8, which also sets the row `transistor_ring_fit` from the first pre-run. The commits after ecb2001 change only that bench, the documents, the plots and the results table's generator.
+
+The CI run's `signoff run` took 36 minutes in its spec check and 2 minutes in the planted faults, and the whole `.ci/run` about 41 minutes on 8 cores. Its verdict was SIGNOFF FAIL, for the ten-cycle run's errors alone; every other failing row was on the pending list. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures at the same corner in decks built like the loop. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The table is printed by `doc/results_table.py` from the runs' `spec` folders.
 
 | Row | Limit | tt | slow | fast | Run, view |
 |---|---|---|---|---|---|
-| band_low (GHz) | at most 3.0 | 2.312 | 2.006 | 2.757 | ring bench, schematic |
-| band_high (GHz) | at least 3.4 | 4.957 | 4.082 | 6.000 | ring bench, schematic |
-| band_overlap (%) | at least 2 | 5.49 | 4.34 | 5.82 | ring bench, schematic |
+| band_low (GHz) | at most 3.0 | 2.313 | 2.007 | 2.756 | ring bench, schematic |
+| band_high (GHz) | at least 3.4 | 4.952 | 4.081 | 5.999 | ring bench, schematic |
+| band_overlap (%) | at least 2 | 5.50 | 4.36 | 5.82 | ring bench, schematic |
 | ring drift, -40 to 125 C (%) |  | -0.05 | -0.09 | -0.23 | ring bench, schematic, band nearest 3.2 GHz |
-| ring_drift margin (%, project row) | at least 0 | 1.76 | 0.90 | 1.05 | ring bench, reach left after the search less the drift |
-| sampler gain on the ring (V/rad) |  | 0.417 | 0.287 | 0.566 | model bench, sampler on the running ring, clock through lvlup |
-| sampler null after its clock's 50% crossing (ps) |  | -17.9 | -16.7 | -21.1 | model bench, sampler on the running ring |
-| loop_bandwidth (MHz) | 3 to 6 | 8.74 | 7.46 | 11.70 | model bench, model (sampled form, worst lock point) |
-| phase_margin (deg) | at least 55 | 54.2 | 53.7 | 51.3 | model bench, model |
-| loop_gain_spread (project row) | at most 1.6 | 1.35 | 2.43 | 2.53 | model bench, model |
-| cold_start (µs) | at most 20 | 12.6 | 11.7 | 12.1 | model bench, logic RTL around the model's event loop |
+| ring_drift margin (%, project row) | at least 0 | 1.72 | 0.86 | 1.13 | ring bench, reach left after the search less the drift |
+| sampler gain in the loop (V/rad) |  | 0.515 | 0.329 | 0.569 | model bench, sampling path deck built like the loop |
+| sampler null after its clock's 50% crossing (ps) |  | -17.5 | -16.6 | -21.0 | model bench, sampling path deck |
+| phase detector (fC/rad) |  | 139.5 | 103.0 | 102.5 | model bench, charge per cycle at the gm code in use |
+| Kvco at the lock points (MHz/V) |  | 178 | 173 | 155 | model bench, least, ring with the bias cell at vtune ±50 mV |
+|  |  | 228 | 233 | 239 | model bench, greatest |
+| loop_bandwidth (MHz) | 3 to 6 | 11.11 | 9.37 | 12.95 | model bench, model (sampled form, worst lock point) |
+| phase_margin (deg) | at least 55 | 50.4 | 50.2 | 50.8 | model bench, model |
+| loop_gain_spread (project row) | at most 1.6 | 1.28 | 1.35 | 1.87 | model bench, model |
+| cold_start (µs) | at most 20 | 11.7 | 11.7 | 11.2 | model bench, logic RTL around the model's event loop |
 | gate_shut (ns) | at most 50 | 23.4 | 23.4 | 23.4 | model bench, logic RTL around the model's event loop |
-| relock (µs) | at most 5 | 4.58 | 3.99 | 3.99 | model bench, logic RTL around the model's event loop |
-| jitter (ps, estimate) | at most 6 (4.5 stretch) | 1.83 | 2.07 | 1.96 | model bench, model from device noise |
-| lock_start (ps) | at least 20 | 131.3 | 137.0 | 119.5 | loop bench, settling run (fitted ring and divider) |
-| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 32.0001 | 32.0000 | 32.0001 | loop bench, settling run |
-| lock_wander_tt, lock_wander (ps) | at most 1 | 0.61 | 0.45 | 0.62 | loop bench, settling run |
-| settled_acq_edge_low (ring periods) | -0.45 to -0.2 | -0.263 | -0.250 | -0.289 | loop bench, settling run |
-| settled_acq_edge_high (ring periods) | 0.2 to 0.45 | 0.377 | 0.390 | 0.325 | loop bench, settling run |
-| settled_lock_edge_low (ring periods) | at most -0.6 | -0.749 | -0.696 | -0.765 | loop bench, settling run |
-| settled_lock_edge_high (ring periods) | at least 0.6 | 0.787 | 0.865 | 0.720 | loop bench, settling run |
-| settled_fll_charge (fC, project row) | at most 1 | 0.05 | 0.31 | 0.14 | loop bench, settling run |
-| transistor_start (ps) | at least 20 | 59.6 | 60.5 | 59.7 | transistor_loop bench, ten-cycle run, schematic |
-| transistor_count | 31.95 to 32.05 | 31.9794 | 31.9773 | 31.9787 | transistor_loop bench |
-| transistor_correction | 0.3 to 1.5 | 1.06 | 1.16 | 1.08 | transistor_loop bench |
-| model_agreement (%) | at most 20 | 33.3 | 42.6 | 32.8 | transistor_loop bench against the model |
-| spur (dBc) | at most -35 (-40 stretch) | -58.0 | -58.8 | -56.7 | transistor_loop bench |
+| relock (µs) | at most 5 | 4.07 | 4.23 | 4.32 | model bench, logic RTL around the model's event loop |
+| jitter (ps, estimate) | at most 6 (4.5 stretch) | 1.69 | 1.88 | 1.70 | model bench, model from device noise |
+| lock_start (ps) | at least 20 | 27.2 | 30.1 | 23.0 | loop bench, settling run (phase-domain ring and divider, rest schematic) |
+| lock_ratio_tt, lock_ratio | 31.99 to 32.01 | 32.0002 | 32.0001 | 32.0001 | loop bench, settling run |
+| lock_wander_tt, lock_wander (ps) | at most 1 | 0.85 | 0.64 | 0.67 | loop bench, settling run |
+| settled_acq_edge_low (ring periods) | -0.45 to -0.2 | -0.277 | -0.255 | -0.297 | loop bench, settling run |
+| settled_acq_edge_high (ring periods) | 0.2 to 0.45 | 0.358 | 0.375 | 0.316 | loop bench, settling run |
+| settled_lock_edge_low (ring periods) | at most -0.6 | -0.745 | -0.695 | -0.780 | loop bench, settling run |
+| settled_lock_edge_high (ring periods) | at least 0.6 | 0.772 | 0.857 | 0.715 | loop bench, settling run |
+| settled_fll_charge (fC, project row) | at most 1 | 0.02 | 0.24 | 0.30 | loop bench, settling run |
+| capture_start (ps, project row) | at least 37 | 85.3 | 87.3 | 76.1 | capture bench, settling deck |
+| capture_correction (project row) | 0.5 to 1.5 | 1.05 | 1.11 | 1.00 | capture bench |
+| capture_clamp (ps, project row) | at most 31 | 4.9 | 14.1 | 1.0 | capture bench, last 5 of 15 cycles |
+| capture_far (project row) | at most 0 | 0 | 0 | 0 | capture bench |
+| capture_fll_charge (fC, project row) | at most 1 | 0.04 | 0.39 | 0.29 | capture bench |
+| transistor_ring_fit (%, project row) | at most 0.3 | 0.099 | 0.125 | 0.080 | transistor_loop bench pre-run against the band fit |
+| transistor_start (ps) | at least 20 | 26.0 | 26.4 | 26.0 | transistor_loop bench, ten-cycle run, schematic |
+| transistor_count | 31.95 to 32.05 | 31.9917 | 31.9916 | 31.9915 | transistor_loop bench |
+| transistor_correction | 0.3 to 1.5 | 1.00 | 1.01 | 1.03 | transistor_loop bench |
+| model_agreement (%) | at most 20 | 10.5 | 13.6 | 11.8 | transistor_loop bench against the model |
+| spur (dBc) | at most -35 (-40 stretch) | -63.2 | -63.5 | -61.7 | transistor_loop bench |
 | power (mW) | at most 90 | 83.6 |  |  | transistor_loop bench, every supply |
 | bias_start (ns, project row) | at most 20 | 4.4 | 5.9 | 3.6 | bias bench, schematic |
 | bias_settle (ns, project row) | at most 100 | 83.4 | 86.2 | 71.0 | bias bench, schematic |
-| pfd_deadzone_acq_low (ring periods) | -0.45 to -0.2 | -0.280 | -0.328 | -0.295 | pfd bench, schematic |
-| pfd_gate_acq_low (ring periods) | -0.45 to -0.2 | -0.274 | -0.269 | -0.279 | pfd bench, schematic |
-| pfd_gate_acq_high (ring periods) | 0.2 to 0.45 | 0.360 | 0.370 | 0.336 | pfd bench, schematic |
-| sampler_gain (V/rad, project row) | 0.215 to 0.29 | 0.261 | 0.201 | 0.319 | sampler bench, schematic |
-| sampler_toff_spread (ps) | at most 5 | 3.2 | 4.1 | 4.0 | sampler bench, schematic |
+| pfd_deadzone_acq_low (ring periods) | -0.45 to -0.2 | -0.281 | -0.330 | -0.295 | pfd bench, schematic |
+| pfd_gate_acq_low (ring periods) | -0.45 to -0.2 | -0.274 | -0.269 | -0.278 | pfd bench, schematic |
+| pfd_gate_acq_high (ring periods) | 0.2 to 0.45 | 0.360 | 0.370 | 0.337 | pfd bench, schematic |
+| sampler_gain (V/rad, project row) | 0.215 to 0.29 | 0.262 | 0.200 | 0.319 | sampler bench, schematic |
+| sampler_toff_spread (ps) | at most 5 | 3.3 | 4.1 | 4.0 | sampler bench, schematic |
 | sampler_window_lag (deg) | 30 to 60 | 45.0 | 45.0 | 57.5 | sampler bench, schematic |
 | sampler_window_lead (deg) | 30 to 60 | 45.0 | 57.5 | 45.0 | sampler bench, schematic |
 | window_null_offset (ring periods) | at most 0.1 | 0.030 | 0.017 | 0.062 | window bench, schematic |
-| window_acq_edge_min (ring periods) | at least 0.2 | 0.271 | 0.217 | 0.231 | window bench, schematic |
+| window_acq_edge_min (ring periods) | at least 0.2 | 0.272 | 0.222 | 0.230 | window bench, schematic |
 
-The settling run and the ten-cycle run place their start on the acquisition window as the PFD's gates see it, except the ten-cycle run at slow, where none reaches them and the window at the cml2cmos output is used. The full table of every row is in the run's `build/signoff/addax/spec/table.md`. Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main open points are:
+Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main points of this round are:
 
-- The model bench now takes the sampler on the running ring, clocked through lvlup, and the transconductor's gm from the charge of each pulse, as the loop sees them. The sampler works there at 1.4 to 1.8 times the gain of its own bench, because phase 0 reaches it with a steeper crossing than a sine and lvlup's slow edge opens the switch about 18 ps before the clock's 50% crossing. With the gm table that was set from the bench's gain, the loop runs above its 3 to 6 MHz row and below its 55° margin at the fastest lock points, and the table and the transconductor's range must be set again (doc/failures/model-sampler-surroundings.md). The ten-cycle run's phase steps still differ from the model's (model_agreement).
-- At slow no acquisition window reaches the PFD's gates in the whole transistor deck, because the cml2cmos turns the divider's 152 ps window into a 0.85 V runt. The settling run, whose divider is fitted, does see it at every corner.
-- The ring's tail current now rises with temperature, from a follower on the tail bases and an rsil share in the reference's degeneration, so at a fixed code the ring drifts by less than 0.25% from -40 to 125 °C, against 6 to 13% before. The bands that the search picks moved at slow and fast, so the gm table's entries now spread the loop gain by 2.4 to 2.5:1 there (doc/failures/ring-drift-temperature.md, doc/failures/model-gm-table.md).
-- The sampler's gain spreads from 0.201 to 0.319 V/rad over the corners. Its ssok window now meets its rows at every corner, since the threshold follows a Vbe.
-- The PFD stretches its up pulses with gates like those in which the pump loses them, so that the charge edges land on the window's edges (doc/failures/pfd-acquisition-edges-from-gate-delays.md).
-- The settling run now runs up to 0.9 µs, because the loop's slow tail at the filter's zero kept the slow corner from settling by 0.6 µs (doc/failures/loop-slow-settling-tail.md).
-- The off band plates float after power-up and put the ring about 1% above its operating-point frequency. The bias draws 2.115 mW at tt against its 2 mW budget, of which its 15 references take 1.877 mW (doc/failures/bias-power-budget.md).
+- The settling run's ring and divider are one phase-domain stand-in. A capacitor holds the ring's phase, charged at 2π·f(vtune) from the band fit, and the eight phases, d4, d16, d32 and both FLL windows are functions of that phase, with no XSPICE device. Its pre-run places the stand-in within 0.2 ppm of the band fit and its edges within 0.5 ps of the divider fit deck. The run starts 23 to 30 ps from the settled null and takes 23 to 34 minutes a corner in CI. A step longer than 6 ps moved the settled offset by more than 0.1 ps, so the step stays at 6 ps (doc/settling-step.md).
+- The capture run starts the same deck at the farther acquisition-window edge, where the FLL leaves the phase at the handover, and runs 15 reference cycles. At every corner the phase moves to the centred null with `far` clear and under 0.4 fC of FLL charge a cycle. The whole run from that edge is `make handover` (doc/handover.md).
+- The ten-cycle run starts from the whole deck's DC operating point with a kick and C1 at the preset, places the reference 24 to 27 ns in at 100 MHz, and its band fit is taken on the ring as the deck has it (bias cell, gate and divider loads), within 0.13% of the deck's own ring at every corner. At slow the whole deck still shows no acquisition window at the PFD's gates, because the cml2cmos turns the divider's narrow window into a runt there, so that run places its reference on the cml2cmos output's window. The settling and capture runs, whose divider is fitted, see it at every corner.
+- The model's phase detector, gm and clamp come from a sampling deck built like the loop and a 10 ns transconductor charge deck. The sampler works at 0.33 to 0.57 V/rad there. With the gm table that predates this, the loop runs at 9.4 to 13.0 MHz against the 3 to 6 MHz row, which the loop-gain calibration of the next step must bring back.
+- With the ring started at 32 times the reference, the ten-cycle run removes its 26 ps step in ten cycles at every corner, and the model's phase step, with the small drift that remains, agrees with it within 10.5 to 13.6% (`model_agreement`, met for the first time).
+- The ring, div32, pfd, window and sampler benches were shortened without moving their figures (doc/ring-bench-time.md, doc/block-bench-time.md). The model bench at slow and the window bench at fast remain over their budgets.
 
-The plots in `doc/plots` are drawn by `make plots` from the tt runs of the last `make test`, here the CI run named above.
+Each run's wall time in the CI of ecb2001, set-up included, with eight runs at a time on 8 cores:
+
+| Bench | Budget (min) | tt (s) | slow (s) | fast (s) |
+|---|---|---|---|---|
+| loop (settling run) | 35 | 1379 | 1862 | 2034 |
+| capture | 15 | 711 | 673 | 899 |
+| transistor_loop (ten-cycle run) | 35 | 1357 | 1450 | 1842 |
+| model | 10 | 467 | 689 | 592 |
+| ring | 6 | 190 | 220 | 209 |
+| window | 3 | 149 | 147 | 195 |
+| pfd | 3 | 104 | 94 | 95 |
+| sampler | 3 | 78 | 87 | 86 |
+| fcp | 3 | 60 | 70 | 69 |
+| bias | 3 | 53 | 57 | 57 |
+| logic, reset (no corners) | 10 | 36, 0 | | |
+| planted faults (sampler bench at each corner, logic bench) | 3 | 89 | 85 | 105 |
+
+The ten-cycle run's times are from its own runs at bf0ede8, one at each corner beside each other, not from CI.
+
+The plots in `doc/plots` are drawn by `make plots` from the tt runs of the last `make test`, here the CI run of ecb2001.
 
 | Plot | What it shows |
 |---|---|
@@ -92,10 +121,10 @@ Two commands on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job: the closed loop at the typical corner, as the settling run (fitted ring and divider, every other loop block on transistors), with its figures (`build/runs/lock_tt`) |
-| `make test` | What CI runs: the pytest tests, `signoff run` on `signoff/addax.toml` at every corner, each bench's wall time, and the pending list |
+| `make lock` | The main job: the closed loop at the typical corner, as the settling run (phase-domain ring and divider, every other loop block on transistors), with its figures (`build/runs/lock_tt`) |
+| `make test` | What CI runs: the pytest tests, `signoff run` on `signoff/addax.toml` at every corner, each run's wall time against its budget, and the pending list |
 
-`make ring` runs the band sweep at tt, `make loop-behavioural` the development loop with behavioural blocks, `make crossings` each block's shortest bench at the specification's crossings (outside CI, recorded in `doc/crossings.md`), and `make plots` redraws the figures in `doc/plots`.
+`make ring` runs the band sweep at tt, `make handover` the settling run at tt from the farther acquisition-window edge to the end (about 40 minutes), `make loop-behavioural` the development loop with behavioural blocks, `make crossings` each block's shortest bench at the specification's crossings (outside CI, recorded in `doc/crossings.md`), and `make plots` redraws the figures in `doc/plots`.
 
 ## Tools
 
