@@ -24,9 +24,7 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`.
 
 ## Results
 
-The figures come from the clean-clone CI run of commit ecb2001 (`.ci/run`, `signoff run` on `signoff/addax.toml`) at the three corners of the locked limits, except the `transistor_loop` rows. In that run the ten-cycle run failed at tt and fast, because its deck then carried a 1 TΩ shunt on every node that only the slow corner's operating point needs, and at slow it started with the ring 0.125% fast, which walked 12.5 ps a reference cycle and left `transistor_correction` at -0.09 (doc/failures/transistor-drift-against-the-step.md). The bench now tries the operating point without the shunt first, and starts the ring a second time with its preset moved by the error that the first pre-run measured. Its rows below come from runs of that bench alone at each corner (`signoff sim signoff/addax.toml transistor_loop`) at commit bf0ede8, which also sets the row `transistor_ring_fit` from the first pre-run. The commits after ecb2001 change only that bench, the documents, the plots and the results table's generator.
-
-The CI run's `signoff run` took 36 minutes in its spec check and 2 minutes in the planted faults, and the whole `.ci/run` about 41 minutes on 8 cores. Its verdict was SIGNOFF FAIL, for the ten-cycle run's errors alone; every other failing row was on the pending list. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures at the same corner in decks built like the loop. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The table is printed by `doc/results_table.py` from the runs' `spec` folders.
+Every figure is from the clean-clone CI run of commit 3286e3b (`.ci/run`, `signoff run` on `signoff/addax.toml`) at the three corners of the locked limits. It took 1712 s in all on 8 cores, 1624 s of them in signoff's spec check and 62 s in the planted faults, and its verdict was SIGNOFF OPEN: every failing row is on the pending list. The commits after it change only this README and the pending list. An earlier CI run of ecb2001 gave the same figures for every bench but the ten-cycle run, which failed there at tt and fast on a 1 TΩ shunt that only the slow corner's operating point needs, and at slow started with the ring 0.125% fast, walking 12.5 ps a reference cycle (doc/failures/transistor-slow-operating-point.md, doc/failures/transistor-drift-against-the-step.md). The run now tries the operating point without the shunt first and starts the ring again at a preset corrected by its first pre-run. Circuit figures are schematic with estimated wire loads, and nothing is drawn yet. Model figures come from the Python model, whose parameters the model bench measures at the same corner in decks built like the loop. Jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The table is printed by `doc/results_table.py` from the run's `build/signoff/addax/spec`.
 
 | Row | Limit | tt | slow | fast | Run, view |
 |---|---|---|---|---|---|
@@ -81,33 +79,31 @@ The CI run's `signoff run` took 36 minutes in its spec check and 2 minutes in th
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main points of this round are:
 
-- The settling run's ring and divider are one phase-domain stand-in. A capacitor holds the ring's phase, charged at 2π·f(vtune) from the band fit, and the eight phases, d4, d16, d32 and both FLL windows are functions of that phase, with no XSPICE device. Its pre-run places the stand-in within 0.2 ppm of the band fit and its edges within 0.5 ps of the divider fit deck. The run starts 23 to 30 ps from the settled null and takes 23 to 34 minutes a corner in CI. A step longer than 6 ps moved the settled offset by more than 0.1 ps, so the step stays at 6 ps (doc/settling-step.md).
+- The settling run's ring and divider are one phase-domain stand-in. A capacitor holds the ring's phase, charged at 2π·f(vtune) from the band fit, and the eight phases, d4, d16, d32 and both FLL windows are functions of that phase, with no XSPICE device. Its pre-run places the stand-in within 0.2 ppm of the band fit and its edges within 0.5 ps of the divider fit deck. The run starts 23 to 30 ps from the settled null and takes 16 to 22 minutes a corner in CI. A step longer than 6 ps moved the settled offset by more than 0.1 ps, so the step stays at 6 ps (doc/settling-step.md).
 - The capture run starts the same deck at the farther acquisition-window edge, where the FLL leaves the phase at the handover, and runs 15 reference cycles. At every corner the phase moves to the centred null with `far` clear and under 0.4 fC of FLL charge a cycle. The whole run from that edge is `make handover` (doc/handover.md).
 - The ten-cycle run starts from the whole deck's DC operating point with a kick and C1 at the preset, places the reference 24 to 27 ns in at 100 MHz, and its band fit is taken on the ring as the deck has it (bias cell, gate and divider loads), within 0.13% of the deck's own ring at every corner. At slow the whole deck still shows no acquisition window at the PFD's gates, because the cml2cmos turns the divider's narrow window into a runt there, so that run places its reference on the cml2cmos output's window. The settling and capture runs, whose divider is fitted, see it at every corner.
 - The model's phase detector, gm and clamp come from a sampling deck built like the loop and a 10 ns transconductor charge deck. The sampler works at 0.33 to 0.57 V/rad there. With the gm table that predates this, the loop runs at 9.4 to 13.0 MHz against the 3 to 6 MHz row, which the loop-gain calibration of the next step must bring back.
 - With the ring started at 32 times the reference, the ten-cycle run removes its 26 ps step in ten cycles at every corner, and the model's phase step, with the small drift that remains, agrees with it within 10.5 to 13.6% (`model_agreement`, met for the first time).
-- The ring, div32, pfd, window and sampler benches were shortened without moving their figures (doc/ring-bench-time.md, doc/block-bench-time.md). The model bench at slow and the window bench at fast remain over their budgets.
+- The ring, div32, pfd, window and sampler benches were shortened without moving their figures (doc/ring-bench-time.md, doc/block-bench-time.md). Every run now fits its budget in CI, and the whole CI takes under 30 minutes.
 
-Each run's wall time in the CI of ecb2001, set-up included, with eight runs at a time on 8 cores:
+Each run's wall time in that CI run, set-up included, with eight runs at a time on 8 cores. Every run is inside its budget. Under a heavier load (the CI of ecb2001, beside development runs) the model bench took 689 s at slow and the window bench 195 s at fast, over their budgets.
 
 | Bench | Budget (min) | tt (s) | slow (s) | fast (s) |
 |---|---|---|---|---|
-| loop (settling run) | 35 | 1379 | 1862 | 2034 |
-| capture | 15 | 711 | 673 | 899 |
-| transistor_loop (ten-cycle run) | 35 | 1357 | 1450 | 1842 |
-| model | 10 | 467 | 689 | 592 |
-| ring | 6 | 190 | 220 | 209 |
-| window | 3 | 149 | 147 | 195 |
-| pfd | 3 | 104 | 94 | 95 |
-| sampler | 3 | 78 | 87 | 86 |
-| fcp | 3 | 60 | 70 | 69 |
-| bias | 3 | 53 | 57 | 57 |
-| logic, reset (no corners) | 10 | 36, 0 | | |
-| planted faults (sampler bench at each corner, logic bench) | 3 | 89 | 85 | 105 |
+| loop (settling run) | 35 | 962 | 1233 | 1308 |
+| transistor_loop (ten-cycle run) | 35 | 1024 | 1108 | 1314 |
+| capture | 15 | 383 | 341 | 471 |
+| model | 10 | 365 | 537 | 418 |
+| ring | 6 | 123 | 142 | 158 |
+| window | 3 | 84 | 76 | 104 |
+| pfd | 3 | 72 | 63 | 70 |
+| sampler | 3 | 54 | 54 | 62 |
+| fcp | 3 | 47 | 50 | 40 |
+| bias | 3 | 46 | 45 | 45 |
+| logic, reset (no corners) | 10 | 32, 0 | | |
+| planted faults (sampler bench at each corner, logic bench) | 3 | 54 | 54 | 61 |
 
-The ten-cycle run's times are from its own runs at bf0ede8, one at each corner beside each other, not from CI.
-
-The plots in `doc/plots` are drawn by `make plots` from the tt runs of the last `make test`, here the CI run of ecb2001.
+The plots in `doc/plots` are drawn by `make plots` from the tt runs of the last `make test`, here the CI run of ecb2001, whose tt runs of those benches gave the same figures as that of 3286e3b.
 
 | Plot | What it shows |
 |---|---|
