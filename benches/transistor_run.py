@@ -108,8 +108,10 @@ def run(setup, model=True, sampler_delay=None):
     # The fit's own error in the deck is the row's figure. The ring then starts again at a preset moved by
     # that error, because 0.1% of frequency walks 10 ps a reference cycle against a 25 ps step.
     preset = vtune
+    shunts = SHUNTS
     for attempt in range(PRESET_PASSES):
-        session, usage = pre_run_session(setup, band, gm_code, preset, saves, longest)
+        session, usage, shunt = pre_run_session(setup, band, gm_code, preset, saves, longest, shunts)
+        shunts = (shunt,)
         try:
             session.command(f"write pre.raw {saves}")
             placed = place_reference(waves.read_raw(setup.folder / "pre.raw"), setup, sampler_delay)
@@ -162,17 +164,17 @@ def run(setup, model=True, sampler_delay=None):
             placed | figures)
 
 
-def pre_run_session(setup, band, gm_code, vtune, saves, longest):
+def pre_run_session(setup, band, gm_code, vtune, saves, longest, shunts=SHUNTS):
     """The whole deck from its operating point to PLACE, trying each shunt until the operating point holds."""
-    for shunt in SHUNTS:
+    for shunt in shunts:
         session = Session(transistor_deck(setup, band, gm_code, vtune, shunt), setup.folder, "transistor")
         try:
             session.command(f"set num_threads=1\nset filetype=binary\nsave {saves}\nstop when time > {PLACE:.4e}\n"
                             f"tran 6p {longest:.6e} 0 6p")
-            return session, operating_point_usage(session.command("rusage all"))
+            return session, operating_point_usage(session.command("rusage all")), shunt
         except BenchError as error:
             session.close()
-            if shunt == SHUNTS[-1]:
+            if shunt == shunts[-1]:
                 raise
             print(f"operating point with rshunt {shunt}: {error}; trying the next", file=sys.stderr)
 
