@@ -27,7 +27,7 @@ BAND_PERIODS = 12
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)")
 
 # logic outputs held after the handover: FLL and sampler enabled, acquisition window, preset released
-HELD = {"en": 1, "ss_en": 1, "pfd_clr": 0, "gate_en": 1, "wide": 0}
+HELD = {"en": 1, "ss_en": 1, "pfd_clr": 0, "gate_en": 1, "wide": 0, "cal": 0, "sweep_up": 0, "sweep_dn": 0}
 PRESET_END = 2e-9
 
 
@@ -135,7 +135,7 @@ class Setup:
         """
         levels = dict(HELD)
         levels |= {f"b{bit}": band >> bit & 1 for bit in range(6)}
-        levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(3)}
+        levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(4)}
         lines = [f"vcc vcc 0 {self.vcc}", f"vdd vdd 0 {self.vdd}"]
         lines += [f"vlogic_{name} {name} 0 {self.vdd if level else 0}" for name, level in levels.items()]
         step = f"{PRESET_END:.3e} {{0}} {PRESET_END + 50e-12:.3e} {{1}}"

@@ -1,4 +1,4 @@
-fcp block bench: pump currents, mismatch, leakage, preset time
+fcp block bench: pump currents, mismatch, leakage, sweep sources, preset time
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vcc}
@@ -8,14 +8,18 @@ vpre vpre 0 dc 1.2
 
 * HELD VTUNE
 * vtune is held by a source and every state is one operating point.
-xdut vcc vdd 0 ib up dn en pre vpre vtune fcp
+xdut vcc vdd 0 ib up dn en pre vpre vtune su sd fcp
 vtun vtune 0 dc 1.25
 vsup sup 0 dc 0
 vsdn sdn 0 dc 0
 vsen sen 0 dc 1
+vssu ssu 0 dc 0
+vssd ssd 0 dc 0
 bup up 0 v=v(vdd)*v(sup)
 bdn dn 0 v=v(vdd)*v(sdn)
 ben en 0 v=v(vdd)*v(sen)
+bsu su 0 v=v(vdd)*v(ssu)
+bsd sd 0 v=v(vdd)*v(ssd)
 bpre pre 0 v=0
 
 * LOOP FILTER CAPACITOR
@@ -24,7 +28,7 @@ bpre pre 0 v=0
 vcc2 vcc2 0 {vcc}
 vdd2 vdd2 0 {vdd}
 iib2 vcc2 ib2 dc 50u
-xpst vcc2 vdd2 0 ib2 up2 dn2 en2 pre2 vpre vtp fcp
+xpst vcc2 vdd2 0 ib2 up2 dn2 en2 pre2 vpre vtp zero zero fcp
 xcload vtp 0 cap_cmim w=163.3u l=163.3u
 vspre2 spre2 0 pwl(0 1 5n 1 5.05n 0 100n 0 100.05n 1 200n 1 200.05n 0 300n 0 300.05n 1)
 vsdn2 sdn2 0 pwl(0 0 10n 0 10.05n 1 63n 1 63.05n 0)
@@ -48,9 +52,9 @@ vzero zero 0 dc 0
 iib3 vcc3 ib3 dc 50u
 iib4 vcc3 ib4 dc 50u
 iib5 vcc3 ib5 dc 50u
-xtog vcc3 vdd3 0 ib3 zero zero en3 zero vpre vt3 fcp
-xlow vcc3 vdd3 0 ib4 zero zero zero zero vpre vt4 fcp
-xhigh vcc3 vdd3 0 ib5 zero zero vdd3 zero vpre vt5 fcp
+xtog vcc3 vdd3 0 ib3 zero zero en3 zero vpre vt3 zero zero fcp
+xlow vcc3 vdd3 0 ib4 zero zero zero zero vpre vt4 zero zero fcp
+xhigh vcc3 vdd3 0 ib5 zero zero vdd3 zero vpre vt5 zero zero fcp
 vm3 vt3 lf3 dc 0
 vm4 vt4 lf4 dc 0
 vm5 vt5 lf5 dc 0
@@ -169,6 +173,49 @@ echo "idle_na = $idle_na"
 echo "leak_na = $leak_na"
 echo "power_mw = $power_mw"
 echo "power_off_uw = $power_off_uw"
+
+* SWEEP SOURCES
+* Pump disabled and preset open, as in the calibration.
+alter vsen dc=0
+alter vssu dc=1
+alter vtun dc=0.7
+op
+let x = i(vtun)*1e6
+set su_low = "$&x"
+alter vtun dc=1.25
+op
+let x = i(vtun)*1e6
+set su_mid = "$&x"
+alter vtun dc=1.8
+op
+let x = i(vtun)*1e6
+set su_high = "$&x"
+
+alter vssu dc=0
+alter vssd dc=1
+alter vtun dc=0.7
+op
+let x = -i(vtun)*1e6
+set sd_low = "$&x"
+alter vtun dc=1.25
+op
+let x = -i(vtun)*1e6
+set sd_mid = "$&x"
+alter vtun dc=1.8
+op
+let x = -i(vtun)*1e6
+set sd_high = "$&x"
+alter vssd dc=0
+alter vsen dc=1
+
+echo "sweep_up_ua = $su_mid"
+echo "sweep_dn_ua = $sd_mid"
+echo "sweep_up_low_ua = $su_low"
+echo "sweep_up_high_ua = $su_high"
+echo "sweep_dn_low_ua = $sd_low"
+echo "sweep_dn_high_ua = $sd_high"
+let x = 200*abs($su_mid - $sd_mid)/($su_mid + $sd_mid)
+echo "sweep_mismatch_pct = $&x"
 
 * PRESET AND PUMPING ON 40 PF
 alter vsup dc=0

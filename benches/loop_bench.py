@@ -7,11 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import waves  # noqa: E402
+from benches import loop_measures, waves  # noqa: E402
 from benches.common import (MID_TUNE, PERIOD, PRESET_END, RATIO, REF_HZ, ROOT, TARGET_HZ, BenchError,  # noqa: E402
                             Session, Setup, fit_band, pick_band, run_ngspice)
 from benches.ring_bench import parse_measures  # noqa: E402
-from model import gain_table  # noqa: E402
 
 LAST = 20                 # reference cycles judged at the end of the settling run
 PRE_EDGE = 10e-9          # the pre-run's single reference edge
@@ -139,8 +138,9 @@ def core_netlist(setup, ring_fit=None, divider=None):
         elif line.startswith(".ends addax_core"):
             line = f".ends {name}"
         elif words[:1] == ["xfcp"]:
-            vpre = "vpre_bench" if fitted else words[-3]
-            line = " ".join(words[:-3] + [vpre, "vtune_fll", words[-1]]) + "\nvfll vtune_fll vtune 0"
+            at = words.index("vtune")
+            vpre = "vpre_bench" if fitted else words[at - 1]
+            line = " ".join(words[:at - 1] + [vpre, "vtune_fll"] + words[at + 1:]) + "\nvfll vtune_fll vtune 0"
         elif fitted and line.startswith("xlv_b"):
             continue
         elif fitted and words[:1] == ["xdiv"]:
@@ -176,7 +176,7 @@ def loop_deck(setup, band, gm_code, vtune, first_edge, stop, raw, saves, step, e
                   "c0p c0n c1p c1n c2p c2n c3p c3n far ssok clk_logic addax_core", "cloadref ref 0 5f",
                   "ikick 0 xdut.xring.x pulse(0 1m 0 1p 1p 10p 1)"]
     else:
-        lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en pfd_en ss_en wide pfd_clr vtune "
+        lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 vt_pre fcp_en pfd_en ss_en wide pfd_clr cal sweep_up sweep_dn vtune "
                   "c0p c0n c1p c1n c2p c2n c3p c3n far ssok clk_logic ib_gate ib_spine vpre_bench addax_core_fitted",
                   f"vpre_bench vpre_bench 0 {vtune:.5f}"]
         lines += [f"xgate_in{phase} vcc 0 c{phase}p c{phase}n lane_load" for phase in range(4)]
@@ -365,8 +365,11 @@ def prepare(setup):
     band, tried = pick_band(setup)
     print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
     fit, vtune = fit_band(setup, band)
-    gm_code = gain_table.gm_code(gain_table.GM_TABLE, band)
-    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
+    sampler = loop_measures.sampler_figures(setup, band, vtune, {})
+    gm_code, count, threshold = loop_measures.calibrated_code(setup, band, sampler)
+    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, sampler {sampler['sampler_gain_v_per_rad']:.4f} "
+          f"V/rad, calibration count {count} against {threshold['cal_threshold_v'] * 1e3:.1f} mV, gm code {gm_code}",
+          file=sys.stderr)
     divider_figures = divider_fit(setup, fit["swing"])
     print(f"divider fit: {divider_figures}", file=sys.stderr)
     core_netlist(setup, fit, divider_stand_in(divider_figures))
@@ -405,7 +408,7 @@ def prepare(setup):
     null = nulls[np.argmin(np.abs(nulls + ref_delay - centre))]
     return {"band": band, "gm_code": gm_code, "vtune": vtune, "saves": saves, "null": null - ref_lag,
             "low": window_open - ref_delay - null, "high": window_close - ref_delay - null,
-            "figures": {"band_code": band, "gm_code": gm_code, "vtune_preset_v": vtune} | check}
+            "figures": {"band_code": band, "gm_code": gm_code, "cal_count": count, "vtune_preset_v": vtune} | check}
 
 
 def start_offset(low, high, edge):

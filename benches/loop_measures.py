@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.common import REF_HZ, TARGET_HZ, BenchError, Session, run_ngspice  # noqa: E402
 from benches.waves import crossings, read_raw  # noqa: E402
 from model.continuous import OperatingPoint  # noqa: E402
+from model import calibration  # noqa: E402
+from model.parameters import GM_CODES, ParameterError  # noqa: E402
 
 RATIO = 32
 KICK = 0.5e-9
@@ -28,9 +30,12 @@ KVCO_SEGMENT = 4.0e-9                       # time at each point, six periods at
 KVCO_SETTLE = 0.4e-9
 KVCO_PERIODS = 5
 SEGMENT_STEPS = (1e-12, 10e-12)
+LATCH_LEAD = 0.1e-9                         # hold read this long before the sampler clock falls
 CHARGE_STEP = 0.02                          # volts at the transconductor's input for gm
 CHARGE_CLAMP = 0.6                          # volts at its input for the clamp
 CHARGE_COMMON = 1.55                        # the held outputs' common mode in the loop at tt
+GM_BITS = 4
+INPUT_COMMON = 0.175                        # phase 0's common mode below vcc, as the isolation pair sits
 
 
 # DECKS
@@ -81,7 +86,7 @@ def loop_deck(setup, band, vtune, start=0):
         *[f"xcw{index} {node} 0 cparasitic c=8f" for index, node in enumerate(("d16p", "d16n", "d32p", "d32n", "wp", "wn"))],
         f"vref refsrc 0 pulse(0 {setup.vdd} 1 50p 50p 4.95n 10n)", "rref refsrc ref 50",
         "xclk vdd vcc 0 ref sclk sclkb lvlup",
-        "xsampler vcc vdd 0 ib_ss sclk a0p a0n held_p held_n ssok sampler", "cssok ssok 0 5f",
+        "vcal cal 0 0", "xsampler vcc vdd 0 ib_ss sclk a0p a0n held_p held_n cal ssok sampler", "cssok ssok 0 5f",
         # the transconductor's input pair and wires
         "xctxp held_p 0 cparasitic c=10f", "xctxn held_n 0 cparasitic c=10f",
         f"vss_en ss_en 0 {setup.vdd}", "xpulser vcc vdd 0 ref d4p d4n ss_en pulse pulser",
@@ -146,7 +151,7 @@ def next_crossing(falling, period, moment):
 
 def cycle_figures(data, vdd, vcc, period):
     """For each reference edge: the clock's delay, the lag of phase 0 on the clock, the held sample during the
-    pulse, and the pulse's width and delay from the reference.
+    pulse and as the window comparator's flop latches it, and the pulse's width and delay from the reference.
 
     The lag is in radians of the ring, positive when phase 0 falls after the clock's 50% crossing, and folded
     into -pi to pi.
@@ -154,6 +159,7 @@ def cycle_figures(data, vdd, vcc, period):
     time_axis = data["time"]
     ref = crossings(time_axis, data["v(ref)"], level=vdd / 2, edge="rise")
     clock = crossings(time_axis, data["v(sclk)"], level=vcc / 2, edge="rise")
+    clock_falls = crossings(time_axis, data["v(sclk)"], level=vcc / 2, edge="fall")
     falling = crossings(time_axis, data["v(a0p)"] - data["v(a0n)"], edge="fall")
     rises = crossings(time_axis, data["v(pulse)"], level=vcc / 2, edge="rise")
     falls = crossings(time_axis, data["v(pulse)"], level=vcc / 2, edge="fall")
@@ -173,9 +179,15 @@ def cycle_figures(data, vdd, vcc, period):
         if np.count_nonzero(inside) < 5:
             raise BenchError(f"sampling path: too few points inside the pulse after {edge * 1e9:.2f} ns")
         span = time_axis[inside][-1] - time_axis[inside][0]
+        # The window comparator's output flop latches as the clock falls, so ssok, and the calibration's
+        # count, read the hold then and not during the pulse.
+        fall = clock_falls[clock_falls > moment]
+        if fall.size == 0:
+            raise BenchError(f"sampling path: the run ends before the sampler clock falls after {edge * 1e9:.2f} ns")
         rows.append({"ref_s": float(edge), "clock_delay_s": float(moment - edge),
                      "lag_rad": float(2 * math.pi * (later[0] - moment) / period),
                      "held_v": float(np.trapezoid(held[inside], time_axis[inside]) / span),
+                     "held_late_v": float(np.interp(fall[0] - LATCH_LEAD, time_axis, held)),
                      "pulse_s": float(stop - start[0]), "pulse_delay_s": float(start[0] - edge)})
     return rows
 
@@ -290,18 +302,32 @@ def sampling_path(setup, band, vtune):
 
 def small_signal_gm(found):
     """gm of every code from the currents that sstx_gm_deck prints, parsed into found."""
-    gm = [(found[f"up{code}"] - found[f"down{code}"]) / (2 * CHARGE_STEP) for code in range(8)]
+    gm = [(found[f"up{code}"] - found[f"down{code}"]) / (2 * CHARGE_STEP) for code in range(GM_CODES)]
     if min(gm) <= 0:
         raise BenchError(f"transconductor gm per code: {gm} must all be positive")
     return gm
 
 
 def charge_levels():
-    """Settling cycles, then +-CHARGE_STEP and +-CHARGE_CLAMP at the code in use, each held two cycles."""
+    """Settling cycles, then +-CHARGE_STEP and +-CHARGE_CLAMP at the code in use.
+
+    Each step level is held two cycles. Each clamp level is held four, and only its last two count: after a
+    full-scale reversal the transconductor recovers over two cycles (note sstx-clamp-reversal).
+    """
     levels = [0.0, 0.0]
-    for level in (CHARGE_STEP, -CHARGE_STEP, CHARGE_CLAMP, -CHARGE_CLAMP):
-        levels += [level, level]
+    for level, cycles in ((CHARGE_STEP, 2), (-CHARGE_STEP, 2), (CHARGE_CLAMP, 4), (-CHARGE_CLAMP, 4)):
+        levels += [level] * cycles
     return levels
+
+
+def judged_cycles(levels):
+    """Indices of the cycles that count: after the first two, the last two of each level."""
+    judged = []
+    for index in range(2, len(levels)):
+        run = [other for other in range(2, len(levels)) if levels[other] == levels[index]]
+        if index in run[-2:]:
+            judged.append(index)
+    return judged
 
 
 def sstx_charge_deck(setup, gm_code, period=1 / REF_HZ):
@@ -334,8 +360,8 @@ def sstx_charge_deck(setup, gm_code, period=1 / REF_HZ):
         f"vsp inp 0 {steps([CHARGE_COMMON + level / 2 for level in levels])}",
         f"vsn inn 0 {steps([CHARGE_COMMON - level / 2 for level in levels])}",
     ]
-    lines += [f"vg{bit} g{bit} 0 {ramp if gm_code >> bit & 1 else 0}" for bit in range(3)]
-    lines += ["xtx vcc 0 ib2 g0 g1 g2 inp inn hi pulse vt sstx", ".options reltol=1e-4"]
+    lines += [f"vg{bit} g{bit} 0 {ramp if gm_code >> bit & 1 else 0}" for bit in range(GM_BITS)]
+    lines += ["xtx vcc 0 ib2 g0 g1 g2 g3 inp inn hi pulse vt sstx", ".options reltol=1e-4"]
     body = ["set num_threads=1", "option method=gear", f"tran 2p {first + len(levels) * period:.5e} 0 5p uic"]
     half = setup.vcc / 2
     for index in range(2, len(levels)):
@@ -350,14 +376,14 @@ def sstx_charge_deck(setup, gm_code, period=1 / REF_HZ):
 def transconductor(log, levels, parse):
     """gm and the clamp at the code in use from the charges of each setting's cycles.
 
-    Each setting's two cycles must agree within 2% of the clamp's charge, so that a cycle spoilt by the
-    change of input or by the supply ramp shows.
+    Each setting's two judged cycles must agree within 2% of the clamp's charge, so that a cycle spoilt by
+    the change of input or by the supply ramp shows.
     """
     names = [f"charge{index}" for index in range(2, len(levels))] + ["width"]
     found = parse(log, names)
     width = found["width"]
     by_level = {}
-    for index in range(2, len(levels)):
+    for index in judged_cycles(levels):
         by_level.setdefault(levels[index], []).append(found[f"charge{index}"])
     top = max(abs(value) for values in by_level.values() for value in values)
     for level, values in by_level.items():
@@ -379,12 +405,12 @@ def sstx_gm_deck(setup):
     lines = setup.head("transconductor gm per code")[:3] + [
         f"vcc vcc 0 {setup.vcc}", "iib vcc ib 50u", f"vh hi 0 {setup.vcc}", "vvt vt 0 1.25",
         f"vcm cm 0 {CHARGE_COMMON}", "vdif dif 0 0", "bip inp 0 v=v(cm)+v(dif)/2", "bin inn 0 v=v(cm)-v(dif)/2",
-        *[f"vg{bit} g{bit} 0 0" for bit in range(3)],
-        "xtx vcc 0 ib g0 g1 g2 inp inn hi hi vt sstx", ".options reltol=1e-5",
+        *[f"vg{bit} g{bit} 0 0" for bit in range(GM_BITS)],
+        "xtx vcc 0 ib g0 g1 g2 g3 inp inn hi hi vt sstx", ".options reltol=1e-5",
     ]
     body = ["set num_threads=1"]
-    for code in range(8):
-        body += [f"alter vg{bit} dc={setup.vcc if code >> bit & 1 else 0}" for bit in range(3)]
+    for code in range(GM_CODES):
+        body += [f"alter vg{bit} dc={setup.vcc if code >> bit & 1 else 0}" for bit in range(GM_BITS)]
         for sign, name in ((1, "up"), (-1, "down")):
             body += [f"alter vdif dc={sign * CHARGE_STEP}", "op", "let current = i(vvt)",
                      f'echo "{name}{code} = $&current"']
@@ -462,16 +488,29 @@ def timed(timings, name, action, *arguments):
     return result
 
 
-def phase_detector(setup, band, vtune, gm_code, timings):
-    """Gain, null, pulse and charge per cycle against lag, as the loop sees them at one lock point."""
-    from benches.model_bench import figures
-
+def sampler_figures(setup, band, vtune, timings):
+    """Gain, null, clock delay and pulse at one lock point, from the sampling path placed as in lock."""
     path = timed(timings, "sampling path", sampling_path, setup, band, vtune)
     rows = path["rows"]
     lags = [row["lag_rad"] for row in rows]
     held = [row["held_v"] for row in rows]
     null, gain = sampler_fit(lags, held)
-    period = path["period_s"]
+    _, count_gain = sampler_fit(lags, [row["held_late_v"] for row in rows])
+    return {"period_s": path["period_s"], "rows": rows, "lags": lags, "held": held, "null_rad": null,
+            "sampler_gain_v_per_rad": gain, "count_gain_v_per_rad": count_gain}
+
+
+def phase_detector(setup, band, vtune, gm_code, timings, sampler=None):
+    """Gain, null, pulse and charge per cycle against lag, as the loop sees them at one lock point.
+
+    sampler, when given, holds the figures of sampler_figures for the same lock point, so that the gm code can
+    be chosen from the sampler's gain before the transconductor is measured.
+    """
+    from benches.model_bench import figures
+
+    found = sampler or sampler_figures(setup, band, vtune, timings)
+    rows, lags, held = found["rows"], found["lags"], found["held"]
+    null, gain, period = found["null_rad"], found["sampler_gain_v_per_rad"], found["period_s"]
     clock_delay = float(np.median([row["clock_delay_s"] for row in rows]))
 
     deck, levels = sstx_charge_deck(setup, gm_code)
@@ -481,7 +520,8 @@ def phase_detector(setup, band, vtune, gm_code, timings):
     width = float(np.mean([row["pulse_s"] for row in rows]))
     curve = charge_curve(lags, held, null, charge["gm_a_per_v"], charge["clamp_a"], width)
     return {
-        "ring_hz": 1 / period, "sampler_gain_v_per_rad": gain, "sampler_delay_s": null / (2 * math.pi) * period,
+        "ring_hz": 1 / period, "sampler_gain_v_per_rad": gain, "count_gain_v_per_rad": found["count_gain_v_per_rad"],
+        "sampler_delay_s": null / (2 * math.pi) * period,
         "sampler_clock_delay_s": clock_delay, "gm_in_use_a_per_v": charge["gm_a_per_v"], "clamp_a": charge["clamp_a"],
         "charges_c": charge["charges_c"], "charge_width_s": charge["charge_width_s"],
         # the width at the ring's own rate, and as it would be at the target
@@ -494,7 +534,89 @@ def phase_detector(setup, band, vtune, gm_code, timings):
     }
 
 
-def operating_point(setup, band, fit, vtune, gm_code):
+# CALIBRATION CONTROLS
+
+def threshold_deck(setup):
+    """Window comparator thresholds with cal low and with cal high, from DC operating points.
+
+    The sampler takes ib_ss from the bias cell, so a threshold that is a share of ib over Rs reads as it does
+    on the chip. The clock is held low (track) and the input at phase 0's common mode. Each pair of the
+    window switches where its output side reaches the other output less Is Rs, so the drop across each Rs
+    is the threshold on the held differential.
+    """
+    idle = ["ring", "buf0", "buf1", "buf2", "buf3", "div", "c2c0", "c2c1", "c2c2", "tx", "pul", "cp", "gate", "spine"]
+    lines = setup.head("sampler threshold")[:3] + [
+        f"vcc vcc 0 {setup.vcc}", f"vdd vdd 0 {setup.vdd}", f"ven en 0 {setup.vcc}",
+        "xbias vcc 0 en vbg ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_div ib_c2c0 ib_c2c1 ib_c2c2 ib_ss "
+        "ib_tx ib_pul ib_cp ib_gate ib_spine bias",
+        *idle_outputs(idle),
+        f"vin inp 0 {setup.vcc - INPUT_COMMON}", f"vip inn 0 {setup.vcc - INPUT_COMMON}",
+        "vclk clk 0 0", "vcal cal 0 0",
+        "xsampler vcc vdd 0 ib_ss clk inp inn outp outn cal ssok sampler",
+    ]
+    body = ["set num_threads=1"]
+    for name, level in (("normal", 0), ("cal", setup.vdd)):
+        body += [f"alter vcal dc={level}", "op",
+                 f"let {name}_a = v(outp) - v(xsampler.wap)", f"let {name}_b = v(outn) - v(xsampler.wbn)",
+                 f'echo "{name}_a = $&{name}_a"', f'echo "{name}_b = $&{name}_b"']
+    return "\n".join(lines + [".control", *body, ".endc", ".end", ""])
+
+
+def thresholds(found):
+    """The threshold with cal low and with cal high, each the mean of the window's two sides."""
+    values = {}
+    for name in ("normal", "cal"):
+        sides = (found[f"{name}_a"], found[f"{name}_b"])
+        if min(sides) <= 0 or abs(sides[0] - sides[1]) > 0.1 * max(sides):
+            raise BenchError(f"sampler threshold: the window's sides with {name} read {sides[0]:.4f} and "
+                             f"{sides[1]:.4f} V")
+        values[name] = float(np.mean(sides))
+    return {"threshold_v": values["normal"], "cal_threshold_v": values["cal"]}
+
+
+def sweep_deck(setup):
+    """Current into vtune from each sweep source of the FLL pump, and with both off, the pump disabled."""
+    lines = setup.head("FLL pump sweep sources")[:3] + [
+        f"vcc vcc 0 {setup.vcc}", f"vdd vdd 0 {setup.vdd}",
+        "iib vcc ib 50u", "vpre vpre 0 1.2", "vpreset pre 0 0", "ven en 0 0",
+        "vup up 0 0", "vdn dn 0 0", "vsu su 0 0", "vsd sd 0 0", "vtun vtune 0 1.25",
+        "xdut vcc vdd 0 ib up dn en pre vpre vtune su sd fcp",
+    ]
+    body = ["set num_threads=1"]
+    for name, up, down in (("sweep_up", setup.vdd, 0), ("sweep_dn", 0, setup.vdd), ("sweep_off", 0, 0)):
+        body += [f"alter vsu dc={up}", f"alter vsd dc={down}", "op", f"let {name} = i(vtun)",
+                 f'echo "{name} = $&{name}"']
+    return "\n".join(lines + [".control", *body, ".endc", ".end", ""])
+
+
+def sweep_currents(found):
+    """Source and sink currents of the sweep, positive into vtune for sweep_up, each net of the idle leak."""
+    up = found["sweep_up"] - found["sweep_off"]
+    down = found["sweep_off"] - found["sweep_dn"]
+    if up <= 0 or down <= 0:
+        raise BenchError(f"FLL pump sweep: sweep_up gives {up * 1e6:.3f} uA and sweep_dn {down * 1e6:.3f} uA "
+                         "into and out of vtune; both must be positive")
+    return {"sweep_up_a": float(up), "sweep_dn_a": float(down), "sweep_off_a": float(found["sweep_off"]),
+            "sweep_current_a": float(0.5 * (up + down))}
+
+
+def calibrated_code(setup, band, sampler, tables=None):
+    """The gm code that the chip's calibration picks at this corner and band: the count that the sampler's gain
+    gives against the threshold with cal high, through the map of the generated tables."""
+    from benches.model_bench import figures
+
+    if tables is None:
+        try:
+            tables = calibration.read_tables()
+        except (OSError, ParameterError) as error:
+            raise BenchError(f"calibration tables: {error}") from None
+    log = run_ngspice(threshold_deck(setup), setup.folder, "model_threshold")
+    threshold = thresholds(figures(log, ["normal_a", "normal_b", "cal_a", "cal_b"], "sampler threshold"))
+    count = calibration.count_for(sampler["count_gain_v_per_rad"], threshold["cal_threshold_v"])
+    return calibration.code_for_count(tables, count, band), count, threshold
+
+
+def operating_point(setup, band, fit, vtune, gm_code, sampler=None):
     """The model's lock point for a run at this band, vtune and gm code, from the model bench's short decks.
 
     Kvco comes from the ring fed by the bias cell at vtune +-KVCO_STEP, the sampler's gain, null and pulse
@@ -505,7 +627,7 @@ def operating_point(setup, band, fit, vtune, gm_code):
 
     timings = {}
     kvco = timed(timings, "Kvco", kvco_at, setup, [(band, vtune)])[0]
-    detector = phase_detector(setup, band, vtune, gm_code, timings)
+    detector = phase_detector(setup, band, vtune, gm_code, timings, sampler=sampler)
     run_ngspice(model_bench.filter_deck(setup), setup.folder, "model_filter")
     table = np.loadtxt(setup.folder / "filter_z.txt")
     r1, c1, c2 = model_bench.fit_filter(table[:, 0], table[:, 1] + 1j * table[:, 2])

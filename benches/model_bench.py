@@ -15,12 +15,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import loop_measures  # noqa: E402
 from benches.common import BenchError, Setup, run_ngspice  # noqa: E402
 from benches.ring_bench import parse_measures  # noqa: E402
-from model import folding, gain_table, sampled  # noqa: E402
+from model import calibration, folding, gain_table, sampled  # noqa: E402
 from model import continuous as time_invariant  # noqa: E402
-from model.bands import SEARCH_CODES, lock_window, picked_band, vtune_for  # noqa: E402
+from model.bands import SEARCH_CODES, kvco_hz_per_v, lock_window, picked_band, vtune_for  # noqa: E402
 from model.continuous import OperatingPoint  # noqa: E402
 from model.events import pulse_width_s  # noqa: E402
-from model.parameters import BAND_CODES, LoopParameters, ParameterError, noise_from_dict, save  # noqa: E402
+from model.parameters import BAND_CODES, GM_CODES, LoopParameters, ParameterError, noise_from_dict, save  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCES_HZ = (96e6, 104e6)
@@ -46,7 +46,7 @@ def fcp_deck(setup):
     """Pump current up and down into vtune held at mid."""
     lines = head(setup, "FLL pump current") + [
         "iib vcc ib 50u", "vpre vpre 0 1.2", "vpreset pre 0 0", f"ven en 0 {setup.vdd}",
-        "vup up 0 0", "vdn dn 0 0", "vtun vtune 0 1.25", "xdut vcc vdd 0 ib up dn en pre vpre vtune fcp",
+        "vup up 0 0", "vdn dn 0 0", "vtun vtune 0 1.25", "xdut vcc vdd 0 ib up dn en pre vpre vtune 0 0 fcp",
     ]
     body = [f"alter vup dc={setup.vdd}", "op", "let iup = abs(i(vtun))", 'echo "iup = $&iup"',
             "alter vup dc=0", f"alter vdn dc={setup.vdd}", "op", "let idn = abs(i(vtun))", 'echo "idn = $&idn"']
@@ -206,8 +206,12 @@ def tuning_points(kvco):
             for row in kvco for sign, key in ((-1, "low_hz"), (1, "high_hz"))]
 
 
-def measure_blocks(setup, bands, nominal, judged, timings):
-    """Every block figure as the loop sees it, and the parameters that the model takes from them."""
+def measure_blocks(setup, bands, nominal, judged, timings, tables):
+    """Every block figure as the loop sees it, and the parameters that the model takes from them.
+
+    The transconductor is measured at the code that the calibration picks from the sampler's gain and the
+    calibration threshold, so the sampler is measured first.
+    """
     folder = setup.folder
     kvco = measure_kvco(setup, bands, nominal, judged, timings)
     points = tuning_points(kvco)
@@ -215,17 +219,27 @@ def measure_blocks(setup, bands, nominal, judged, timings):
     vtune = vtune_for(parameters, nominal, NOMINAL_REF_HZ * RATIO)
     if vtune is None:
         raise BenchError(f"ring: band {nominal} on the bias cell does not reach {NOMINAL_REF_HZ * RATIO / 1e9} GHz")
-    gm_code = gain_table.gm_code(gain_table.GM_TABLE, nominal)
-    detector = loop_measures.phase_detector(setup, nominal, vtune, gm_code, timings)
 
+    started = time.time()
+    log = run_ngspice(loop_measures.sweep_deck(setup), folder, "model_sweep")
+    sweep = loop_measures.sweep_currents(figures(log, ["sweep_up", "sweep_dn", "sweep_off"], "FLL pump sweep"))
+    timings["sweep"] = time.time() - started
+
+    sampler = loop_measures.sampler_figures(setup, nominal, vtune, timings)
+    gm_code, count, threshold = loop_measures.timed(timings, "threshold", loop_measures.calibrated_code, setup,
+                                                    nominal, sampler, tables)
+    detector = loop_measures.phase_detector(setup, nominal, vtune, gm_code, timings, sampler=sampler)
+
+    names = [f"{name}{code}" for code in range(GM_CODES) for name in ("up", "down")]
     log = loop_measures.timed(timings, "gm per code", run_ngspice, loop_measures.sstx_gm_deck(setup), folder, "model_sstx_gm")
-    small = loop_measures.small_signal_gm(figures(log, [f"{name}{code}" for code in range(8) for name in ("up", "down")],
-                                                  "transconductor gm"))
+    small = loop_measures.small_signal_gm(figures(log, names, "transconductor gm"))
     # Operating points give the steps between codes, and the charge deck the level at the code in use.
     scale = detector["gm_in_use_a_per_v"] / small[gm_code]
     values = {"tuning_points": points, "sampler_gain_v_per_rad": detector["sampler_gain_v_per_rad"],
+              "count_gain_v_per_rad": detector["count_gain_v_per_rad"],
               "gm_a_per_v": [value * scale for value in small], "clamp_a": detector["clamp_a"],
-              "pulse_s": detector["pulse_s"], "pulse_delay_s": detector["pulse_delay_s"]}
+              "pulse_s": detector["pulse_s"], "pulse_delay_s": detector["pulse_delay_s"],
+              "cal_threshold_v": threshold["cal_threshold_v"], "sweep_current_a": sweep["sweep_current_a"]}
 
     started = time.time()
     log = run_ngspice(fcp_deck(setup), folder, "model_fcp")
@@ -235,8 +249,8 @@ def measure_blocks(setup, bands, nominal, judged, timings):
     table = np.loadtxt(folder / "filter_z.txt")
     values["r1_ohm"], values["c1_f"], values["c2_f"] = fit_filter(table[:, 0], table[:, 1] + 1j * table[:, 2])
     timings["pump and filter"] = time.time() - started
-    return values, {"kvco": kvco, "detector": detector, "vtune_v": vtune, "gm_code": gm_code,
-                    "gm_small_signal_a_per_v": small}
+    return values, {"kvco": kvco, "detector": detector, "vtune_v": vtune, "gm_code": gm_code, "cal_count": count,
+                    "gm_small_signal_a_per_v": small, "threshold": threshold, "sweep": sweep}
 
 
 def parameters_from(corner, bands, blocks):
@@ -250,28 +264,67 @@ def parameters_from(corner, bands, blocks):
 
 # LOOP FIGURES
 
-def lock_point_figures(parameters, table=gain_table.GM_TABLE):
-    """Sampled and time-invariant bandwidth and margin at every lock point."""
+GAIN_ERROR = 0.02                # a count taken from a gain this far off either way
+
+
+def lock_point_figures(parameters, tables, gain_scale=1.0):
+    """Count, calibrated code, loop-gain product, and sampled and time-invariant bandwidth and margin at every
+    lock point. gain_scale errs the gain that the count sees, and not the loop's own."""
+    count = calibration.count_for(parameters.counted_gain_v_per_rad * gain_scale, parameters.cal_threshold_v)
     rows = []
-    for ref_hz in REFERENCES_HZ:
-        code = picked_band(parameters, ref_hz * parameters.ratio)
-        for vtune in lock_window(parameters, code):
-            gm = gain_table.gm_code(table, code)
-            point = OperatingPoint.from_parameters(parameters, code, vtune, gm, ref_hz=ref_hz)
-            bw, pm = sampled.bandwidth_and_margin(point)
-            bw_ti, pm_ti = time_invariant.bandwidth_and_margin(point)
-            rows.append({"ref_mhz": ref_hz / 1e6, "band": code, "vtune_v": vtune, "gm_code": gm,
-                         "kvco_mhz_per_v": point.kvco_hz_per_v / 1e6, "bw_mhz": bw / 1e6, "pm_deg": pm,
-                         "bw_ti_mhz": bw_ti / 1e6, "pm_ti_deg": pm_ti})
+    for ref_hz, code, vtune in gain_table.lock_points(parameters, REFERENCES_HZ):
+        gm = calibration.code_for_count(tables, count, code)
+        point = OperatingPoint.from_parameters(parameters, code, vtune, gm, ref_hz=ref_hz)
+        bw, pm = sampled.bandwidth_and_margin(point)
+        bw_ti, pm_ti = time_invariant.bandwidth_and_margin(point)
+        rows.append({"ref_mhz": ref_hz / 1e6, "band": code, "vtune_v": vtune, "count": count, "gm_code": gm,
+                     "target_code": calibration.target_code(parameters, code, vtune, ref_hz),
+                     "kvco_mhz_per_v": point.kvco_hz_per_v / 1e6,
+                     "product_mhz": gain_table.loop_gain_product_hz(parameters, code, vtune, gm, ref_hz) / 1e6,
+                     "bw_mhz": bw / 1e6, "pm_deg": pm, "bw_ti_mhz": bw_ti / 1e6, "pm_ti_deg": pm_ti})
     return rows
 
 
-def noise_point(parameters, table=gain_table.GM_TABLE):
+def swept_spread(parameters, tables, rows):
+    """Counts that the sweep gives over the search's offsets and start phases, and the bandwidths of the codes
+    they pick at each lock point, against the sinusoidal average that the rows take."""
+    found = []
+    for row in rows:
+        kvco = kvco_hz_per_v(parameters, row["band"], parameters.vtune_mid)
+        check = calibration.sweep_check(parameters, kvco)
+        bandwidths = []
+        for count in (check["count_low"], check["count_high"]):
+            gm = calibration.code_for_count(tables, count, row["band"])
+            point = OperatingPoint.from_parameters(parameters, row["band"], row["vtune_v"], gm, ref_hz=row["ref_mhz"] * 1e6)
+            bandwidths.append(sampled.bandwidth_and_margin(point)[0] / 1e6)
+        found.append(check | {"bw_low_count_mhz": bandwidths[0], "bw_high_count_mhz": bandwidths[1]})
+    return found
+
+
+def print_lock_points(rows, swept):
+    print(f"{'ref MHz':>7} {'band':>4} {'vtune V':>7} {'count':>5} {'code':>4} {'aim':>4} {'Kvco MHz/V':>10} "
+          f"{'product MHz':>11} {'bw MHz':>6} {'pm deg':>6} {'bw_ti MHz':>9} {'pm_ti deg':>9} {'swept counts':>12} "
+          f"{'bw there MHz':>13}", file=sys.stderr)
+    for row, check in zip(rows, swept):
+        print(f"{row['ref_mhz']:7.0f} {row['band']:4d} {row['vtune_v']:7.4f} {row['count']:5d} {row['gm_code']:4d} "
+              f"{row['target_code']:4d} {row['kvco_mhz_per_v']:10.1f} {row['product_mhz']:11.3f} {row['bw_mhz']:6.3f} "
+              f"{row['pm_deg']:6.2f} {row['bw_ti_mhz']:9.3f} {row['pm_ti_deg']:9.2f} "
+              f"{check['count_low']:5d} to {check['count_high']:3d} "
+              f"{check['bw_low_count_mhz']:5.2f} to {check['bw_high_count_mhz']:5.2f}", file=sys.stderr)
+
+
+def calibrated_spread(parameters, tables, gain_scale=1.0):
+    products = [row["product_mhz"] for row in lock_point_figures(parameters, tables, gain_scale)]
+    return gain_table.spread(products)
+
+
+def noise_point(parameters, tables):
     code = picked_band(parameters, parameters.ring_hz)
     vtune = vtune_for(parameters, code, parameters.ring_hz)
     if vtune is None:
         raise BenchError(f"band {code} does not reach {parameters.ring_hz / 1e9} GHz")
-    return code, vtune, OperatingPoint.from_parameters(parameters, code, vtune, gain_table.gm_code(table, code))
+    return code, vtune, OperatingPoint.from_parameters(parameters, code, vtune,
+                                                       calibration.calibrated_code(tables, parameters, code))
 
 
 def measure_noise_figures(setup, code, vtune):
@@ -322,6 +375,11 @@ def print_measures(extra, parameters, rows):
     print("transconductor charges at the code in use (V: fC): " +
           ", ".join(f"{level}: {value * 1e15:.2f}" for level, value in detector["charges_c"].items()), file=sys.stderr)
     print("gm per code (uS): " + ", ".join(f"{value * 1e6:.1f}" for value in parameters.gm_a_per_v), file=sys.stderr)
+    threshold, sweep = extra["threshold"], extra["sweep"]
+    print(f"window threshold {threshold['threshold_v'] * 1e3:.1f} mV, with cal {threshold['cal_threshold_v'] * 1e3:.1f} mV; "
+          f"sweep sources {sweep['sweep_up_a'] * 1e6:.3f} uA up and {sweep['sweep_dn_a'] * 1e6:.3f} uA down "
+          f"({sweep['sweep_off_a'] * 1e12:+.1f} pA with both off); count {extra['cal_count']} at band "
+          f"{extra['tables_band']} gives gm code {extra['gm_code']}", file=sys.stderr)
     for row in extra["kvco"]:
         print(f"Kvco band {row['band']} at {row['vtune_v']:.4f} V: {row['kvco_hz_per_v'] / 1e6:.1f} MHz/V "
               f"({row['low_hz'] / 1e9:.5f} and {row['high_hz'] / 1e9:.5f} GHz)", file=sys.stderr)
@@ -336,12 +394,19 @@ def model_run(setup, started):
     failures = []
     timings = {}
 
+    try:
+        tables = calibration.read_tables()
+    except (OSError, ParameterError) as error:
+        raise BenchError(f"calibration tables: {error}") from None
+    print(f"calibration tables: {tables['first_line']}", file=sys.stderr)
+
     # Block measurements
     middles, ends = loop_measures.timed(timings, "ring bands", measure_ring, setup)
     bands = whole_bands(middles, ends)
     nominal = min(picks(middles, (NOMINAL_REF_HZ,)))
     judged = picks(middles)
-    blocks, extra = measure_blocks(setup, bands, nominal, judged, timings)
+    blocks, extra = measure_blocks(setup, bands, nominal, judged, timings, tables)
+    extra["tables_band"] = nominal
     parameters = parameters_from(setup.corner, bands, blocks)
     params_path = folder / "loop_params.json"
     save(parameters, params_path)
@@ -351,18 +416,35 @@ def model_run(setup, started):
 
     # Loop at every lock point
     started_model = time.time()
-    rows = lock_point_figures(parameters)
-    for row in rows:
-        print("lock point " + ", ".join(f"{key} {value:.4g}" for key, value in row.items()), file=sys.stderr)
+    rows = lock_point_figures(parameters, tables)
+    swept = swept_spread(parameters, tables, rows)
     print_measures(extra, parameters, rows)
+    print_lock_points(rows, swept)
+    bandwidths = [row["bw_mhz"] for row in rows]
     detector = extra["detector"]
     results = {
-        "bw_mhz": worst([row["bw_mhz"] for row in rows], BANDWIDTH_ROW),
+        "bw_mhz": worst(bandwidths, BANDWIDTH_ROW),
+        "bw_min_mhz": min(bandwidths),
+        "bw_max_mhz": max(bandwidths),
         "pm_deg": worst([row["pm_deg"] for row in rows]),
         "bw_ti_mhz": worst([row["bw_ti_mhz"] for row in rows], BANDWIDTH_ROW),
         "pm_ti_deg": worst([row["pm_ti_deg"] for row in rows]),
-        "loop_gain_spread": gain_table.spread([parameters], gain_table.GM_TABLE, REFERENCES_HZ),
+        "loop_gain_spread": gain_table.spread([row["product_mhz"] for row in rows]),
+        "loop_gain_spread_gain_low": calibrated_spread(parameters, tables, 1 - GAIN_ERROR),
+        "loop_gain_spread_gain_high": calibrated_spread(parameters, tables, 1 + GAIN_ERROR),
+        "cal_count": extra["cal_count"],
+        "gm_code": extra["gm_code"],
+        "cal_threshold_mv": extra["threshold"]["cal_threshold_v"] * 1e3,
+        "window_threshold_mv": extra["threshold"]["threshold_v"] * 1e3,
+        "sweep_up_ua": extra["sweep"]["sweep_up_a"] * 1e6,
+        "sweep_dn_ua": extra["sweep"]["sweep_dn_a"] * 1e6,
+        "swept_count_low": min(check["count_low"] for check in swept),
+        "swept_count_high": max(check["count_high"] for check in swept),
+        # the bandwidth at the counts that the sweep's worst offsets and start phases give
+        "bw_swept_min_mhz": min(min(check["bw_low_count_mhz"], check["bw_high_count_mhz"]) for check in swept),
+        "bw_swept_max_mhz": max(max(check["bw_low_count_mhz"], check["bw_high_count_mhz"]) for check in swept),
         "sampler_gain_v_per_rad": detector["sampler_gain_v_per_rad"],
+        "count_gain_v_per_rad": detector["count_gain_v_per_rad"],
         "sampler_null_ps": detector["sampler_delay_s"] * 1e12,
         "kpd_fc_per_rad": detector["kpd_c_per_rad"] * 1e15,
         "kpd_ua_per_rad": detector["kpd_c_per_rad"] * NOMINAL_REF_HZ * 1e6,
@@ -373,12 +455,17 @@ def model_run(setup, started):
         "kvco_min_mhz_per_v": min(row["kvco_mhz_per_v"] for row in rows),
         "kvco_max_mhz_per_v": max(row["kvco_mhz_per_v"] for row in rows),
     }
-    proposal = gain_table.propose([parameters])
-    print(f"proposed gm table at {setup.corner}: {list(proposal)}", file=sys.stderr)
-    summary = {"corner": setup.corner, "lock_points": rows, "measures": extra, "gm_table_proposed": proposal}
+    fewest = min(check["fewest_changes"] for check in swept)
+    results["cal_fewest_changes"] = fewest
+    if not calibration.count_valid(tables, extra["cal_count"], fewest):
+        failures.append(f"calibration: a count of {extra['cal_count']} with {fewest} changes at fewest is not valid "
+                        f"against {tables['CAL_COUNT_MIN']} to {tables['CAL_COUNT_MAX']} and "
+                        f"{tables['CAL_MIN_CHANGES']} changes, so the logic would set cal_fail")
+    summary = {"corner": setup.corner, "calibration_tables": tables, "lock_points": rows, "swept_counts": swept,
+               "measures": extra}
 
     # Noise and jitter
-    code, vtune, point = noise_point(parameters)
+    code, vtune, point = noise_point(parameters, tables)
     timings["model"] = time.time() - started_model
     noise_started = time.time()
     try:

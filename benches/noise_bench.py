@@ -308,9 +308,9 @@ def sampler_deck(setup):
     lines += ["vsp sp 0 dc 2.325", "vsn sn 0 dc 2.325",
               "xrsp sp inp 0 rppd w=1u l=2.0u", "xrsn sn inn 0 rppd w=1u l=2.0u",
               f"iib vcc ib {IB}", "vclk clk 0 dc 0",
-              "xdut vcc vdd 0 ib clk inp inn outp outn ssok sampler", "cssok ssok 0 5f",
+              "xdut vcc vdd 0 ib clk inp inn outp outn lo ssok sampler", "cssok ssok 0 5f",
               f"iib2 vcc ib2 {IB}", f"vhi hi 0 dc {vcc}", "vlo lo 0 dc 0",
-              "xtx vcc 0 ib2 hi hi lo outp outn hi lo vtune sstx"]
+              "xtx vcc 0 ib2 lo hi hi lo outp outn hi lo vtune sstx"]
     lines += [".options sparse", ".control", "set num_threads=1", "set filetype=binary",
               "alter vsp dc=2.335", "op", "let held = v(xdut.hp) - v(xdut.hn)", "let out = v(outp) - v(outn)",
               'set held_plus = "$&held"', 'set out_plus = "$&out"',
@@ -327,7 +327,8 @@ def sampler_deck(setup):
 
 
 def sstx_deck(setup):
-    """Transconductor at code 3 with the pulse on and vtune held; its sense reads the output current noise.
+    """Transconductor at code 6, near the calibrated typical code, with the pulse on and vtune held; its sense
+    reads the output current noise.
 
     The inputs come from noiseless 3 k resistors, the sampler followers' output resistance, because the
     followers' own noise is in the sampler's figure.
@@ -337,13 +338,13 @@ def sstx_deck(setup):
     lines += ["vcm cm 0 dc 1.74", "rinp cm inp 3k noisy=0", "rinn cm inn 3k noisy=0", f"iib vcc ib {IB}",
               f"vhi hi 0 dc {vcc}", "vlo lo 0 dc 0", f"vtune vtune 0 dc {setup['vtune']} ac 1",
               "vhold vt vtune 0", "hsense sense 0 vhold 1",
-              "xdut vcc 0 ib hi hi lo inp inn hi hi vt sstx"]
+              "xdut vcc 0 ib lo hi hi lo inp inn hi hi vt sstx"]
     return "\n".join(lines + noise_control([([], "v(sense)")], "sstx")) + "\n"
 
 
 def bias_deck(setup):
     """vtune in lock: bias cell feeding the disabled pump and the transconductor between pulses."""
-    vcc, vdd = setup["vcc"], setup["vdd"]
+    vcc = setup["vcc"]
     outputs = ["ib_ring", "ib_buf0", "ib_buf1", "ib_buf2", "ib_buf3", "ib_div", "ib_c2c0", "ib_c2c1", "ib_c2c2",
                "ib_ss", "ib_tx", "ib_pul", "ib_cp", "ib_gate", "ib_spine"]
     lines = head("vtune noise in lock", *setup["files"])
@@ -353,9 +354,9 @@ def bias_deck(setup):
     lines += [f"xsink_{name} {name} 0 noise_sink" for name in outputs if name not in ("ib_cp", "ib_tx")]
     lines += [f"vtune vtune 0 dc {setup['vtune']} ac 1", "vhold vt vtune 0", "hsense sense 0 vhold 1",
               "vlow low 0 dc 0", f"vpre vpre 0 dc {setup['vtune']}",
-              "xfcp vcc vdd 0 ib_cp low low low low vpre vt fcp",
+              "xfcp vcc vdd 0 ib_cp low low low low vpre vt low low fcp",
               f"vhi hi 0 dc {vcc}", "vcm cm 0 dc 1.74", "rinp cm inp 3k noisy=0", "rinn cm inn 3k noisy=0",
-              "xtx vcc 0 ib_tx hi hi low inp inn hi low vt sstx"]
+              "xtx vcc 0 ib_tx low hi hi low inp inn hi low vt sstx"]
     # A bandgap can also rest with no current, and then only leakage would reach vtune
     check = ["op", "echo vbg_v = $&v(vbg)"]
     return "\n".join(lines + noise_control([([], "v(sense)")], "bias", check)) + "\n"
@@ -434,14 +435,21 @@ def measure_ring(setup):
     if swing < 0.1:
         raise BenchError(f"the ring swings only {swing:.3f} V at p0")
 
+    # The copies cross together until the first kick, so they can differ in count only at the end, where one
+    # crosses just before the stop and the other just after. Such a last crossing is left out of both.
     pushed, pulled = [], []
     for phase in range(4):
         for edge in ("rise", "fall"):
-            for copy, store in (("a", pushed), ("b", pulled)):
+            found = []
+            for copy in ("a", "b"):
                 difference = data[f"v(p{phase}_{copy})"] - data[f"v(n{phase}_{copy})"]
-                store.append(waves.crossings(time_axis, difference, edge=edge))
-    if any(a.size != b.size for a, b in zip(pushed, pulled)):
-        raise BenchError("the two kicked copies have different edge counts")
+                found.append(waves.crossings(time_axis, difference, edge=edge))
+            count = min(found[0].size, found[1].size)
+            if max(found[0].size, found[1].size) - count > 1 or found[0][count - 1:count].size == 0 or \
+                    abs(found[0][count - 1] - found[1][count - 1]) > period / 8:
+                raise BenchError("the two kicked copies have different edge counts")
+            pushed.append(found[0][:count])
+            pulled.append(found[1][:count])
     pushed = np.concatenate(pushed)
     pulled = np.concatenate(pulled)
     order = np.argsort(pulled)
@@ -452,8 +460,10 @@ def measure_ring(setup):
 
     # Phase of each kick on the copies' mean p0 edge, and the node capacitance from the voltage step
     edges_a, edges_b = node_edges(data, "a", "p0"), node_edges(data, "b", "p0")
-    if edges_a.size != edges_b.size:
+    if abs(edges_a.size - edges_b.size) > 1:
         raise BenchError("the two kicked copies have different p0 edge counts")
+    count = min(edges_a.size, edges_b.size)
+    edges_a, edges_b = edges_a[:count], edges_b[:count]
     middle_edges = 0.5 * (edges_a + edges_b)
     difference = data["v(p0_a)"] - data["v(p0_b)"]
     phases, jumps = [], []

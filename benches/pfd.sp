@@ -21,7 +21,7 @@ vtun vtune 0 dc 1.25
 * DEVICES
 * The pfd has its own enable, so that it keeps watching with the pump off.
 xpfd vddp 0 ref div win pfd_en clr up dn far pfd
-xfcp vcc vdd 0 ib up dn fcp_en pre vpre vtune fcp
+xfcp vcc vdd 0 ib up dn fcp_en pre vpre vtune 0 0 fcp
 vpre_off pre 0 dc 0
 
 * DIV AND WINDOW

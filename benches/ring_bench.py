@@ -39,6 +39,25 @@ DRIFT_STOP_MARGIN = 1.1                     # over a period estimated from the s
 DRIFT_TRIES = 3
 SEARCH_RESIDUAL = 1.8                       # lock point from the band's middle after the neighbour comparison, %
 
+# Kvco across each lock window, on the bands whose window reaches into the loop's range
+LOCK_LOW = 3.072e9
+LOCK_HIGH = 3.328e9
+KVCO_STEP = 0.05                            # Kvco from the frequencies this far either side, as in the model bench
+KVCO_GRID = 0.1                             # frequency points a band, aligned on the middle vtune
+KVCO_FINE_GRID = 0.05                       # for a window narrower than KVCO_FINE_BELOW
+KVCO_FINE_BELOW = 0.5
+KVCO_MARGIN = 0.05                          # grid beyond the window estimated from the sweep, V
+KVCO_SELECT_MARGIN = 0.3                    # bands taken beyond the estimated overlap, %
+KVCO_POINTS_MIN = 5
+KVCO_SETTLE = 0.4e-9                        # equal steps, so what is left of one is nearly the same at each
+KVCO_BAND_SETTLE = 1.5e-9                   # after a code switch
+KVCO_PERIODS = 1
+KVCO_WINDOW_MARGIN = 1.1
+KVCO_RAMP = 0.2e-9                          # vtune step, 10 to 90% in about half of it
+KVCO_EDGE = 0.05e-9
+KVCO_DECK_POINTS = 45                       # about 55 ns a deck
+KVCO_KICKS = (0.1e-9, 0.137e-9)             # a deck stuck on a time step runs again with the ring's phase moved
+
 
 # PHASE BUFFER INPUT, LOCAL COPY
 # Stands in for phbuf when the netlist does not carry it.
@@ -400,6 +419,292 @@ def drift(header, netlist, folder, vcc, per_band, use_phbuf):
     return figures, runs
 
 
+# KVCO ACROSS THE LOCK WINDOWS
+
+def curve_crossing(curve, target, upward):
+    """vtune where a band's piecewise-linear curve first passes target, walking away from the middle."""
+    points = sorted(curve.items())
+    if not upward:
+        points = points[::-1]
+    middle = round(VTUNE_MID, 3)
+    started = False
+    previous = None
+    for vtune, frequency in points:
+        if vtune == middle:
+            started = True
+        if not started:
+            continue
+        if previous is not None and (frequency - target) * (previous[1] - target) <= 0 and frequency != previous[1]:
+            share = (target - previous[1]) / (frequency - previous[1])
+            return previous[0] + share * (vtune - previous[0])
+        previous = (vtune, frequency)
+    return None
+
+
+def estimated_window(band, middle):
+    """Lock window of a band from its sweep points, with the middle from the sweep."""
+    curve = dict(band)
+    curve[round(VTUNE_MID, 3)] = middle
+    residual = SEARCH_RESIDUAL / 100
+    low = curve_crossing(curve, middle * (1 - residual), upward=False)
+    high = curve_crossing(curve, middle * (1 + residual), upward=True)
+    return (VTUNE_LOW if low is None else low, VTUNE_HIGH if high is None else high)
+
+
+def kvco_bands(table, per_band):
+    """Bands to measure, each with its vtune grid: every band whose estimated window nears the lock range."""
+    margin = 1 + KVCO_SELECT_MARGIN / 100
+    residual = SEARCH_RESIDUAL / 100
+    grids = {}
+    for code in sorted(table):
+        middle = per_band[code]["middle"]
+        if middle * (1 - residual) > LOCK_HIGH * margin or middle * (1 + residual) < LOCK_LOW / margin:
+            continue
+        low, high = estimated_window(table[code], middle)
+        spacing = KVCO_GRID if high - low >= KVCO_FINE_BELOW else KVCO_FINE_GRID
+        below = math.ceil(round((VTUNE_MID - low + KVCO_MARGIN) / spacing, 6))
+        above = math.ceil(round((high - VTUNE_MID + KVCO_MARGIN) / spacing, 6))
+        grid = [round(VTUNE_MID + step * spacing, 3) for step in range(-below, above + 1)]
+        grids[code] = [vtune for vtune in grid if VTUNE_LOW - 1e-9 <= vtune <= VTUNE_HIGH + 1e-9]
+    if not grids:
+        raise ValueError("no band's window nears the lock range")
+    return grids
+
+
+def kvco_schedule(grids, periods):
+    """Points of the Kvco deck: codes in turn, vtune up one band's grid and down the next's."""
+    points = []
+    t = 2e-9
+    for turn, code in enumerate(sorted(grids)):
+        grid = grids[code] if turn % 2 == 0 else grids[code][::-1]
+        dwell = KVCO_WINDOW_MARGIN * (KVCO_PERIODS + 1) * periods[code]
+        for index, vtune in enumerate(grid):
+            settle = KVCO_BAND_SETTLE if index == 0 else KVCO_SETTLE
+            points.append({"code": code, "vtune": vtune, "switch": t, "start": t + settle})
+            t += settle + dwell
+    return points, t
+
+
+def smooth_steps(start, steps):
+    """A B-source expression that starts at start and takes each (time, change) as a tanh step."""
+    terms = [f"{start:.4f}"]
+    for moment, change in steps:
+        terms.append(f"{change / 2:+.4f}*(1+tanh((time-{moment:.9e})/{KVCO_EDGE:.3e}))")
+    lines = [f"v = {terms[0]}"]
+    for index in range(1, len(terms), 4):
+        lines.append("+ " + " ".join(terms[index:index + 4]))
+    return lines
+
+
+def write_kvco_deck(path, header, netlist, vcc, points, stop, use_phbuf=False, kick=KVCO_KICKS[0]):
+    # vtune steps are smooth and set no breakpoints, because a pwl ramp was where the slow corner's deck
+    # first stopped with "timestep too small".
+    vtune_steps = []
+    bit_pairs = [[(0.0, ((points[0]["code"] >> bit) & 1) * vcc)] for bit in range(6)]
+    for before, point in zip(points, points[1:]):
+        edge = point["switch"]
+        if point["vtune"] != before["vtune"]:
+            vtune_steps.append((edge + KVCO_RAMP / 2, point["vtune"] - before["vtune"]))
+        for bit in range(6):
+            old = (before["code"] >> bit) & 1
+            new = (point["code"] >> bit) & 1
+            if old != new:
+                bit_pairs[bit] += [(edge, old * vcc), (edge + BIT_EDGE, new * vcc)]
+
+    lines = deck_head("ring kvco across the lock windows", header, netlist) + [
+        "vcc vcc 0 {vcc}",
+        "vccl vccl 0 {vcc}",
+        "iring vcc ib 50u",
+    ]
+    vtune_lines = smooth_steps(points[0]["vtune"], vtune_steps)
+    lines += ["bvtune vtune 0 " + vtune_lines[0], *vtune_lines[1:]]
+    for bit in range(6):
+        lines.append(f"vb{bit} b{bit} 0 " + pwl(bit_pairs[bit]))
+    lines += ring_and_loads(use_phbuf, bias_cell=False) + [
+        f"ikick p0 0 pulse(0 0.3m {kick:.4e} 10p 10p 50p 1)",
+        "",
+        "* MEASURES",
+        ".options method=trap klu",
+        f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
+        ".save v(p0) v(n0)",
+    ]
+    # Every phase and edge over several periods: a single period reads up to 0.7% apart from cycle to cycle,
+    # and a 0.1 V step moves the frequency by only about 0.6%.
+    for index, point in enumerate(points):
+        spans = []
+        ends = []
+        for phase in range(4):
+            for edge in ("rise", "fall"):
+                name = f"k{index}_{phase}{edge[0]}"
+                lines.append(f".meas tran {name}a when v(p{phase})=v(n{phase}) {edge}=1 td={point['start']:.6e}")
+                lines.append(f".meas tran {name}b when v(p{phase})=v(n{phase}) {edge}={KVCO_PERIODS + 1} "
+                             f"td={point['start']:.6e}")
+                spans.append(f"{name}b-{name}a")
+                ends.append(f"{name}b")
+        latest = ends[0]
+        for name in ends[1:]:
+            latest = f"max({latest},{name})"
+        lines.append(f".meas tran last{index} param='{latest}'")
+        lines.append(f".meas tran period{index} param='({'+'.join(spans)})/{8 * KVCO_PERIODS}'")
+    lines += [".end", ""]
+    with open(path, "w") as deck:
+        deck.write("\n".join(lines))
+
+
+def window_kvco(curve):
+    """Lock window of one measured band and Kvco at every point inside it, frequencies in Hz."""
+    middle = curve.get(round(VTUNE_MID, 3))
+    if middle is None:
+        raise ValueError("the band lacks its middle vtune")
+    residual = SEARCH_RESIDUAL / 100
+    edges = []
+    for sign, end in ((-1, VTUNE_LOW), (1, VTUNE_HIGH)):
+        upward = sign > 0
+        edge = curve_crossing(curve, middle * (1 + sign * residual), upward)
+        if edge is None:
+            outermost = max(curve) if upward else min(curve)
+            if abs(outermost - end) > 1e-6:
+                raise ValueError(f"the window runs past the measured {outermost:.2f} V")
+            edge = end
+        edges.append(edge)
+    low, high = edges
+    points = []
+    for vtune in sorted(curve):
+        centre = round(vtune + KVCO_STEP, 3)
+        above = curve.get(round(vtune + 2 * KVCO_STEP, 3))
+        if above is not None and low - 1e-9 <= centre <= high + 1e-9:
+            points.append((centre, (above - curve[vtune]) / (2 * KVCO_STEP)))
+    if len(points) < KVCO_POINTS_MIN:
+        raise ValueError(f"{len(points)} Kvco points inside the window from {low:.3f} to {high:.3f} V")
+    if min(kvco for _, kvco in points) <= 0:
+        raise ValueError("Kvco is not positive across the window")
+    return {"middle": middle, "low": low, "high": high, "points": points,
+            "f_low": curve_value(curve, low), "f_high": curve_value(curve, high)}
+
+
+def curve_value(curve, vtune):
+    points = sorted(curve.items())
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 - 1e-9 <= vtune <= v1 + 1e-9:
+            return f0 + (f1 - f0) * (vtune - v0) / (v1 - v0)
+    raise ValueError(f"{vtune:.3f} V is outside the measured curve")
+
+
+def kvco_figures(curves):
+    """Windows and Kvco ranges of the measured bands, and the worst spread over those judged."""
+    bands = {}
+    for code, curve in sorted(curves.items()):
+        try:
+            band = window_kvco(curve)
+        except ValueError as error:
+            raise ValueError(f"code {code}: {error}") from None
+        values = [kvco for _, kvco in band["points"]]
+        band["kvco_min"] = min(values)
+        band["kvco_max"] = max(values)
+        band["spread"] = band["kvco_max"] / band["kvco_min"]
+        band["judged"] = band["f_low"] <= LOCK_HIGH and band["f_high"] >= LOCK_LOW
+        bands[code] = band
+    judged = [band for band in bands.values() if band["judged"]]
+    if not judged:
+        raise ValueError("no measured band's window overlaps the lock range")
+    return {
+        "kvco_window_spread": max(band["spread"] for band in judged),
+        "kvco_window_min_mhz_per_v": min(band["kvco_min"] for band in judged) / 1e6,
+        "kvco_window_max_mhz_per_v": max(band["kvco_max"] for band in judged) / 1e6,
+        "kvco_window_bands": len(judged),
+    }, bands
+
+
+def kvco_decks(points, stop):
+    """The schedule cut between bands into decks of at most KVCO_DECK_POINTS points, each timed from zero."""
+    bands = []
+    for point in points:
+        if not bands or point["code"] != bands[-1][-1]["code"]:
+            bands.append([])
+        bands[-1].append(point)
+    groups = []
+    for band in bands:
+        if groups and len(groups[-1]) + len(band) <= KVCO_DECK_POINTS:
+            groups[-1] += band
+        else:
+            groups.append(list(band))
+    decks = []
+    for index, group in enumerate(groups):
+        end = groups[index + 1][0]["switch"] if index + 1 < len(groups) else stop
+        offset = group[0]["switch"] - points[0]["switch"]
+        moved = [dict(point, switch=point["switch"] - offset, start=point["start"] - offset) for point in group]
+        decks.append((moved, end - offset))
+    return decks
+
+
+def run_kvco(setup, points, stop):
+    """Run the Kvco decks and return each point's frequency."""
+    header, netlist, folder, vcc, use_phbuf = setup
+    frequencies = []
+    for index, (group, end) in enumerate(kvco_decks(points, stop)):
+        name = f"ring_kvco_{index + 1}"
+        deck = os.path.join(folder, f"{name}.sp")
+
+        # Late in a long deck at slow, ngspice stopped twice with "timestep too small" at the corner of a
+        # source's ramp, once of vtune and once of a band bit. A stuck deck runs again with its ring started
+        # 37 ps later, so that no edge of the ring falls where it did.
+        for attempt, kick in enumerate(KVCO_KICKS):
+            write_kvco_deck(deck, header, netlist, vcc, group, end, use_phbuf, kick)
+            try:
+                log = run_deck(deck, folder, f"{name}.log")
+                break
+            except ValueError:
+                with open(os.path.join(folder, f"{name}.log")) as handle:
+                    stuck = "timestep too small" in handle.read().lower()
+                if not stuck or attempt + 1 == len(KVCO_KICKS):
+                    raise
+                later = KVCO_KICKS[attempt + 1]
+                print(f"ring bench: {name} stopped on a time step, run again with the kick at {later * 1e9:.3f} ns",
+                      file=sys.stderr)
+        periods, _ = window_periods(log, group, end)
+        frequencies += [1.0 / period for period in periods]
+    return frequencies
+
+
+def kvco_windows(setup, table, per_band):
+    grids = kvco_bands(table, per_band)
+    periods = {code: 1.0 / per_band[code]["middle"] for code in grids}
+    points, stop = kvco_schedule(grids, periods)
+    frequencies = run_kvco(setup, points, stop)
+    curves = {}
+    for point, frequency in zip(points, frequencies):
+        if not (frequency > 0 and math.isfinite(frequency)):
+            raise ValueError(f"code {point['code']} at {point['vtune']} V has no frequency")
+        curves.setdefault(point["code"], {})[round(point["vtune"], 3)] = frequency
+    figures, bands = kvco_figures(curves)
+    return figures, bands, curves
+
+
+def write_kvco_results(folder, figures, bands, curves):
+    with open(os.path.join(folder, "ring_kvco_points.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "vtune_v", "frequency_ghz"])
+        for code, curve in sorted(curves.items()):
+            for vtune, frequency in sorted(curve.items()):
+                writer.writerow([code, vtune, f"{frequency / 1e9:.6f}"])
+    with open(os.path.join(folder, "ring_kvco.csv"), "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "middle_ghz", "window_low_v", "window_high_v", "kvco_points",
+                         "kvco_min_mhz_per_v", "kvco_max_mhz_per_v", "spread", "judged"])
+        for code, band in sorted(bands.items()):
+            writer.writerow([code, f"{band['middle'] / 1e9:.5f}", f"{band['low']:.3f}", f"{band['high']:.3f}",
+                             len(band["points"]), f"{band['kvco_min'] / 1e6:.1f}", f"{band['kvco_max'] / 1e6:.1f}",
+                             f"{band['spread']:.3f}", int(band["judged"])])
+    with open(os.path.join(folder, "ring_bench.log"), "a") as handle:
+        handle.write(f"kvco across the lock windows, +-{KVCO_STEP * 1e3:.0f} mV, window +-{SEARCH_RESIDUAL}% of the "
+                     f"middle, judged where it overlaps {LOCK_LOW / 1e9:.3f} to {LOCK_HIGH / 1e9:.3f} GHz\n")
+        handle.write("code  middle_ghz  window_v       kvco_mhz_per_v at each point\n")
+        for code, band in sorted(bands.items()):
+            values = " ".join(f"{centre:.2f}:{kvco / 1e6:.0f}" for centre, kvco in band["points"])
+            handle.write(f"{code:4d}  {band['middle'] / 1e9:10.5f}  {band['low']:.3f}-{band['high']:.3f}  "
+                         f"{values}  spread {band['spread']:.3f}{'' if band['judged'] else ' (not judged)'}\n")
+
+
 # RUN
 
 class WindowOverrun(ValueError):
@@ -500,6 +805,20 @@ def sweep():
         print(f"{name} = {value:.4f}")
     sys.stdout.flush()
 
+    # KVCO ACROSS THE LOCK WINDOWS
+    # A failure here fails the bench, but the drift still runs so that the log holds its figures.
+    status = 0
+    try:
+        kvco_results = kvco_windows(setup, table, per_band)
+    except ValueError as error:
+        print(f"ring bench: kvco: {error}", file=sys.stderr)
+        status = 1
+    else:
+        write_kvco_results(folder, *kvco_results)
+        for name, value in kvco_results[0].items():
+            print(f"{name} = {value:.4f}")
+        sys.stdout.flush()
+
     try:
         drift_figures, runs = drift(header, netlist, folder, vcc, per_band, use_phbuf)
     except ValueError as error:
@@ -519,7 +838,7 @@ def sweep():
     print(f"drift_code = {code:d}")
     for name in ("drift_f27_ghz", "drift_pct", "reach_left_pct", "drift_margin_pct"):
         print(f"{name} = {drift_figures[name]:.4f}")
-    return 0
+    return status
 
 
 def main():

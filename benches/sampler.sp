@@ -1,4 +1,4 @@
-sampler bench: gain, offset, droop, window threshold and sampling instant on a 3.2 GHz phase 0
+sampler bench: gain, offset, droop, window threshold, sampling instant and calibration duty on a 3.2 GHz phase 0
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vcc}
@@ -7,14 +7,25 @@ vblk vcc vccblk 0
 vblkd vdd vddblk 0
 iib vcc ib 50u
 
+* CALIBRATION BIAS
+* For the calibration part, ib is taken over from iib by a copy of the
+* current that a 1.04 V core drives through an rppd like the bias cell's
+* xrref, scaled to 50 uA at tt. It then follows the rppd over the corners as
+* the chip's ib does, against which the threshold is bandgap-referenced.
+vbgr bgr 0 0
+xrbgr bgr 0 0 rppd w=1u l=101.1u
+fbg vcc ib vbgr -1.252133
+
 * PHASE 0 AUX
 * A 3.2 GHz sine of the ring's amplitude behind the 585 ohm aux loads, centred
 * 175 mV below vcc as the isolation pair sits. Its falling differential
 * crossing is at 156.25 ps in every period. The common mode steps to the
 * bottom and then the top of the swing for the last four samples.
 vcm cm 0 pwl(0 {vcc-0.175} 195.9693n {vcc-0.175} 196.9693n {vcc-0.335} 212.1432n {vcc-0.335} 213.1432n {vcc-0.015})
+* esn mirrors sp about cm, so that the calibration sweep of vsp alone is
+* differential.
 vsp sp cm sin(0 0.16 3.2g 0 0 0)
-vsn sn cm sin(0 0.16 3.2g 0 0 180)
+esn sn cm cm sp 1
 xrsp sp inp 0 rppd w=1u l=2.0u
 xrsn sn inn 0 rppd w=1u l=2.0u
 
@@ -23,7 +34,7 @@ xrsn sn inn 0 rppd w=1u l=2.0u
 * 10 20 for the gain, 40 to 80 and -40 to -80 for the window, then -15 and 15
 * at the bottom and at the top of the swing. A first hold at 1 ns charges the
 * boost capacitors, which the operating point leaves short.
-vclk clkx 0 pwl(0 0 1n 0 1.05n {vcc} 4.95n {vcc} 5n 0 10.1486n 0 10.1986n {vcc}
+vclk clkx clkc pwl(0 0 1n 0 1.05n {vcc} 4.95n {vcc} 5n 0 10.1486n 0 10.1986n {vcc}
 + 15.1486n {vcc} 15.1986n 0 20.1399n 0 20.1899n {vcc} 25.1399n {vcc} 25.1899n 0 30.1313n 0
 + 30.1813n {vcc} 35.1313n {vcc} 35.1813n 0 40.1226n 0 40.1726n {vcc} 45.1226n {vcc}
 + 45.1726n 0 50.1139n 0 50.1639n {vcc} 55.1139n {vcc} 55.1639n 0 60.0965n 0 60.1465n {vcc}
@@ -39,18 +50,22 @@ vclk clkx 0 pwl(0 0 1n 0 1.05n {vcc} 4.95n {vcc} 5n 0 10.1486n 0 10.1986n {vcc}
 + 200.1943n {vcc} 205.1443n {vcc} 205.1943n 0 210.1182n 0 210.1682n {vcc} 215.1182n {vcc}
 + 215.1682n 0 220.1443n 0 220.1943n {vcc} 225.1443n {vcc} 225.1943n 0 230.1182n 0
 + 230.1682n {vcc} 235.1182n {vcc} 235.1682n 0)
+* vclkc stays low until the calibration part sets its timing.
+vclkc clkc 0 pulse(0 {vcc} 1 50p 50p 4.95n 10n)
 rclk clkx clk 200
 
 * SAMPLER
-xdut vccblk vddblk 0 ib clk inp inn outp outn ssok sampler
+vcal cal 0 0
+xdut vccblk vddblk 0 ib clk inp inn outp outn cal ssok sampler
 cssok ssok 0 5f
 
 * TRANSCONDUCTOR LOAD
+* Code 6, near the calibrated typical code.
 iib2 vcc ib2 50u
 vh hi 0 dc 2.5
 vl lo 0 dc 0
 vvt vt 0 dc 1.25
-xtx vcc 0 ib2 hi hi lo outp outn hi lo vt sstx
+xtx vcc 0 ib2 lo hi hi lo outp outn hi lo vt sstx
 
 * Trap integration stopped on a time step too small at the first clock
 * edge, so this bench runs Gear. Against a 4 ps step, 8 ps moved the gain by
@@ -279,6 +294,223 @@ let idd_ua = idd*1e6
 echo "current_ua = $&current_ua"
 echo "idd_ua = $&idd_ua"
 echo "power_mw = $&power_mw"
+
+* CALIBRATION THRESHOLD
+* cal high and ib from the core copy. A slow sweep of the input in track
+* takes outp - outn through the window, and the thresholds are where the
+* comparator's output crosses, both given as magnitudes.
+* The sweep starts from a reset, because from the transient's last state its
+* operating point fails.
+let vcc_v = v(vcc)[0]
+let vdd_v = v(vdd)[0]
+let cm_v = vcc_v - 0.175
+let cal_period = 7.5n + 14*312.5p/33
+set vcc_s = "$&vcc_v"
+set vdd_s = "$&vdd_v"
+set cm_s = "$&cm_v"
+set cal_period_s = "$&cal_period"
+reset
+alter vcal dc = $vdd_s
+alter iib dc = 0
+alter vbgr dc = 1.04
+dc vsp -0.4 0.4 2m
+let dout = v(outp) - v(outn)
+let halfd = v(vdd)[0]/2
+let cal_neg = 1
+let cal_pos = -1
+meas dc cal_neg find dout when v(xdut.inside)=$&halfd rise=1
+meas dc cal_pos find dout when v(xdut.inside)=$&halfd fall=1
+let cal_found = (cal_pos gt 0) and (cal_neg lt 0)
+if cal_found
+  let cal_threshold_pos_mv = cal_pos*1e3
+  let cal_threshold_neg_mv = -cal_neg*1e3
+  let cal_threshold_asym_pct = 200*(cal_pos + cal_neg)/(cal_pos - cal_neg)
+  echo "cal_threshold_pos_mv = $&cal_threshold_pos_mv"
+  echo "cal_threshold_neg_mv = $&cal_threshold_neg_mv"
+  echo "cal_threshold_asym_pct = $&cal_threshold_asym_pct"
+  set cal_pos_v = "$&cal_pos"
+  set cal_neg_v = "$&cal_neg"
+  set cal_ok = 1
+else
+  echo "sampler bench: the calibration threshold was not crossed"
+  set cal_pos_v = "1"
+  set cal_neg_v = "-1"
+  set cal_ok = 0
+end
+
+* DUTY OVER A SWEEPING PHASE
+* 33 samples, each 14/33 of a ring period later in the ring's phase than the
+* one before, fall on a uniform grid of 33 phases. The count is odd so that
+* the grid points near the two nulls are offset by half a step, which makes
+* the count move by one at a time as the gain changes.
+* The clock keeps its 4.95 ns hold, but the track is cut to about 2.6 ns to
+* keep the bench within its time budget.
+* The input has twice the ring's amplitude here. At the ring's own amplitude
+* the gain is below the threshold at slow and the duty would sit at 1, so
+* the drive is set to give about the loop's 0.5 V/rad at tt.
+* The step limit is 20 ps in this run. Against 8 ps, the held samples moved
+* by about 1% and the run took half as long.
+alter @vclk[pwl] = [ 0 0 1 0 ]
+alter @vclkc[pulse] = [ 0 $vcc_s 1n 50p 50p 4.95n $cal_period_s ]
+alter @vcm[pwl] = [ 0 $cm_s 1 $cm_s ]
+alter @vsp[sin] = [ 0 0.32 3.2g 0 0 0 ]
+let cal_stop = 1n + 33*$cal_period_s + 7.1n
+tran 4p $&cal_stop 0 20p
+let cal_period = $cal_period_s
+let dout = v(outp) - v(outn)
+let half = v(vdd)[0]/2
+let cal_hi = $cal_pos_v
+let cal_lo = $cal_neg_v
+let nsamp = 33
+let lagv = vector(33)
+let early = vector(33)
+let late = vector(33)
+let okv = vector(33)
+let tdec = vector(33)
+let insideh = v(xdut.inside) gt half
+let k = 0
+while k < nsamp
+  let t50 = 1n + (k + 1)*cal_period + 25p
+  let ta = t50 + 1.3n
+  let tb = ta + 312.5p
+  meas tran ve avg dout from=$&ta to=$&tb
+  let ta = t50 + 4.4875n
+  let tb = ta + 312.5p
+  meas tran vl avg dout from=$&ta to=$&tb
+  let tr = t50 + 7n
+  meas tran vo find v(ssok) at=$&tr
+  let tb = t50 + 4.9n
+  meas tran vd find v(xdut.inside) at=$&tb
+  let seg = (time gt t50)*(time lt tb)
+  let moved = abs(insideh - (vd gt half))
+  let td = vecmax(seg*moved*time)
+  let x = (t50 - 156.25p)/312.5p
+  let lag = -360*(x - floor(x))
+  if lag < -180
+    let lag = lag + 360
+  end
+  let lagv[k] = lag
+  let early[k] = ve
+  let late[k] = vl
+  let okv[k] = vo gt half
+  let tdec[k] = max(td - t50, 0)
+  let k = k + 1
+end
+
+* Gain at the calibration drive, from the early reading as above and from
+* the late one: the slope of a line through the samples within 22.5 degrees
+* of either null, with the rising null folded onto the falling one. The
+* second pass centres the window on the null that the first found.
+let gains = vector(2)
+let nulls = vector(2)
+let which = 0
+while which < 2
+  let centre = 0
+  let pass = 0
+  while pass < 2
+    let sn = 0
+    let sx = 0
+    let sy = 0
+    let sxx = 0
+    let sxy = 0
+    let k = 0
+    while k < nsamp
+      let x = lagv[k] - centre
+      let y = early[k]*(1 - which) + late[k]*which
+      if x > 90
+        let x = x - 180
+        let y = -y
+      end
+      if x < -90
+        let x = x + 180
+        let y = -y
+      end
+      if abs(x) < 22.5
+        let sn = sn + 1
+        let sx = sx + x
+        let sy = sy + y
+        let sxx = sxx + x*x
+        let sxy = sxy + x*y
+      end
+      let k = k + 1
+    end
+    let slope = (sn*sxy - sx*sy)/(sn*sxx - sx*sx)
+    let icept = (sy - slope*sx)/sn
+    let centre = centre - icept/slope
+    let pass = pass + 1
+  end
+  let gains[which] = slope*180/pi
+  let nulls[which] = centre
+  let which = which + 1
+end
+let cal_drive_gain_v_per_rad = gains[0]
+let cal_drive_gain_late_v_per_rad = gains[1]
+let cal_null_deg = nulls[0]
+
+* Duty and its sinusoidal prediction
+let vcal = (cal_hi - cal_lo)/2
+let count = 0
+let late_max = 0
+let k = 0
+while k < nsamp
+  let count = count + okv[k]
+  let late_max = max(late_max, abs(late[k]))
+  let k = k + 1
+end
+let cal_duty = count/nsamp
+let ratio = vcal/cal_drive_gain_v_per_rad
+let cal_duty_predicted = 1
+if ratio < 1
+  let cal_duty_predicted = 2*atan(ratio/sqrt(1 - ratio*ratio))/pi
+end
+
+* DECISIONS
+* The held value still grows by up to a fifth over the hold, so ssok is
+* judged only where the early and the late reading lie on the same side of
+* a threshold, each by more than 5 mV. There ssok must agree with them, and
+* the decision time is the last change of the comparator's output within
+* the hold, or the edge itself when it did not change. A sample whose held
+* value crosses a threshold during the hold is decided by when it crosses.
+let errors = 0
+let worst = 0
+let k = 0
+while k < nsamp
+  let ve = early[k]
+  let vl = late[k]
+  let in_early = (ve lt cal_hi - 5m) and (ve gt cal_lo + 5m)
+  let out_early = (ve gt cal_hi + 5m) or (ve lt cal_lo - 5m)
+  let in_late = (vl lt cal_hi - 5m) and (vl gt cal_lo + 5m)
+  let out_late = (vl gt cal_hi + 5m) or (vl lt cal_lo - 5m)
+  if in_early and in_late
+    let errors = errors + (okv[k] eq 0)
+    let worst = max(worst, tdec[k])
+  end
+  if out_early and out_late
+    let errors = errors + (okv[k] eq 1)
+    let worst = max(worst, tdec[k])
+  end
+  let k = k + 1
+end
+let cal_decision_ns = worst*1e9
+let cal_held_peak_mv = late_max*1e3
+let usable = $cal_ok and (cal_duty gt 0) and (cal_duty lt 1)
+if usable
+  let cal_gain_v_per_rad = vcal/sin(pi*cal_duty/2)
+  let cal_gain_error_pct = 100*(cal_gain_v_per_rad/cal_drive_gain_v_per_rad - 1)
+  echo "cal_drive_gain_v_per_rad = $&cal_drive_gain_v_per_rad"
+  echo "cal_drive_gain_late_v_per_rad = $&cal_drive_gain_late_v_per_rad"
+  echo "cal_null_deg = $&cal_null_deg"
+  echo "cal_held_peak_mv = $&cal_held_peak_mv"
+  echo "cal_duty = $&cal_duty"
+  echo "cal_duty_predicted = $&cal_duty_predicted"
+  echo "cal_gain_v_per_rad = $&cal_gain_v_per_rad"
+  echo "cal_gain_error_pct = $&cal_gain_error_pct"
+  echo "cal_decision_errors = $&errors"
+  echo "cal_decision_ns = $&cal_decision_ns"
+else
+  echo "sampler bench: no calibration duty, the threshold was not found or ssok never changed"
+end
+
 .endc
 
 .end

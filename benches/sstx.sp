@@ -19,22 +19,25 @@ xrsn sn inn 0 rppd w=0.5u l=5.8u
 vg0 g0 0 dc 0
 vg1 g1 0 dc 1
 vg2 g2 0 dc 0
+vg3 g3 0 dc 0
 ven en 0 dc 1
 vpul pul 0 dc 1
 bg0 g0x 0 v=v(vcc)*v(g0)
 bg1 g1x 0 v=v(vcc)*v(g1)
 bg2 g2x 0 v=v(vcc)*v(g2)
+bg3 g3x 0 v=v(vcc)*v(g3)
 ben enx 0 v=v(vcc)*v(en)
 bpul pulx 0 v=v(vcc)*v(pul)
 rg0 g0x gb0 1k
 rg1 g1x gb1 1k
 rg2 g2x gb2 1k
+rg3 g3x gb3 1k
 ren enx enb 1k
 rpul pulx pulse 200
 
 * TRANSCONDUCTOR
 * Held at a fixed vtune for the current runs.
-xdut vccblk 0 ib gb0 gb1 gb2 inp inn enb pulse vt sstx
+xdut vccblk 0 ib gb0 gb1 gb2 gb3 inp inn enb pulse vt sstx
 vvt vt 0 dc 1.25
 
 * RPPD PROBE
@@ -54,7 +57,7 @@ vtrain train 0 pulse(0 2.5 5n 50p 50p 1.2n 10n)
 rtrain train pulse2 200
 vh2 hi2 0 dc 2.5
 vl2 lo2 0 dc 0
-xpul vcc2 0 ib2 hi2 hi2 lo2 inp2 inn2 hi2 pulse2 vto sstx
+xpul vcc2 0 ib2 hi2 hi2 lo2 lo2 inp2 inn2 hi2 pulse2 vto sstx
 vimeas vto vtf 0
 xr1 vtf lfm 0 rppd w=0.5u l=7.7u                            ; R1 4 k
 xc1 lfm 0 cap_cmim w=154.9u l=154.9u                        ; C1 36 pF
@@ -64,17 +67,24 @@ xc2 vtf 0 cap_cmim w=34.64u l=34.64u                        ; C2 1.8 pF
 .options method=trap reltol=1e-4
 
 .control
+set num_threads=1
 set noaskquit
 
 * GM PER CODE
+* Each op makes a new plot, so values carried between codes are strings.
 let code = 0
-while code < 8
+set step_min = 1e3
+set step_max = -1e3
+set gm_last = 0
+while code < 16
   let b0 = code % 2
   let b1 = floor(code/2) % 2
-  let b2 = floor(code/4)
+  let b2 = floor(code/4) % 2
+  let b3 = floor(code/8)
   alter vg0 dc=b0
   alter vg1 dc=b1
   alter vg2 dc=b2
+  alter vg3 dc=b3
   alter vdif dc=0.02
   op
   let x = i(vvt)
@@ -82,14 +92,43 @@ while code < 8
   alter vdif dc=-0.02
   op
   let gm = ($ipos - i(vvt))/0.04*1e6
-  echo "gm_us_code$&code = $&gm"
+  set c = "$&code"
+  echo "gm_code{$c}_us = $&gm"
+  if code > 0
+    let step = (gm/$gm_last - 1)*100
+    if step < $step_min
+      set step_min = "$&step"
+    end
+    if step > $step_max
+      set step_max = "$&step"
+    end
+  end
+  set gm_last = "$&gm"
   let code = code + 1
 end
+echo "gm_step_min_pct = $step_min"
+echo "gm_step_max_pct = $step_max"
+
+* SWITCH ON-RESISTANCE
+* The g0 switch against the g0 segment, each read against the g1 segment.
+alter vg0 dc=0
+alter vg1 dc=0
+alter vg2 dc=0
+alter vg3 dc=0
+alter vdif dc=0.02
+op
+let x = (v(xdut.a3) - v(xdut.a4))/(v(xdut.a2) - v(xdut.a3))
+set segment_ratio = "$&x"
+alter vg0 dc=1
+op
+let x = 100*(v(xdut.a3) - v(xdut.a4))/(v(xdut.a2) - v(xdut.a3))/$segment_ratio
+echo "switch_ron_pct = $&x"
 
 * CLAMP AND OFFSET AT CODE 3
 alter vg0 dc=1
 alter vg1 dc=1
 alter vg2 dc=0
+alter vg3 dc=0
 alter vdif dc=0.6
 op
 let x = i(vvt)*1e6
@@ -110,6 +149,7 @@ echo "dump_v = $&v(xdut.dump)"
 
 * CLAMP AT THE VTUNE ENDS, TOP CODE
 alter vg2 dc=1
+alter vg3 dc=1
 alter vdif dc=0.6
 alter vvt dc=0.6
 op
@@ -168,6 +208,7 @@ alter vvt dc=1.25
 alter vg0 dc=1
 alter vg1 dc=1
 alter vg2 dc=0
+alter vg3 dc=0
 alter vdif dc=0.02
 op
 let x = i(vvt)

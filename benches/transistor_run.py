@@ -12,7 +12,7 @@ from benches.common import (HELD, MID_TUNE, PERIOD, RATIO, REF_HZ, TARGET_HZ, Be
                             fit_band, pick_band)
 from benches.loop_bench import (correction, core_netlist, cycle_charges, probes, ring_edges,  # noqa: E402
                                 sampling_errors, save_names, window_edges, window_pulses)
-from model import gain_table, step  # noqa: E402
+from model import step  # noqa: E402
 
 SHUNTS = (None, "1e12")     # the operating point's tries: none, then a shunt on every node
 PRESET_PASSES = 2
@@ -40,7 +40,7 @@ def transistor_deck(setup, band, gm_code, vtune, shunt=None):
     lines += [f"vcc vcc 0 {setup.vcc}", f"vdd vdd 0 {setup.vdd}"]
     levels = dict(HELD) | {"vt_pre": 0, "fcp_en": 1}
     levels |= {f"b{bit}": band >> bit & 1 for bit in range(6)}
-    levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(3)}
+    levels |= {f"g{bit}": gm_code >> bit & 1 for bit in range(4)}
     for name in ("ss_en", "pfd_en"):
         levels.pop(name, None)
         lines.append(f"vlogic_{name} {name} 0 pulse(0 {setup.vdd} 1 50p 50p 1 2)")
@@ -50,7 +50,7 @@ def transistor_deck(setup, band, gm_code, vtune, shunt=None):
               f"{PROBE_EDGE + half:.4e} {setup.vdd} {PROBE_EDGE + half + 50e-12:.4e} 0)",
               f"vref refsrc refprobe pulse(0 {setup.vdd} 1 50p 50p {half:.4e} {1 / REF_HZ:.4e})", "rref refsrc ref 50"]
     taps = " ".join(f"t{lane}_{phase}{side}" for lane in range(4) for phase in range(4) for side in "pn")
-    lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en pfd_en ss_en wide pfd_clr gate_en vtune "
+    lines += ["xdut vcc vdd 0 en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 vt_pre fcp_en pfd_en ss_en wide pfd_clr cal sweep_up sweep_dn gate_en vtune "
               f"far ssok clk_logic {taps} addax"]
     lines += [f"xlane{lane}_{phase} vcc 0 t{lane}_{phase}p t{lane}_{phase}n lane_load" for lane in range(4) for phase in range(4)]
     lines += [f"ikick 0 xdut.xcore.r0p pwl(0 0 {KICK:.3e} 0 {KICK + 10e-12:.4e} 200u {KICK + 40e-12:.4e} 200u "
@@ -79,26 +79,30 @@ def operating_point_usage(text):
 
 # RUN
 
-def run(setup, model=True, sampler_delay=None):
-    """Band pick and fit, the model's lock point, then the whole deck's ten reference cycles.
+def run(setup, model=True, sampler_delay=None, gm_code=None):
+    """Band pick and fit, the calibration's gm code and the model's lock point, then the whole deck's ten
+    reference cycles.
 
-    model=False skips the model's measurements and comparison for a development run, which must then give
-    the sampler's null after its clock (sampler_delay, seconds).
+    model=False skips the calibration, the model's measurements and the comparison for a development run,
+    which must then give the sampler's null after its clock (sampler_delay, seconds) and the gm code.
     """
     started = time.time()
     band, tried = pick_band(setup)
     print(f"band search: {', '.join(f'{code}: {hz / 1e9:.4f} GHz' for code, hz in sorted(tried.items()))}", file=sys.stderr)
     fit, vtune = fit_band(setup, band)
-    gm_code = gain_table.gm_code(gain_table.GM_TABLE, band)
-    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V, gm code {gm_code}", file=sys.stderr)
+    print(f"band {band} fit: {fit}, vtune for the target {vtune:.4f} V", file=sys.stderr)
     fitted = time.time()
     point = None
+    count = None
     if model:
-        point, on_ring = loop_measures.operating_point(setup, band, fit, vtune, gm_code)
+        sampler = loop_measures.sampler_figures(setup, band, vtune, {})
+        gm_code, count, threshold = loop_measures.calibrated_code(setup, band, sampler)
+        print(f"calibration: sampler {sampler['sampler_gain_v_per_rad']:.4f} V/rad, count {count} against "
+              f"{threshold['cal_threshold_v'] * 1e3:.1f} mV, gm code {gm_code}", file=sys.stderr)
+        point, on_ring = loop_measures.operating_point(setup, band, fit, vtune, gm_code, sampler=sampler)
         sampler_delay = on_ring["sampler_delay_s"]
-        print(f"sampler on the ring: {on_ring['sampler_gain_v_per_rad']:.4f} V/rad", file=sys.stderr)
-    elif sampler_delay is None:
-        raise BenchError("a run without the model's measurements needs the sampler's delay")
+    elif sampler_delay is None or gm_code is None:
+        raise BenchError("a run without the model's measurements needs the sampler's delay and the gm code")
     print(f"sampler null {sampler_delay * 1e12:.1f} ps after its clock's 50% crossing", file=sys.stderr)
     measured = time.time()
 
@@ -160,8 +164,9 @@ def run(setup, model=True, sampler_delay=None):
           f"({proper / ((stop - PLACE) * 1e9):.1f} s a ns), in all {time.time() - started:.0f} s", file=sys.stderr)
     placed = {key: value for key, value in placed.items() if key not in ("first_edge", "free_vs_fit_abs_pct")}
     placed["free_vs_preset_pct"] = placed.pop("free_vs_fit_pct")
-    return ({"band_code": band, "gm_code": gm_code, "vtune_fit_v": vtune, "vtune_preset_v": preset} | usage | fit_check |
-            placed | figures)
+    calibrated = {} if count is None else {"cal_count": count}
+    return ({"band_code": band, "gm_code": gm_code, "vtune_fit_v": vtune, "vtune_preset_v": preset} | calibrated |
+            usage | fit_check | placed | figures)
 
 
 def pre_run_session(setup, band, gm_code, vtune, saves, longest, shunts=SHUNTS):

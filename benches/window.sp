@@ -64,7 +64,7 @@ vwide wide 0 pwl(0 0 {53/freq} 0 {53/freq+100p} {vcc})
 
 * SAMPLER AND ITS CLOCK
 xlv_clk vdd vcc 0 ref sclk sclkb lvlup
-xsampler vcc vdd 0 ibs sclk inp inn held_p held_n ssok sampler
+xsampler vcc vdd 0 ibs sclk inp inn held_p held_n 0 ssok sampler
 chp held_p 0 20f
 chn held_n 0 20f
 cssok ssok 0 5f

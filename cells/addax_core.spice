@@ -1,4 +1,4 @@
-.subckt addax_core vcc vdd vss en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 vt_pre fcp_en pfd_en ss_en wide pfd_clr vtune o0p o0n o1p o1n o2p o2n o3p o3n far ssok clk_logic ib_gate ib_spine
+.subckt addax_core vcc vdd vss en ref b0 b1 b2 b3 b4 b5 g0 g1 g2 g3 vt_pre fcp_en pfd_en ss_en wide pfd_clr cal sweep_up sweep_dn vtune o0p o0n o1p o1n o2p o2n o3p o3n far ssok clk_logic ib_gate ib_spine
 
 * LEVEL SHIFTERS
 * Quasi-static controls take the small shifter. The sampler's clock needs the fast one.
@@ -12,6 +12,7 @@ xlv_b5 vdd vcc vss b5 band5 band5b lvlst
 xlv_g0 vdd vcc vss g0 gm0 gm0b lvlst
 xlv_g1 vdd vcc vss g1 gm1 gm1b lvlst
 xlv_g2 vdd vcc vss g2 gm2 gm2b lvlst
+xlv_g3 vdd vcc vss g3 gm3 gm3b lvlst
 xlv_ss vdd vcc vss ss_en ss_hi ss_hib lvlst
 xlv_wide vdd vcc vss wide wide_hi wide_hib lvlst
 xlv_clk vdd vcc vss ref sclk sclkb lvlup
@@ -39,11 +40,11 @@ xc2c_clk vcc vdd vss ib_c2c2 d16p d16n clk_logic cml2cmos
 xrefrep vcc vss rclk refcp refcn ib_ref refrep
 xc2c_ref vcc vdd vss ib_ref refcp refcn refr cml2cmos
 xpfd vdd vss refr div win pfd_en pfd_clr up dn far pfd
-xfcp vcc vdd vss ib_cp up dn fcp_en vt_pre vbg vtune fcp
+xfcp vcc vdd vss ib_cp up dn fcp_en vt_pre vbg vtune sweep_up sweep_dn fcp
 
 * SAMPLING LOOP
-xsampler vcc vdd vss ib_ss sclk a0p a0n held_p held_n ssok sampler
+xsampler vcc vdd vss ib_ss sclk a0p a0n held_p held_n cal ssok sampler
 xpulser vcc vdd vss ref d4p d4n ss_en pulse pulser
-xsstx vcc vss ib_tx gm0 gm1 gm2 held_p held_n ss_hi pulse vtune sstx
+xsstx vcc vss ib_tx gm0 gm1 gm2 gm3 held_p held_n ss_hi pulse vtune sstx
 xlf vtune vss lf
 .ends addax_core

@@ -1,18 +1,18 @@
-.subckt fcp vcc vdd vss ib up dn en pre vpre vtune
+.subckt fcp vcc vdd vss ib up dn en pre vpre vtune su sd
 
 * BIAS AND TAIL
 * One tail serves both directions and is steered three ways, so the idle
 * current is paid once. With up and dn high together each gets half, which
 * leaves the net charge unchanged.
 xnref ib ib vss vss sg13_hv_nmos w=20u l=0.5u ng=2
-xntail su gt vss vss sg13_hv_nmos w=220u l=0.5u ng=22     ; 11 x ib, for 0.4 mA at ss and -40 C
+xntail tail gt vss vss sg13_hv_nmos w=220u l=0.5u ng=22   ; 11 x ib, for 0.4 mA at ss and -40 C
 xngt_on gt en_h ib vss sg13_hv_nmos w=2u l=0.45u
 xngt_off gt en_hb vss vss sg13_hv_nmos w=1u l=0.45u
 
 * STEERING
-xqup pg up_on su vss npn13G2 Nx=1
-xqdn vtune dn_on su vss npn13G2 Nx=1      ; 0.6 V forward on the collector at vtune 0.6 V costs little
-xqidle vcc idle su vss npn13G2 Nx=1
+xqup pg up_on tail vss npn13G2 Nx=1
+xqdn vtune dn_on tail vss npn13G2 Nx=1    ; 0.6 V forward on the collector at vtune 0.6 V costs little
+xqidle vcc idle tail vss npn13G2 Nx=1
 
 * UP MIRROR
 * The mirror is slow, but it delivers the charge of a pulse whatever its
@@ -73,8 +73,35 @@ xlspre pre preb pre_h pre_hb vcc vss fcp_lvl
 xnpre vtune pre_h vpre vss sg13_hv_nmos w=12u l=0.45u ng=2
 xppre vtune pre_hb vpre vcc sg13_hv_pmos w=24u l=0.45u ng=4
 
+* SWEEP SOURCES
+* Two small sources move vtune during the loop-gain calibration, while the
+* pump is disabled and the preset is open. They are copied from ib through
+* long devices that hold their current over vtune, and the sink is copied
+* from the same pmos diode as the source so that the two match.
+* The reference is a stack of six fingers like those of the ib diode. A
+* single narrow device gave a ratio that moved by 35% over the corners, and
+* the top of the stack takes the drain voltage, so the ratio stays near 1/12.
+xnsref1 swp ib sr1 vss sg13_hv_nmos w=10u l=0.5u
+xnsref2 sr1 ib sr2 vss sg13_hv_nmos w=10u l=0.5u
+xnsref3 sr2 ib sr3 vss sg13_hv_nmos w=10u l=0.5u
+xnsref4 sr3 ib sr4 vss sg13_hv_nmos w=10u l=0.5u
+xnsref5 sr4 ib sr5 vss sg13_hv_nmos w=10u l=0.5u
+xnsref6 sr5 ib vss vss sg13_hv_nmos w=10u l=0.5u
+xpsref swp swp vcc vcc sg13_hv_pmos w=16u l=2u ng=4
+xpscopy swn swp vcc vcc sg13_hv_pmos w=16u l=2u ng=4
+xnsdio swn swn vss vss sg13_hv_nmos w=8u l=4u ng=4
+xpsrc srcd swp vcc vcc sg13_hv_pmos w=36u l=2u ng=9        ; 9/4 of the diode, 8.5 uA
+xpsup vtune su_hb srcd vcc sg13_hv_pmos w=2u l=0.45u
+xnsnk snkd swn vss vss sg13_hv_nmos w=18u l=4u ng=9        ; 9/4 of the diode, 8.5 uA
+xnsdn vtune sd_h snkd vss sg13_hv_nmos w=1u l=0.45u
+
+xsui sub su vdd vss sg13g2_inv_1
+xlssu su sub su_h su_hb vcc vss fcp_lvl
+xsdi sdb sd vdd vss sg13g2_inv_1
+xlssd sd sdb sd_h sd_hb vcc vss fcp_lvl
+
 * WIRE LOADS
-xw_su su vss cparasitic c=8f
+xw_tail tail vss cparasitic c=8f
 xw_pg pg vss cparasitic c=5f
 xw_mo mo vss cparasitic c=3f
 xw_mb mb vss cparasitic c=2f
@@ -82,6 +109,10 @@ xw_vtune vtune vss cparasitic c=10f
 xw_up_on up_on vss cparasitic c=2f
 xw_dn_on dn_on vss cparasitic c=2f
 xw_idle idle vss cparasitic c=2f
+xw_srcd srcd vss cparasitic c=2f
+xw_snkd snkd vss cparasitic c=2f
+xw_swp swp vss cparasitic c=2f
+xw_swn swn vss cparasitic c=2f
 .ends
 
 .subckt fcp_lvl in inb out outb vcc vss

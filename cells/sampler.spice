@@ -1,4 +1,4 @@
-.subckt sampler vcc vdd vss ib clk inp inn outp outn ssok
+.subckt sampler vcc vdd vss ib clk inp inn outp outn cal ssok
 
 * BIAS
 xnref ib ib vss vss sg13_hv_nmos w=4u l=1u ng=4             ; 50 uA, 12.5 uA per um
@@ -102,22 +102,41 @@ xpvo vs vm vcc vcc sg13_hv_pmos w=2u l=1u
 xnvs vs vs vss vss sg13_hv_nmos w=1u l=1u
 xnvc vs ib vss vss sg13_hv_nmos w=0.5u l=4u                 ; 1 uA
 
+* CALIBRATION THRESHOLD
+* With cal high, vs is grounded and kg joins ib, so the threshold becomes Rs
+* times a fixed share of ib. On the chip ib is the bias core's voltage over
+* an rppd, so the threshold is bandgap-referenced. The cal sinks copy xnref
+* directly at its length. A pmos copy from pb missed 3% over the corners,
+* because its drain followed vcc and pb settles slowly after each edge.
+* kg also doubles Iw and the pull-down on wout. With the normal Iw, the
+* comparator took up to 4.6 ns at slow to leave the window after the held
+* value had passed through it on its way out, against a latch at 5 ns.
+xlvcal vdd vcc vss cal calh calhb lvlst
+xnvx vs calh vss vss sg13_hv_nmos w=1u l=0.45u
+xnkp ib calh kg vss sg13_hv_nmos w=1u l=0.45u
+xnkd kg calhb vss vss sg13_hv_nmos w=0.5u l=0.45u
+
 * The Is sinks hang on vs and not on ib. In the sampler bench ib swings by
 * about 0.25 V over a clock period, and sinks on ib slowed the followers'
 * settling.
 xrsa outp wap vss rppd w=0.5u l=31.2u                       ; Rs 16.0 k, Is 12.8 uA at tt
 xnsa wap vs vss vss sg13_hv_nmos w=1u l=1u
+xnka wap kg vss vss sg13_hv_nmos w=1.25u l=1u                ; 15.6 uA, Vcal 0.25 V
 xqwa1 wsum wap wa vss npn13G2 Nx=1
 xqwa2 vcc outn wa vss npn13G2 Nx=1
 xnwa wa ib vss vss sg13_hv_nmos w=1u l=1u                   ; Iw 12.5 uA
+xnwa2 wa kg vss vss sg13_hv_nmos w=1u l=1u                   ; Iw doubled in cal
 xrsb outn wbn vss rppd w=0.5u l=31.2u
 xnsb wbn vs vss vss sg13_hv_nmos w=1u l=1u
+xnkb wbn kg vss vss sg13_hv_nmos w=1.25u l=1u
 xqwb1 wsum wbn wb vss npn13G2 Nx=1
 xqwb2 vcc outp wb vss npn13G2 Nx=1
 xnwb wb ib vss vss sg13_hv_nmos w=1u l=1u
+xnwb2 wb kg vss vss sg13_hv_nmos w=1u l=1u
 xpws wsum wsum vcc vcc sg13_hv_pmos w=1u l=0.5u
 xpwo wout wsum vcc vcc sg13_hv_pmos w=2u l=0.5u ng=2
 xnwr wout ib vss vss sg13_hv_nmos w=1u l=1u
+xnwr2 wout kg vss vss sg13_hv_nmos w=1u l=1u
 
 * LATCH
 * The flop takes the window as clk falls, at the end of the hold. The
@@ -156,6 +175,7 @@ xwvq vq vss cparasitic c=2f
 xwvb vb vss cparasitic c=2f
 xwvm vm vss cparasitic c=2f
 xwvs vs vss cparasitic c=2f
+xwkg kg vss cparasitic c=3f
 xwssok ssok vss cparasitic c=5f
 
 .ends sampler

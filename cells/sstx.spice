@@ -1,4 +1,4 @@
-.subckt sstx vcc vss ib g0 g1 g2 inp inn en pulse vtune
+.subckt sstx vcc vss ib g0 g1 g2 g3 inp inn en pulse vtune
 
 * BIAS
 xqref ib ib vss vss npn13G2 Nx=1
@@ -17,19 +17,32 @@ xqt2 e2 ib t2 vss npn13G2 Nx=8
 xrt2 t2 vss vss rppd w=0.5u l=11u
 
 * DEGENERATION
-* gm = 2 / (Rb + 2 re). The fixed leg and the three binary legs set Rb,
-* and each switch sits at the middle of its leg so that it sees the emitter
-* common mode on both sides.
-xrb e1 e2 vss rppd w=0.5u l=29u                             ; 15 k, code 0
-xrb0a e1 b0a vss rppd w=0.5u l=30u                          ; 31.6 k with its switch
-xsb0 b0a g0 b0b vss sg13_hv_nmos w=4u l=0.45u
-xrb0b b0b e2 vss rppd w=0.5u l=30u
-xrb1a e1 b1a vss rppd w=0.5u l=15u                          ; 15.8 k with its switch
-xsb1 b1a g1 b1b vss sg13_hv_nmos w=8u l=0.45u ng=2
-xrb1b b1b e2 vss rppd w=0.5u l=15u
-xrb2a e1 b2a vss rppd w=0.5u l=7.4u                         ; 7.9 k with its switch
-xsb2 b2a g2 b2b vss sg13_hv_nmos w=16u l=0.45u ng=4
-xrb2b b2b e2 vss rppd w=0.5u l=7.4u
+* gm = 2 / (Rb + 2 re), and each code must raise gm by about 8%. Parallel
+* legs make the conductance linear in the code and shorted segments in
+* series make the resistance linear, and neither is geometric. So g0 to g2
+* short binary segments of chain A, and g3 puts chain B, a copy of chain A
+* at 0.9 of its values, in parallel with it. The upper eight codes are then
+* the lower eight scaled down, and the steps fall between 5.5% and 10.5% at
+* tt. The switches are wide, so that their on-resistance, which does not
+* track rppd, stays near 4% of the g0 segment.
+xra1 e1 a1 vss rppd w=0.5u l=18.07u                         ; 9.3 k, half of the fixed part, code 0 at 50 uS
+xra2 a1 a2 vss rppd w=0.5u l=20.26u                         ; 10.4 k, g2 step
+xsa2 a1 g2 a2 vss sg13_hv_nmos w=40u l=0.45u ng=8           ; 90 ohm at tt, 4% of the g0 segment
+xra3 a2 a3 vss rppd w=0.5u l=9.58u                          ; 5.0 k, g1 step
+xsa1 a2 g1 a3 vss sg13_hv_nmos w=40u l=0.45u ng=8
+xra4 a3 a4 vss rppd w=0.5u l=4.48u                          ; 2.4 k, g0 step
+xsa0 a3 g0 a4 vss sg13_hv_nmos w=40u l=0.45u ng=8
+xra5 a4 e2 vss rppd w=0.5u l=18.07u
+
+xrb1 e1 b1 vss rppd w=0.5u l=16.31u                         ; chain A times 0.9, so code 15 lands at 160 uS
+xrb2 b1 b2 vss rppd w=0.5u l=18.29u
+xsb2 b1 g2 b2 vss sg13_hv_nmos w=40u l=0.45u ng=8
+xrb3 b2 b3 vss rppd w=0.5u l=8.63u
+xsb1 b2 g1 b3 vss sg13_hv_nmos w=40u l=0.45u ng=8
+xsb3 b3 g3 b4 vss sg13_hv_nmos w=40u l=0.45u ng=8           ; mid-chain, at the emitter common mode
+xrb4 b4 b5 vss rppd w=0.5u l=4.03u
+xsb0 b4 g0 b5 vss sg13_hv_nmos w=40u l=0.45u ng=8
+xrb5 b5 e2 vss rppd w=0.5u l=16.31u
 
 * OUTPUT MIRRORS
 * The mirror gates hang one Vbe below the collectors, so the collectors sit

@@ -21,7 +21,7 @@ First review
      - Loop gain spread wider than the bandwidth window. With Kvco from 80 to 250 MHz/V and rppd's own spread on R1, crossover ran from 2.5 to 8.1 MHz and the margin fell to 48° at 250 MHz/V and 96 MHz.
      - blocker
      - Sampler gain and gm·R1 are ratios of rppd resistors, Kvco is held to 120 to 220 MHz/V over the lock windows, and the logic picks a 3-bit gm from the locked band. The loop-gain product is budgeted at 1.6:1.
-     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner, worst over 96 and 104 MHz and both ends of the lock window, with the gm table of the register block. The model bench now takes the sampler on the running ring and gm from the charge of each pulse, and with the table set from the sampler bench's gain the loop runs above 6 MHz and below 55° at every corner (CI of 35dc7ec). The ring's new tail bias also moved the bands that the search picks at slow and fast, so the table spreads the loop gain by 2.4 to 2.5:1 there. The three rows are pending until the table and the transconductor's range are set again (note model-sampler-surroundings).
+     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner, worst over 96 and 104 MHz and both ends of the lock window, with the gm table of the register block. The model bench now takes the sampler on the running ring and gm from the charge of each pulse, and with the table set from the sampler bench's gain the loop runs above 6 MHz and below 55° at every corner (CI of 35dc7ec). The ring's new tail bias also moved the bands that the search picks at slow and fast, so the table spreads the loop gain by 2.4 to 2.5:1 there. The band-indexed table could not hold the rows (K3), and the loop-gain calibration replaced it: the rows are met at every corner at the mean calibration count (note calibration).
    * - R2
      - Gate-shut budget left out the expected interval. A 96 MHz reference stopping just after an edge gave 52 to 57 ns against 50.
      - blocker
@@ -46,7 +46,7 @@ First review
      - The binary search can stop a whole step from the band's middle, near a vtune rail, and drift then uses up what is left.
      - major
      - Neighbour comparison after the search, and at least 7% vtune span a band.
-     - ``ring`` bench: each band's reach either side of its middle (at least 2.8% at every corner), and the drift of the band nearest 3.2 GHz at a fixed code from -40 to 125 °C (row ``ring_drift``). The first ring drifted by 9.0, 13.1 and 6.0% at tt, slow and fast against 1.8, 1.3 and 1.5% of reach left after the search. Its tail mirror now has a follower for the base current and a reference degeneration with an rsil share, so the tail current rises by about 1600 ppm/K, and the drift is -0.05, -0.09 and -0.23% (note ring-drift-temperature). The logic still searches again after a loss (C4). Logic bench: the band-edge cases with count errors both ways.
+     - ``ring`` bench: each band's reach either side of its middle (at least 2.8% at every corner), and the drift of the band nearest 3.2 GHz at a fixed code from -40 to 125 °C (row ``ring_drift``). The first ring drifted by 9.0, 13.1 and 6.0% at tt, slow and fast against 1.8, 1.3 and 1.5% of reach left after the search. Its tail mirror now has a follower for the base current and a reference degeneration with an rsil share, so the tail current rises with temperature (note ring-drift-temperature). With the four-section varactor that holds Kvco across each lock window (D3) the drift is +0.21, -0.12 and +0.15%, leaving 1.75, 0.87 and 1.76% of margin (ring bench at tt, slow and fast, development runs of that ring). The logic still searches again after a loss (C4). Logic bench: the band-edge cases with count errors both ways.
    * - R7
      - Relock budget counted only the best path, and leakage rails vtune over a long outage (6.2 µs against 5).
      - major
@@ -209,7 +209,7 @@ The reviewer also found that the pump's charge on enabling and disabling was not
 Review after the model, the logic and every corner
 --------------------------------------------------
 
-The loop at every corner, the model and the logic were read again with a clean-clone CI run, its parameter files and the failure notes. The readers worked by reading and arithmetic, timed slices of the two closed-loop decks, and ran cases on the model and the logic bench that the bench had not used. The items of the run times and of the model's measurements are answered below. The loop-gain calibration (K3) and the logic's repairs (G1 to G5) are not built yet and stand in ``signoff/pending``.
+The loop at every corner, the model and the logic were read again with a clean-clone CI run, its parameter files and the failure notes. The readers worked by reading and arithmetic, timed slices of the two closed-loop decks, and ran cases on the model and the logic bench that the bench had not used. The items of the run times and of the model's measurements are answered below. The loop-gain calibration (K3) and the logic's repairs (G1 to G5) came with the next step.
 
 .. list-table::
    :header-rows: 1
@@ -233,8 +233,8 @@ The loop at every corner, the model and the logic were read again with a clean-c
    * - K3
      - No gm table indexed by band can hold the loop in 3 to 6 MHz, because the sampler's gain spreads about 2:1 with temperature and supply.
      - blocker
-     - The loop-gain calibration of the architecture (window comparator's duty over a sweeping phase, a 4-bit geometric gm).
-     - Not built yet. ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` stand pending.
+     - The loop-gain calibration (note calibration). With ``cal`` high the sampler's window comparator reads the hold against a bandgap-referenced 250 mV, the logic counts its duty over 256 reference cycles while vtune sweeps, and the register block maps the count and the band to one of 16 gm codes in steps of about 8%. The code range was set from the loop-like deck's phase-detector gain, about 50 to 160 µS of small-signal gm at tt, below the plan's 70 to 230 µS (note model-gm-table).
+     - ``model`` bench rows ``loop_bandwidth``, ``phase_margin`` and ``loop_gain_spread`` at every corner with the count, code, bandwidth and margin printed at each lock point; ``sstx`` rows on the code steps and range; ``sampler_cal_*`` rows; logic bench calibration cases on each corner's own band table.
    * - K4
      - The agreement row and the spread budget did not close together, and the ten-cycle run started at 59.6 ps, where the transconductor slews on its clamp.
      - major
@@ -271,7 +271,31 @@ The loop at every corner, the model and the logic were read again with a clean-c
      - The event loop takes the sampled form's pulse delay and tuning curve.
      - ``model`` bench's ``coldstart_us``, ``gate_shut_ns`` and ``relock_us``, and a unit test that both forms give the same tuning curve.
 
-The repairs of the logic (G1 to G5) are not built yet: the two rising-edge synchroniser stages, the short ``lor`` limit in every attempt, the search's gap rule and ``lor`` in ``cal_fail``, budgets in reference toggles, and the registered outputs for the flow. They stand in ``signoff/pending`` under ``logic_repairs``.
+   * - G1
+     - In lock the reference edge landed on the synchroniser's sampling edge, and the harness never put it there.
+     - major
+     - Two full rising-edge stages for the reference toggle. The harness ties clk to the divider edge and resolves late by one cycle at random.
+     - ``logic`` bench: the reference phase swept across the sampling edge with random resolution.
+   * - G2
+     - The pump ran before ``lor`` in an attempt after a search.
+     - major
+     - The short ``lor`` limit in every attempt, and the pump held after the FLL starts until a toggle arrives.
+     - ``logic`` bench: the reference stopped during an attempt and during the handover.
+   * - G3
+     - Short dropouts during the search biased a count, and ``lor`` was ignored in ``cal_fail``.
+     - major
+     - A gap of more than six clk cycles restarts the count window. ``lor`` is honoured in every state and leaves the failed state for a fresh search, with a sticky status bit.
+     - ``logic`` bench: dropouts of 20, 65 and 200 ns during the search, and a stop and return in ``cal_fail``.
+   * - G4
+     - The relock budget was counted in clk cycles.
+     - major
+     - Every budget counted in reference toggles (the attempt's 464 toggles are 4.83 µs at 96 MHz).
+     - ``logic`` bench: the new search's start after a loss at 96 and 104 MHz.
+   * - G5
+     - The logic could not close timing at the fastest clock, had a falling-edge flop and a register reset from logic, and decoded its outputs from the state.
+     - major
+     - A registered toggle and registered outputs, one more cycle for the count capture and the bracket choice, the register port's reset from ``rst_n`` alone, and no falling-edge flop. A Yosys synthesis on the kit's cells runs in ``make test`` and fails on a latch, a falling-edge flop or an unknown cell.
+     - ``tests/test_synthesis.py``. The timing itself is the flow's (``flow`` pending): an estimate on the unsized netlist at 2.53 ns on the slow library still fails, so the flow must size and buffer it.
 
 Review of the plan changed after that review
 --------------------------------------------
@@ -288,18 +312,18 @@ Review of the plan changed after that review
    * - D1
      - The gain count can read a sampled phase that doesn't sweep, and a stuck comparator passes.
      - blocker
-     - vtune sweeps about 150 mV during the count, and an impossible count repeats once and then sets ``cal_fail``.
-     - Not built yet (pending ``calibration``).
+     - vtune sweeps about 150 mV during the count, and an impossible count repeats once and then sets ``cal_fail``. The FLL pump carries two 8.7 µA sweep sources, and the last two search windows trace a triangle of about ±75 mV about mid, whose mean is mid, so the search's own counts stay unbiased. A count is valid only within its possible range and with enough changes of the comparator.
+     - ``fcp`` rows ``fcp_sweep_*``; ``sampler_cal_*`` rows; logic bench cases at the degenerate offsets, with a stuck comparator and with the reference stopping during the count; the model bench's count range over offsets and start phases (note model-calibration-count-scatter).
    * - D2
      - The cold start exceeds 20 µs with the calibration unless the count overlaps the search.
      - major
-     - The count overlaps time that the sequence spends anyway.
-     - Not built yet (pending ``calibration``).
+     - The count overlaps time that the sequence spends anyway: the search's last two windows.
+     - ``cold_start`` at every corner (model bench with the logic), and the logic bench's retry and repeat cases.
    * - D3
      - The loop-gain product can't reach 1.39:1 with Kvco at 1.65:1 across a window.
      - major
-     - Kvco within 1.2:1 across each lock window, held by the ring or trimmed after lock.
-     - Not built yet (pending ``calibration``). The ``model`` bench prints Kvco at each lock point.
+     - Kvco within 1.2:1 across each lock window, held by the ring: four varactor sections a side with their channels at vcc and at 0.88, 0.80 and 0.72 of vcc, so that their steps tile the window (note ring-kvco-flat-drift).
+     - ``ring`` row ``kvco_window_spread`` at every corner; ``loop_gain_spread``.
    * - D4
      - The settling run no longer tests the handover once it starts inside the window.
      - major

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 BAND_CODES = 64
-GM_CODES = 8
+GM_CODES = 16
 RAIL_LOW_V = 0.0
 RAIL_HIGH_V = 2.5
 
@@ -101,7 +101,10 @@ class LoopParameters:
     window_acq_t: tuple
     window_lock_t: tuple
     ssok_deg: float
+    cal_threshold_v: float              # the sampler's comparator threshold with cal high
+    sweep_current_a: float              # each of the FLL pump block's sweep sources
     pulse_delay_s: float = 0.0          # reference edge to the start of the pulse
+    count_gain_v_per_rad: float = 0.0   # the hold's gain as the comparator latches it, 0 for the pulse's
     tuning_points: tuple = ()           # (band, vtune, hz) measured on the ring fed by the bias cell
 
     @classmethod
@@ -141,7 +144,11 @@ class LoopParameters:
             window_acq_t=windows["window_acq_t"],
             window_lock_t=windows["window_lock_t"],
             ssok_deg=_number(source, "ssok_deg"),
+            cal_threshold_v=_number(source, "cal_threshold_v"),
+            sweep_current_a=_number(source, "sweep_current_a"),
             pulse_delay_s=_number(source, "pulse_delay_s", positive=False),
+            count_gain_v_per_rad=(_number(source, "count_gain_v_per_rad", positive=False)
+                                  if "count_gain_v_per_rad" in source else 0.0),
             tuning_points=_tuning_points(source),
         )
         if not parameters.vtune_low < parameters.vtune_mid < parameters.vtune_high:
@@ -202,6 +209,10 @@ class Loop:
         self.pfd_en = False
         self.ss_en = False
         self.wide = False
+        self.cal = False
+        self.sweep_up = False
+        self.sweep_dn = False
+        self.sweep_clashes = 0          # controls with both sweep sources on, which the logic must never set
 
         # detectors
         self.pfd = 0                    # +1 up (ref first), -1 down (div first)
@@ -212,6 +223,7 @@ class Loop:
         self.pulse_end = -1.0
         self.curves = {}
         self.pumped = 0.0               # FLL charge delivered, magnitude
+        self.swept = 0.0                # sweep charge delivered, signed
         self.sample_v = 0.0
         self.ref_position = 0.0         # ring periods from the nearest divider edge at the last ref edge
 
@@ -268,11 +280,17 @@ class Loop:
             mean = vtune
         return vtune, vtune - across_end, mean
 
+    def _sweep_current(self):
+        # Both sources on at once is a logic fault, counted in set_controls. They would cancel.
+        if self.sweep_up == self.sweep_dn:
+            return 0.0
+        return self.p.sweep_current_a if self.sweep_up else -self.p.sweep_current_a
+
     def _current(self):
         pump = self._pump_current()
         pulse = self.pulse_current if self.pulse_start <= self.t < self.pulse_end else 0.0
         delivered = pump if self.fcp_en else 0.0
-        return pump, delivered, delivered + pulse
+        return pump, delivered, delivered + pulse + self._sweep_current()
 
     def _step(self, dt):
         pump, delivered, current = self._current()
@@ -283,6 +301,8 @@ class Loop:
         self.vtune = min(max(vtune, RAIL_LOW_V), RAIL_HIGH_V)
         self.vc1 = min(max(vc1, RAIL_LOW_V), RAIL_HIGH_V)
         self.pumped += abs(delivered) * dt
+        if not self.vt_pre:
+            self.swept += self._sweep_current() * dt
         self.t += dt
 
     def time_to_phase(self, target):
@@ -342,7 +362,12 @@ class Loop:
         error = self.phase - round(self.phase)
         self.ref_position = self._position()
         self.sample_v = p.sampler_gain_v_per_rad * math.sin(2 * math.pi * error)
-        self.ssok = abs(error) * 360.0 < p.ssok_deg
+        if self.cal:
+            # the comparator's flop latches the hold late in the cycle, where it has grown
+            counted = (p.count_gain_v_per_rad or p.sampler_gain_v_per_rad) * math.sin(2 * math.pi * error)
+            self.ssok = abs(counted) < p.cal_threshold_v
+        else:
+            self.ssok = abs(error) * 360.0 < p.ssok_deg
         if self.ss_en:
             drive = p.gm_a_per_v[self.gm] * self.sample_v
             self.pulse_current = -min(max(drive, -p.clamp_a), p.clamp_a)
@@ -355,7 +380,8 @@ class Loop:
         else:
             self.pfd = 1
 
-    def set_controls(self, band, gm, vt_pre, fcp_en, pfd_en, ss_en, wide, pfd_clr):
+    def set_controls(self, band, gm, vt_pre, fcp_en, pfd_en, ss_en, wide, pfd_clr, cal=False, sweep_up=False,
+                     sweep_dn=False):
         self.band = int(band)
         self.gm = int(gm)
         self.vt_pre = bool(vt_pre)
@@ -363,6 +389,11 @@ class Loop:
         self.pfd_en = bool(pfd_en)
         self.ss_en = bool(ss_en)
         self.wide = bool(wide)
+        self.cal = bool(cal)
+        self.sweep_up = bool(sweep_up)
+        self.sweep_dn = bool(sweep_dn)
+        if self.sweep_up and self.sweep_dn:
+            self.sweep_clashes += 1
         if not self.pfd_en:
             self.pfd = 0
             self.far = False

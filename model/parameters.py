@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field, fields
 
 BAND_CODES = 64
-GM_CODES = 8
+GM_CODES = 16
 
 
 class ParameterError(ValueError):
@@ -76,7 +76,7 @@ class LoopParameters:
     band_mid_hz: list = field(default_factory=list)
     band_high_hz: list = field(default_factory=list)
     sampler_gain_v_per_rad: float = 0.31
-    gm_a_per_v: list = field(default_factory=lambda: [40e-6 + 120e-6 * code / 7 for code in range(GM_CODES)])
+    gm_a_per_v: list = field(default_factory=lambda: [50e-6 * 1.08 ** code for code in range(GM_CODES)])
     clamp_a: float = 30e-6
     pulse_s: float = 1.25e-9
     fcp_a: float = 0.45e-3
@@ -87,6 +87,9 @@ class LoopParameters:
     window_lock_t: list = field(default_factory=lambda: [-0.75, 0.75])
     ssok_deg: float = 60.0
     pulse_delay_s: float = 1.0e-9
+    cal_threshold_v: float = 0.25                          # window comparator threshold with cal high
+    count_gain_v_per_rad: float = 0.0                      # the hold's gain as the comparator latches it, 0 for the pulse's
+    sweep_current_a: float = 8.5e-6                        # each of the FLL pump's sweep sources
     tuning_points: list = field(default_factory=list)      # (band, vtune, hz) on the ring fed by the bias cell
 
     def __post_init__(self):
@@ -106,6 +109,11 @@ class LoopParameters:
 
     def to_dict(self):
         return {item.name: getattr(self, item.name) for item in fields(self)}
+
+    @property
+    def counted_gain_v_per_rad(self):
+        """The sampler's gain as the calibration's count reads it."""
+        return self.count_gain_v_per_rad or self.sampler_gain_v_per_rad
 
 
 def first_cut_bands():
@@ -160,8 +168,13 @@ def from_dict(source):
         "window_lock_t": _window(source, "window_lock_t"),
         "ssok_deg": _number(source, "ssok_deg"),
         "pulse_delay_s": _number(source, "pulse_delay_s", positive=False),
+        "cal_threshold_v": _number(source, "cal_threshold_v"),
+        "count_gain_v_per_rad": _number(source, "count_gain_v_per_rad", positive=False) if "count_gain_v_per_rad" in source else 0.0,
+        "sweep_current_a": _number(source, "sweep_current_a"),
         "tuning_points": _tuning_points(source),
     }
+    if values["count_gain_v_per_rad"] < 0:
+        raise ParameterError(f"count_gain_v_per_rad must not be negative: {values['count_gain_v_per_rad']!r}")
     if not values["vtune_low"] < values["vtune_mid"] < values["vtune_high"]:
         raise ParameterError("vtune_low, vtune_mid and vtune_high must rise in that order")
     for code in range(BAND_CODES):

@@ -23,12 +23,15 @@ module addax_lockdet #(
   assign loss = locked && bad;
 
   addax_window u_window (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .start  (window_start),
-    .toggle (toggle),
-    .done   (window_done),
-    .count  (count)
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .start      (window_start),
+    .clear      (!enable),
+    .keep_frame (1'b0),
+    .toggle     (toggle),
+    .opening    (),
+    .done       (window_done),
+    .count      (count)
   );
 
   // WINDOW CONTROL

@@ -10,7 +10,7 @@ module addax_logic (
   input  logic       csb,
   output logic       sdo,
   output logic [5:0] band,
-  output logic [2:0] gm,
+  output logic [3:0] gm,
   output logic       vt_pre,
   output logic       fcp_en,
   output logic       pfd_en,
@@ -20,17 +20,27 @@ module addax_logic (
   output logic       gate_en,
   output logic       lock,
   output logic       lor,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       cal,
+  output logic       sweep_up,
+  output logic       sweep_dn
 );
 
-  logic       toggle, short_limit;
+  logic       toggle, lor_next, short_limit, gate_open;
   logic [1:0] far_sync, ssok_sync;
   logic       far_seen, ssok_seen;
   logic       search_start, search_walk, search_abort, search_done;
-  logic [5:0] search_band, search_other, search_trial;
+  logic       search_walking, search_calibrating, search_sweep_open;
+  logic [5:0] search_band, search_other, search_trial, band_chosen;
+  logic       cal_abort, cal_recount, cal_frames, cal_frames_open, cal_load;
+  logic       cal_ready, cal_valid, cal_failed;
+  logic [8:0] cal_count;
+  logic [7:0] cal_changes;
+  logic [3:0] gm_trim, override_code;
+  logic       override_en;
   logic       handover_run, begin_fll, begin_hold;
   logic       handover_preset, handover_pump, handover_ss_en, handover_expired;
-  logic       lockdet_enable, lock_ok, loss;
+  logic       lockdet_enable, in_lock, lock_ok, loss;
   logic [2:0] status;
   logic [1:0] reset_sync;
   logic       reset_n;                  // asserted at once, released on clk
@@ -61,24 +71,53 @@ module addax_logic (
     .rst_n       (reset_n),
     .\ref        (\ref ),
     .short_limit (short_limit),
-    .lock        (lock),
+    .gate_open   (gate_open),
     .toggle      (toggle),
     .lor         (lor),
+    .lor_next    (lor_next),
     .gate_en     (gate_en)
   );
 
   addax_search u_search (
-    .clk        (clk),
-    .rst_n      (reset_n),
-    .start      (search_start),
-    .start_walk (search_walk),
-    .from_band  (band),
-    .abort      (search_abort),
-    .toggle     (toggle),
-    .trial      (search_trial),
-    .done       (search_done),
-    .band       (search_band),
-    .other      (search_other)
+    .clk         (clk),
+    .rst_n       (reset_n),
+    .start       (search_start),
+    .start_walk  (search_walk),
+    .from_band   (band_chosen),
+    .abort       (search_abort),
+    .toggle      (toggle),
+    .trial       (search_trial),
+    .walking     (search_walking),
+    .calibrating (search_calibrating),
+    .sweep_open  (search_sweep_open),
+    .done        (search_done),
+    .band        (search_band),
+    .other       (search_other)
+  );
+
+  addax_cal u_cal (
+    .clk           (clk),
+    .rst_n         (reset_n),
+    .toggle        (toggle),
+    .ssok_seen     (ssok_seen),
+    .abort         (cal_abort),
+    .window_sweep  (search_calibrating),
+    .sweep_open    (search_sweep_open),
+    .frames        (cal_frames),
+    .frames_open   (cal_frames_open),
+    .recount       (cal_recount),
+    .band          (band_chosen),
+    .load_code     (cal_load),
+    .trim          (gm_trim),
+    .override_en   (override_en),
+    .override_code (override_code),
+    .ready         (cal_ready),
+    .valid         (cal_valid),
+    .count         (cal_count),
+    .changes       (cal_changes),
+    .gm            (gm),
+    .sweep_up      (sweep_up),
+    .sweep_dn      (sweep_dn)
   );
 
   addax_handover u_handover (
@@ -99,7 +138,7 @@ module addax_logic (
     .clk       (clk),
     .rst_n     (reset_n),
     .enable    (lockdet_enable),
-    .locked    (lock),
+    .locked    (in_lock),
     .far_seen  (far_seen),
     .ssok_seen (ssok_seen),
     .toggle    (toggle),
@@ -108,54 +147,76 @@ module addax_logic (
   );
 
   addax_sequencer u_sequencer (
-    .clk              (clk),
-    .rst_n            (reset_n),
-    .toggle           (toggle),
-    .lor              (lor),
-    .gate_en          (gate_en),
-    .far_seen         (far_seen),
-    .search_done      (search_done),
-    .search_band      (search_band),
-    .search_other     (search_other),
-    .search_trial     (search_trial),
-    .search_start     (search_start),
-    .search_walk      (search_walk),
-    .search_abort     (search_abort),
-    .handover_preset  (handover_preset),
-    .handover_pump    (handover_pump),
-    .handover_ss_en   (handover_ss_en),
-    .handover_expired (handover_expired),
-    .handover_run     (handover_run),
-    .begin_fll        (begin_fll),
-    .begin_hold       (begin_hold),
-    .lock_ok          (lock_ok),
-    .loss             (loss),
-    .lockdet_enable   (lockdet_enable),
-    .band             (band),
-    .vt_pre           (vt_pre),
-    .fcp_en           (fcp_en),
-    .pfd_en           (pfd_en),
-    .ss_en            (ss_en),
-    .wide             (wide),
-    .pfd_clr          (pfd_clr),
-    .lock             (lock),
-    .cal_fail         (cal_fail),
-    .short_limit      (short_limit),
-    .status           (status)
+    .clk                (clk),
+    .rst_n              (reset_n),
+    .toggle             (toggle),
+    .lor                (lor),
+    .lor_next           (lor_next),
+    .gate_en            (gate_en),
+    .far_seen           (far_seen),
+    .search_done        (search_done),
+    .search_band        (search_band),
+    .search_other       (search_other),
+    .search_trial       (search_trial),
+    .search_walking     (search_walking),
+    .search_calibrating (search_calibrating),
+    .search_start       (search_start),
+    .search_walk        (search_walk),
+    .search_abort       (search_abort),
+    .cal_ready          (cal_ready),
+    .cal_valid          (cal_valid),
+    .cal_abort          (cal_abort),
+    .cal_recount        (cal_recount),
+    .cal_frames         (cal_frames),
+    .cal_frames_open    (cal_frames_open),
+    .cal_load           (cal_load),
+    .handover_preset    (handover_preset),
+    .handover_pump      (handover_pump),
+    .handover_ss_en     (handover_ss_en),
+    .handover_expired   (handover_expired),
+    .handover_run       (handover_run),
+    .begin_fll          (begin_fll),
+    .begin_hold         (begin_hold),
+    .lock_ok            (lock_ok),
+    .loss               (loss),
+    .lockdet_enable     (lockdet_enable),
+    .in_lock            (in_lock),
+    .band               (band),
+    .band_chosen        (band_chosen),
+    .vt_pre             (vt_pre),
+    .fcp_en             (fcp_en),
+    .pfd_en             (pfd_en),
+    .ss_en              (ss_en),
+    .wide               (wide),
+    .pfd_clr            (pfd_clr),
+    .lock               (lock),
+    .cal_fail           (cal_fail),
+    .cal                (cal),
+    .short_limit        (short_limit),
+    .gate_open          (gate_open),
+    .cal_failed         (cal_failed),
+    .status             (status)
   );
 
   addax_regs u_regs (
-    .rst_n    (rst_n),
-    .sck      (sck),
-    .sdi      (sdi),
-    .csb      (csb),
-    .sdo      (sdo),
-    .band     (band),
-    .status   (status),
-    .lock     (lock),
-    .lor      (lor),
-    .cal_fail (cal_fail),
-    .gm       (gm)
+    .rst_n         (rst_n),
+    .sck           (sck),
+    .sdi           (sdi),
+    .csb           (csb),
+    .sdo           (sdo),
+    .band          (band),
+    .status        (status),
+    .lock          (lock),
+    .lor           (lor),
+    .cal_fail      (cal_fail),
+    .cal_failed    (cal_failed),
+    .cal_valid     (cal_valid),
+    .cal_count     (cal_count),
+    .cal_changes   (cal_changes),
+    .gm            (gm),
+    .gm_trim       (gm_trim),
+    .override_en   (override_en),
+    .override_code (override_code)
   );
 
 endmodule

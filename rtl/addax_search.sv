@@ -2,7 +2,9 @@
 module addax_search #(
   parameter int TARGET    = 128,    // toggles in a window at the exact ratio
   parameter int CODE_LOW  = 1,
-  parameter int CODE_HIGH = 62
+  parameter int CODE_HIGH = 62,
+  parameter int GAP       = 6,      // the fastest search clock gives a toggle every four or five cycles
+  parameter int CAL_SPAN  = 3       // high - low at or below which the windows sweep for the calibration
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -12,32 +14,42 @@ module addax_search #(
   input  logic       abort,
   input  logic       toggle,
   output logic [5:0] trial,         // code under test
+  output logic       walking,
+  output logic       calibrating,   // this and every later window of the search sweep vtune
+  output logic       sweep_open,    // a sweeping window starts counting on this edge
   output logic       done,          // one cycle, band and other valid
   output logic [5:0] band,
   output logic [5:0] other          // the rest of the bracket, for the retry
 );
 
-  typedef enum logic [2:0] {IDLE, STEP, MEASURE, FILL, CHOOSE} state_t;
+  typedef enum logic [2:0] {IDLE, STEP, SETTLE, MEASURE, FILL, COMPARE, CHOOSE} state_t;
 
   state_t     state;
   logic [5:0] low, high;            // codes below low are fast, high and above are slow
   logic       have_high, have_low;  // counts at high and at low - 1 are known
   logic [8:0] count_high, count_below;
-  logic       walking, first, walk_up;
+  logic       first, walk_up;
   logic [1:0] filling;              // 1: count at high, 2: count at low - 1
-  logic       window_start, window_done;
+  logic [1:0] sweeps;               // sweeping windows measured
+  logic       window_start, window_open, window_done;
   logic [8:0] count;
   logic [5:0] next_trial;
   logic [9:0] error_high, error_below;
+  logic       high_nearer;
 
-  addax_window u_window (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .start  (window_start),
-    .toggle (toggle),
-    .done   (window_done),
-    .count  (count)
+  addax_window #(.GAP(GAP)) u_window (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .start      (window_start),
+    .clear      (abort || start || start_walk),
+    .keep_frame (calibrating),
+    .toggle     (toggle),
+    .opening    (window_open),
+    .done       (window_done),
+    .count      (count)
   );
+
+  assign sweep_open = window_open && calibrating;
 
   // NEXT CODE
   always_comb begin
@@ -60,9 +72,12 @@ module addax_search #(
       count_high   <= '0;
       count_below  <= '0;
       walking      <= 1'b0;
+      calibrating  <= 1'b0;
       first        <= 1'b0;
       walk_up      <= 1'b0;
       filling      <= 2'd0;
+      sweeps       <= 2'd0;
+      high_nearer  <= 1'b0;
       trial        <= 6'd32;
       band         <= 6'd32;
       other        <= 6'd31;
@@ -73,20 +88,22 @@ module addax_search #(
       window_start <= 1'b0;
 
       if (abort) begin
-        state <= IDLE;
+        state       <= IDLE;
+        calibrating <= 1'b0;
       end else if (start || start_walk) begin
-        low       <= 6'(CODE_LOW);
-        high      <= 6'(CODE_HIGH);
-        have_high <= 1'b0;
-        have_low  <= 1'b0;
-        filling   <= 2'd0;
-        walking   <= start_walk;
-        first     <= start_walk;
+        low         <= 6'(CODE_LOW);
+        high        <= 6'(CODE_HIGH);
+        have_high   <= 1'b0;
+        have_low    <= 1'b0;
+        filling     <= 2'd0;
+        sweeps      <= 2'd0;
+        walking     <= start_walk;
+        calibrating <= 1'b0;
+        first       <= start_walk;
         if (start_walk) begin
-          trial        <= (from_band < CODE_LOW) ? 6'(CODE_LOW) :
-                          (from_band > CODE_HIGH) ? 6'(CODE_HIGH) : from_band;
-          window_start <= 1'b1;
-          state        <= MEASURE;
+          trial <= (from_band < CODE_LOW) ? 6'(CODE_LOW) :
+                   (from_band > CODE_HIGH) ? 6'(CODE_HIGH) : from_band;
+          state <= SETTLE;
         end else begin
           state <= STEP;
         end
@@ -96,12 +113,19 @@ module addax_search #(
 
           STEP:
             if (low < high) begin
-              trial        <= next_trial;
-              window_start <= 1'b1;
-              state        <= MEASURE;
+              trial <= next_trial;
+              if (!walking && high - low <= 6'(CAL_SPAN)) calibrating <= 1'b1;
+              state <= SETTLE;
             end else begin
               state <= FILL;
             end
+
+          // The band output follows trial a cycle later, so the count starts one more cycle on.
+          SETTLE: begin
+            window_start <= 1'b1;
+            if (calibrating) sweeps <= sweeps + 1'b1;
+            state        <= MEASURE;
+          end
 
           MEASURE:
             if (window_done && filling == 2'd1) begin
@@ -130,34 +154,44 @@ module addax_search #(
             end
 
           // Fetch a bracket count that the search never measured, at either end of the range.
+          // When the bracket closes after a single sweeping window (boundary at code 31), its
+          // upper code is counted again under the sweep, so the gain count always spans two.
           FILL:
             if (!have_high) begin
-              trial        <= low;
-              filling      <= 2'd1;
-              window_start <= 1'b1;
-              state        <= MEASURE;
+              trial   <= low;
+              filling <= 2'd1;
+              state   <= SETTLE;
             end else if (!have_low && low > CODE_LOW) begin
-              trial        <= low - 1'b1;
-              filling      <= 2'd2;
-              window_start <= 1'b1;
-              state        <= MEASURE;
+              trial   <= low - 1'b1;
+              filling <= 2'd2;
+              state   <= SETTLE;
+            end else if (calibrating && sweeps < 2'd2) begin
+              trial   <= low;
+              filling <= 2'd1;
+              state   <= SETTLE;
             end else begin
-              state <= CHOOSE;
+              state <= COMPARE;
             end
+
+          COMPARE: begin
+            high_nearer <= (error_high <= error_below);
+            state       <= CHOOSE;
+          end
 
           CHOOSE: begin
             if (!have_low) begin
               band  <= low;
               other <= low + 1'b1;
-            end else if (error_high <= error_below) begin
+            end else if (high_nearer) begin
               band  <= low;
               other <= low - 1'b1;
             end else begin
               band  <= low - 1'b1;
               other <= low;
             end
-            done  <= 1'b1;
-            state <= IDLE;
+            calibrating <= 1'b0;
+            done        <= 1'b1;
+            state       <= IDLE;
           end
 
           default: state <= IDLE;

@@ -11,18 +11,27 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 from events import Loop, LoopParameters  # noqa: E402
 
 OUTPUTS = ("band", "gm", "vt_pre", "fcp_en", "pfd_en", "ss_en", "wide", "pfd_clr",
-           "gate_en", "lock", "lor", "cal_fail")
-TRACED = ("band", "vt_pre", "fcp_en", "pfd_en", "ss_en", "wide", "gate_en", "lock", "lor", "cal_fail")
+           "gate_en", "lock", "lor", "cal_fail", "cal", "sweep_up", "sweep_dn")
+TRACED = ("band", "gm", "vt_pre", "fcp_en", "pfd_en", "ss_en", "wide", "gate_en", "lock", "lor", "cal_fail",
+          "cal", "sweep_up", "sweep_dn")
 RING_PER_CLK_HALF = 8               # ring periods in half a logic clock
+APERTURE_PS = 5                     # a reference edge this close to a rising clk edge resolves either way
 
 
 class Harness:
     """Closes the logic around the event-driven loop: clk from the ring, ref from its own
     schedule, far and ssok from the PFD and the sampler, controls back into the loop."""
 
+    created = []                        # every harness of the run, for checks over all of them
+
     def __init__(self, dut, parameters, ref_hz, seed=1, clk_offset=0.0):
+        Harness.created.append(self)
         self.dut = dut
+        self.parameters = parameters
         self.rng = random.Random(seed)
+        self.sync_rng = random.Random(f"synchroniser {seed}")
+        self.late_resolutions = 0       # reference edges on a rising clk edge that the synchroniser missed
+        self.early_resolutions = 0
         self.loop = Loop(LoopParameters.from_dict(parameters), phase=self.rng.uniform(0, 32))
         self.now_ps = get_sim_time("ps")
         self.loop.t = self.now_ps * 1e-12
@@ -33,33 +42,45 @@ class Harness:
         self.ref_level = 0
         self.ref_count = 0
         self.ref_glitches = []          # extra (time, kind) edges, for count errors
+        self.ref_gaps = []              # (start, end) in which the reference has no rising edge
         self.count_error = 0            # every count_error_every edges: -1 swallows one, +1 adds one
         self.count_error_every = 128
         self.clk_offset = clk_offset
         self.clk_jitter_ps = 0.0
+        self.ssok_stuck = None          # ssok held at this level while cal is high
         self.clk_level = 0
         self.clk_target = self._next_clk_phase()
+        self.clk_forced = None          # (target, ps) of a clk edge moved to one side of a reference edge
         self.clk_period = 16.0 / self.loop.frequency()
         self.state = {}
         self.trace = []                 # (time, name, value) on every change
+        self.trace_cycles = []          # clk rising edges before each trace entry
+        self.cycles = 0
         self.on_change = []             # callbacks (harness, name, value)
         self.released = None
         self.ref_pin = dut._id("ref", extended=False)   # ref is a keyword in SystemVerilog
+        self.present = [name for name in OUTPUTS if hasattr(dut, name)]
         self.read_only = False
 
     # signals
+    # clk is the divider's ring/16: it rises on every divider edge (whole multiples of the ratio in ring
+    # phase) and halfway between them, shifted by clk_offset ring periods.
     def _next_clk_phase(self):
         step = RING_PER_CLK_HALF
         return math.floor((self.loop.phase - self.clk_offset) / step + 1) * step + self.clk_offset
 
+    def _clk_rises_at(self, target):
+        return round((target - self.clk_offset) / RING_PER_CLK_HALF) % 2 == 0
+
     def _read(self):
-        values = {}
-        for name in OUTPUTS:
+        values = {name: 0 for name in OUTPUTS}
+        for name in self.present:
             values[name] = int(getattr(self.dut, name).value)
         t = self.loop.t
         for name in TRACED:
             if self.state.get(name) != values[name]:
                 self.trace.append((t, name, values[name]))
+                self.trace_cycles.append(self.cycles)
                 old = self.state.get(name)
                 self.state[name] = values[name]
                 if old is not None:
@@ -67,11 +88,13 @@ class Harness:
                         callback(self, name, values[name])
         self.state.update(values)
         self.loop.set_controls(values["band"], values["gm"], values["vt_pre"], values["fcp_en"],
-                               values["pfd_en"], values["ss_en"], values["wide"], values["pfd_clr"])
+                               values["pfd_en"], values["ss_en"], values["wide"], values["pfd_clr"],
+                               values["cal"], values["sweep_up"], values["sweep_dn"])
 
     def _drive_inputs(self):
         self.dut.far.value = int(self.loop.far)
-        self.dut.ssok.value = int(self.loop.ssok)
+        stuck = self.ssok_stuck is not None and self.loop.cal
+        self.dut.ssok.value = self.ssok_stuck if stuck else int(self.loop.ssok)
 
     # reference schedule
     def start_ref(self, at, phase=0.0):
@@ -101,6 +124,18 @@ class Harness:
             t_clk_ps = max(self.now_ps, round(t_clk * 1e12 + jitter))
             t_ref, kind = self._next_ref()
             t_ref_ps = round(t_ref * 1e12) if kind else math.inf
+            rising_next = self._clk_rises_at(self.clk_target) and self.clk_level == 0
+            if self.clk_forced and self.clk_forced[0] == self.clk_target:
+                t_clk_ps = self.clk_forced[1]
+            elif kind == "rise" and rising_next and abs(t_clk_ps - t_ref_ps) <= APERTURE_PS:
+                # The first synchroniser stage takes the toggle on this edge or resolves late, at random.
+                late = self.sync_rng.random() < 0.5 and t_ref_ps - 1 >= self.now_ps
+                t_clk_ps = t_ref_ps - 1 if late else t_ref_ps + 1
+                self.clk_forced = (self.clk_target, t_clk_ps)
+                if late:
+                    self.late_resolutions += 1
+                else:
+                    self.early_resolutions += 1
             until_ps = round(until * 1e12)
             t_ps = min(t_clk_ps, t_ref_ps, until_ps)
             if self.read_only and t_ps == self.now_ps:
@@ -116,6 +151,7 @@ class Harness:
                 if kind == "rise":
                     self.ref_count += 1
                     swallow = self.count_error < 0 and self.ref_count % self.count_error_every == 0
+                    swallow = swallow or any(start <= t_ref < end for start, end in self.ref_gaps)
                     if not swallow:
                         self.loop.reference_edge()
                         self.ref_pin.value = 1
@@ -138,11 +174,15 @@ class Harness:
                     self.ref_next_fall = None
             rising = False
             if t_ps == t_clk_ps:
-                self.clk_level ^= 1
-                self.dut.clk.value = self.clk_level
+                # An edge of the level that clk already holds is skipped, after a change of clk_offset.
+                level = int(self._clk_rises_at(self.clk_target))
+                if level != self.clk_level:
+                    self.clk_level = level
+                    self.dut.clk.value = level
+                    rising = level == 1
+                    self.cycles += rising
                 self.clk_target += RING_PER_CLK_HALF
                 self.clk_period = 16.0 / self.loop.frequency()
-                rising = self.clk_level == 1
             self._drive_inputs()
 
             # Every output comes from a flop on the rising edge, so it is read once the edge has settled.
@@ -178,7 +218,7 @@ class Harness:
         await Timer(1, unit="ns")
         self.now_ps = get_sim_time("ps")
         self.loop.t = self.now_ps * 1e-12
-        self.loop.set_controls(32, 3, 1, 0, 0, 0, 0, 1)
+        self.loop.set_controls(32, 0, 1, 0, 0, 0, 0, 1)
         await self.run(self.loop.t + 20e-9)
         dut.rst_n.value = 1
         self.released = self.loop.t

@@ -1,40 +1,50 @@
+import csv
 import json
-import sys
 from pathlib import Path
 
-# the model's parameter file is loaded on its own, like events.py in the harness
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
-from parameters import first_cut_bands  # noqa: E402
+import numpy as np
 
-# Frequency scale of the band tables against tt, taken from the ring bench's band ends.
-CORNER_SCALE = {"tt": 1.0, "slow": 0.79, "fast": 1.27}
+CASES = Path(__file__).resolve().parent.parent / "tests" / "cases"
+VTUNES = (0.6, 1.25, 1.9)
+
+
+def band_points(corner):
+    """(band, vtune, hz) of every code in the corner's band table under tests/cases."""
+    with open(CASES / f"bands_{corner}.csv", newline="") as handle:
+        rows = csv.DictReader(line for line in handle if not line.startswith("#"))
+        return [(int(row["code"]), float(row["vtune_v"]), float(row["frequency_ghz"]) * 1e9) for row in rows]
+
+
+def blocks(corner):
+    """Block figures of the model bench at the corner, as tests/cases holds them."""
+    with open(CASES / f"blocks_{corner}.json") as handle:
+        figures = json.load(handle)
+    figures.pop("generated")
+    return figures
 
 
 def defaults(corner="tt"):
-    low, mid, high = first_cut_bands()
-    scale = CORNER_SCALE[corner]
+    """The corner's own band table and block figures."""
+    points = band_points(corner)
+    ends = {VTUNES[0]: [], VTUNES[2]: []}
+    middles = []
+    for code in range(64):
+        tunes, freqs = zip(*[(vtune, hz) for band, vtune, hz in points if band == code])
+        middles.append(float(np.polyval(np.polyfit(tunes, freqs, 2), VTUNES[1])))
+        for vtune in ends:
+            ends[vtune].append(freqs[tunes.index(vtune)])
     return {
         "corner": corner,
         "ref_hz": 100e6,
         "ratio": 32,
-        "vtune_low": 0.6,
-        "vtune_mid": 1.25,
-        "vtune_high": 1.9,
-        "band_low_hz": [f * scale for f in low],
-        "band_mid_hz": [f * scale for f in mid],
-        "band_high_hz": [f * scale for f in high],
-        "sampler_gain_v_per_rad": 0.31,
-        "gm_a_per_v": [40e-6 + 120e-6 * code / 7 for code in range(8)],
-        "clamp_a": 30e-6,
-        "pulse_s": 1.25e-9,
-        "fcp_a": 0.45e-3,
-        "r1_ohm": 4.0e3,
-        "c1_f": 36e-12,
-        "c2_f": 1.8e-12,
-        "window_acq_t": [-0.3, 0.3],
-        "window_lock_t": [-0.75, 0.75],
-        "ssok_deg": 60,
-        "pulse_delay_s": 1.0e-9,
+        "vtune_low": VTUNES[0],
+        "vtune_mid": VTUNES[1],
+        "vtune_high": VTUNES[2],
+        "band_low_hz": ends[VTUNES[0]],
+        "band_mid_hz": middles,
+        "band_high_hz": ends[VTUNES[2]],
+        "tuning_points": [list(point) for point in points],
+        **blocks(corner),
     }
 
 
@@ -42,6 +52,7 @@ def scaled(source, factor):
     result = dict(source)
     for key in ("band_low_hz", "band_mid_hz", "band_high_hz"):
         result[key] = [f * factor for f in source[key]]
+    result["tuning_points"] = [[band, vtune, hz * factor] for band, vtune, hz in source.get("tuning_points", [])]
     return result
 
 

@@ -5,21 +5,24 @@ module reset_test;
   logic       clk = 1'b0, rst_n = 1'b1, ref_in = 1'b0, far = 1'b0, ssok = 1'b0;
   logic       sck = 1'b0, sdi = 1'b0, csb = 1'b1;
   logic       sdo, vt_pre, fcp_en, pfd_en, ss_en, wide, pfd_clr, gate_en, lock, lor, cal_fail;
+  logic       cal, sweep_up, sweep_dn;
   logic [5:0] band;
-  logic [2:0] gm;
-  logic [19:0] outputs, unknown;
+  logic [3:0] gm;
+  logic [23:0] outputs, unknown;
 
   addax_logic dut (
     .clk (clk), .rst_n (rst_n), .\ref (ref_in), .far (far), .ssok (ssok),
     .sck (sck), .sdi (sdi), .csb (csb), .sdo (sdo),
     .band (band), .gm (gm), .vt_pre (vt_pre), .fcp_en (fcp_en), .pfd_en (pfd_en), .ss_en (ss_en),
-    .wide (wide), .pfd_clr (pfd_clr), .gate_en (gate_en), .lock (lock), .lor (lor), .cal_fail (cal_fail)
+    .wide (wide), .pfd_clr (pfd_clr), .gate_en (gate_en), .lock (lock), .lor (lor), .cal_fail (cal_fail),
+    .cal (cal), .sweep_up (sweep_up), .sweep_dn (sweep_dn)
   );
 
   always #2.5 clk = ~clk;
   always #5.0 ref_in = ~ref_in;
 
-  assign outputs = {sdo, band, gm, vt_pre, fcp_en, pfd_en, ss_en, wide, pfd_clr, gate_en, lock, lor, cal_fail};
+  assign outputs = {sdo, band, gm, vt_pre, fcp_en, pfd_en, ss_en, wide, pfd_clr, gate_en, lock, lor, cal_fail,
+                    cal, sweep_up, sweep_dn};
 
   // An output counts as unknown if any bit is x or z at any sample.
   task automatic sample;

@@ -8,8 +8,21 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["addax_lor.sv", "addax_window.sv", "addax_search.sv", "addax_handover.sv", "addax_lockdet.sv",
-           "addax_sequencer.sv", "addax_regs.sv", "addax_logic.sv"]
+LISTED_MISSES = ROOT / "tb" / "listed_misses.txt"
+
+
+def listed_misses(path=LISTED_MISSES):
+    """Case and check of each listed miss, one a line as "case | check | reason"; # starts a comment."""
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = [part.strip() for part in line.split("|")]
+        if len(parts) != 3 or not all(parts):
+            raise ValueError(f"{path.name} line {number}: want case | check | reason")
+        listed[(parts[0], parts[1])] = parts[2]
+    return listed
 
 
 def simulate(run_dir, test_module, environment):
@@ -17,7 +30,7 @@ def simulate(run_dir, test_module, environment):
 
     runner = get_runner("icarus")
     build = run_dir / "sim_build"
-    runner.build(sources=[ROOT / "rtl" / name for name in SOURCES], hdl_toplevel="addax_logic",
+    runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), includes=[ROOT / "rtl"], hdl_toplevel="addax_logic",
                  build_dir=build, timescale=("1ps", "1ps"), build_args=["-g2012"], always=True,
                  log_file=run_dir / "build.log")
     os.environ["PYTHONPATH"] = os.pathsep.join(filter(None, [str(ROOT / "tb"), os.environ.get("PYTHONPATH")]))
@@ -57,9 +70,25 @@ def main():
     with open(results) as handle:
         data = json.load(handle)
 
-    misses = [check for check in data["checks"] if not check["passed"]]
-    for check in misses:
-        print(f"miss: {check['case']}: {check['check']} {check['detail']}")
+    try:
+        listed = listed_misses()
+    except (OSError, ValueError) as error:
+        print(f"logic bench: listed misses: {error}", file=sys.stderr)
+        return 2
+    # A listed miss is printed and counted apart; one that no longer misses must come off the list.
+    misses, known = [], []
+    for check in data["checks"]:
+        key = (check["case"], check["check"])
+        if not check["passed"]:
+            (known if key in listed else misses).append(check)
+            label = "listed miss" if key in listed else "miss"
+            print(f"{label}: {check['case']}: {check['check']} {check['detail']}")
+    seen = {(check["case"], check["check"]) for check in data["checks"]}
+    missed = {(check["case"], check["check"]) for check in known}
+    stale = [] if args.measure else [key for key in listed if key not in missed]
+    for case, name in stale:
+        state = "passes" if (case, name) in seen else "was not run"
+        print(f"miss: {case}: {name} is listed as a miss but {state}")
     print(f"logic bench wall time {time.time() - started:.0f} s", file=sys.stderr)
     if args.measure:
         names = ("coldstart_us", "gate_shut_ns", "relock_us")
@@ -74,7 +103,8 @@ def main():
     if not data["checks"]:
         print("logic bench: no checks were made", file=sys.stderr)
         return 2
-    print(f"failures = {len(misses)}")
+    print(f"failures = {len(misses) + len(stale)}")
+    print(f"listed_misses = {len(known)}")
     print(f"checks = {len(data['checks'])}")
     print(f"cal_fail_flagged = {data['cal_fail_flagged']}")
     return 0

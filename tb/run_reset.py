@@ -6,8 +6,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["addax_lor.sv", "addax_window.sv", "addax_search.sv", "addax_handover.sv", "addax_lockdet.sv",
-           "addax_sequencer.sv", "addax_regs.sv", "addax_logic.sv"]
+SOURCES = ["addax_lor.sv", "addax_window.sv", "addax_search.sv", "addax_cal.sv", "addax_handover.sv",
+           "addax_lockdet.sv", "addax_sequencer.sv", "addax_regs.sv", "addax_logic.sv"]
 FIGURES = ("unknown_outputs", "outputs_checked")
 
 
@@ -18,7 +18,8 @@ def main():
     image = run_dir / "reset_test.vvp"
     sources = [str(ROOT / "rtl" / name) for name in SOURCES] + [str(ROOT / "tb" / "reset_test.sv")]
     try:
-        subprocess.run(["iverilog", "-g2012", "-s", "reset_test", "-o", str(image), *sources],
+        subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-s", "reset_test", "-o", str(image),
+                        *sources],
                        check=True, capture_output=True, text=True)
         result = subprocess.run(["vvp", "-n", str(image)], check=True, capture_output=True, text=True,
                                 timeout=300)

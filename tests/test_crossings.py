@@ -209,3 +209,139 @@ def test_the_version_ignores_the_corner_and_follows_the_deck(tmp_path):
     (tmp_path / "tt" / "cells.spice").write_text(".subckt lvlup a b c\n.ends\n")
     assert crossings.version(tt) != crossings.version(cold)
     assert crossings.version(tmp_path / "missing" / "run.log") is None
+
+
+# SETS
+
+CORNER_ROWS = [{"name": "tt", "process": "tt", "vdd": 1.2, "temp": 27, "params": {"vcc": 2.5}},
+               {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40, "params": {"vcc": 2.375}},
+               {"name": "fast_hot_low", "process": "ff", "vdd": 1.14, "temp": 125, "params": {"vcc": 2.375}}]
+NAMES = [corner["name"] for corner in CORNER_ROWS]
+MODEL_KEYS = [Key("model", "bw_mhz", low=3, high=6), Key("model", "bw_min_mhz", low=3, high=6),
+              Key("model", "pm_deg", low=55)]
+
+
+def test_the_model_bench_is_planned_at_its_two_crossings_only():
+    pairs = crossings.plan(["pulser", "model"], NAMES)
+    assert [pair for pair in pairs if pair[0] == "model"] == [("model", "slow_cold"), ("model", "fast_hot_low")]
+    assert [pair for pair in pairs if pair[0] == "pulser"] == [("pulser", name) for name in NAMES]
+    assert crossings.plan(["model"], ["tt"]) == []
+
+
+def test_the_calibrated_loop_is_judged_against_its_rows():
+    keys = [key for key in crossings.KEYS if key.bench == "model" and (key.low is not None or key.high is not None)]
+    assert {key.name: (key.low, key.high) for key in keys} == {
+        "bw_mhz": (3, 6), "bw_min_mhz": (3, 6), "bw_max_mhz": (3, 6), "pm_deg": (55, None)}
+    runs = {("model", "slow_cold"): run(bw_mhz=[2.9], bw_min_mhz=[2.9], pm_deg=[61.0]),
+            ("model", "fast_hot_low"): run(bw_mhz=[5.5], bw_min_mhz=[4.1], pm_deg=[54.0])}
+    misses, cells = crossings.judge(runs, NAMES, MODEL_KEYS)
+    assert misses == [("model", "slow_cold", "bw_mhz = 2.9, range 3 to 6"),
+                      ("model", "slow_cold", "bw_min_mhz = 2.9, range 3 to 6"),
+                      ("model", "fast_hot_low", "pm_deg = 54, range at least 55")]
+    assert ("model", "bw_mhz", "tt") not in cells
+
+
+def test_a_partial_set_keeps_the_earlier_set_and_its_misses():
+    keys = [Key("lvlup", "delay_rise_ps", high=300), *MODEL_KEYS]
+    earlier = crossings.set_entry({("lvlup", "tt"): run(delay_rise_ps=[254.8]),
+                                   ("lvlup", "slow_cold"): run(delay_rise_ps=[327.4])},
+                                  "2026-01-01 00:00", 60.0, 1, [("lvlup", "tt"), ("lvlup", "slow_cold")], keys=keys)
+    partial = {("model", "slow_cold"): run(bw_mhz=[4.0], bw_min_mhz=[3.5], pm_deg=[60.0]) | {"lock_points": [
+        {"ref_mhz": 100.0, "band": 12, "vtune_v": 1.25, "count": 37, "gm_code": 5, "target_code": 5, "bw_mhz": 4.0,
+         "pm_deg": 60.0}]}}
+    text = crossings.record(partial, CORNER_ROWS, "2026-01-02 00:00", 600.0, keys,
+                            planned=[("model", "slow_cold"), ("model", "fast_hot_low")], earlier=[earlier])
+    assert text.index("### Set of 2026-01-02 00:00") < text.index("### Set of 2026-01-01 00:00")
+    assert "- lvlup at slow_cold: delay_rise_ps = 327.4, range at most 300" in text
+    assert "which are not in it: model at fast_hot_low." in text
+    assert "| delay_rise_ps | at most 300 |   | 254.8 | 327.4 (miss) | not run | 2026-01-01 00:00 |" in text
+    assert "| bw_min_mhz | 3 to 6 |   | not run | 3.5 | not run | 2026-01-02 00:00 |" in text
+    assert "| slow_cold | 100 | 12 | 1.25 | 37 | 5 | 5 | 4 | 60 | 2026-01-02 00:00 |" in text
+    assert "ran model at slow_cold (1 run) in 10.0 minutes" in text and "ran lvlup at tt and slow_cold (2 runs)" in text
+
+
+def test_the_history_keeps_failed_figures_and_replaces_a_set_of_the_same_start(tmp_path):
+    first = crossings.set_entry({("pfd", "tt"): run(deadzone_lock_hi_t=[math.nan, 0.7])}, "2026-01-01 00:00", 5.0, 1,
+                                [("pfd", "tt")])
+    second = crossings.set_entry({("pfd", "tt"): run(rc=1)}, "2026-01-02 00:00", 5.0, 1, [("pfd", "tt")])
+    sets = crossings.merge(crossings.merge([], second), first)
+    assert [entry["started"] for entry in sets] == ["2026-01-01 00:00", "2026-01-02 00:00"]
+    place = tmp_path / "history.json"
+    crossings.save_history(place, sets)
+    assert "NaN" not in place.read_text()
+    back = crossings.load_history(place)
+    values = back[0]["runs"][0]["figures"]["deadzone_lock_hi_t"]
+    assert math.isnan(values[0]) and values[1] == 0.7
+    assert back[1]["runs"][0]["summary"] == "ngspice: timestep too small"
+    assert "summary" not in back[0]["runs"][0]
+    again = crossings.merge(back, crossings.set_entry({}, "2026-01-02 00:00", 9.0, 2, []))
+    assert len(again) == 2 and again[1]["sessions"] == 2
+    assert crossings.load_history(tmp_path / "missing.json") == []
+
+
+def test_a_single_set_record_is_read_back_with_its_misses():
+    keys = [Key("sampler", "gain_v_per_rad", low=-5, high=5, relative=True), Key("sampler", "droop_mv"),
+            Key("pulser", "pulse_t", low=3.8, high=4.2)]
+    runs = {("sampler", "tt"): run(gain_v_per_rad=[0.26144], droop_mv=[18.0]),
+            ("sampler", "slow_cold"): run(gain_v_per_rad=[0.22251], droop_mv=[19.0, 21.0]),
+            ("pulser", "tt"): run(pulse_t=[4.127]),
+            ("pulser", "slow_cold"): run(rc=1, pulse_t=[1.6e9]) | {"summary": "ngspice: stop; see build/crossings/x/run.log"}}
+    for (bench, corner), each in runs.items():
+        each |= {"bench": bench, "corner": corner, "version": "abcd1234", "log": f"build/crossings/{bench}/{corner}/run.log"}
+    old = crossings.set_entry(runs, "2026-01-01 00:00", 90.0, 1, list(runs), keys=keys)
+    text = crossings.render([old], CORNER_ROWS[:2], keys)
+    # The record of an earlier form said this, and adopt looks for it.
+    text = text.replace("## Sets", "This set started at 2026-01-01 00:00 UTC and took 1.5 minutes of wall time for 4 runs.\n\n## Sets")
+    text = text.replace("Set of 2026-01-01 00:00: ", "Bench `x`, ")
+    entry = crossings.adopt(text, keys)
+    assert entry["started"] == "2026-01-01 00:00" and entry["wall_seconds"] == 90.0 and entry["source"] == "record"
+    back = crossings.runs_of(entry)
+    assert back["sampler", "slow_cold"]["figures"] == {"gain_v_per_rad": [0.2225], "droop_mv": [19.0, 21.0]}
+    assert back["pulser", "slow_cold"]["rc"] == 1 and back["pulser", "slow_cold"]["figures"] == {"pulse_t": [1.6e9]}
+    assert back["pulser", "tt"]["version"] == "abcd1234" and back["pulser", "tt"]["log"] == "pulser/tt/run.log"
+    assert ["sampler", "slow_cold", "gain_v_per_rad = 0.2225, range tt ± 5% (0.2484 to 0.2745)"] in entry["misses"]
+    assert any(miss[0] == "pulser" and miss[2].startswith("the run failed (ngspice: stop") for miss in entry["misses"])
+    again = crossings.render([entry], CORNER_ROWS[:2], keys)
+    assert "(0.2484 to 0.2745)" in again and "see build" not in again
+    with pytest.raises(ValueError):
+        crossings.adopt("# Crossings\n", keys)
+
+
+def test_a_set_runs_every_planned_pair_once_with_two_at_a_time(tmp_path, monkeypatch):
+    made = []
+
+    def fake_run(bench, corner, folder, command_bench=False):
+        made.append((bench, corner))
+        return {"bench": bench, "corner": corner, "rc": 0, "seconds": 1.0, "finished": "00:00", "summary": ""}
+
+    monkeypatch.setattr(crossings, "run_one", fake_run)
+    planned = crossings.plan(["pulser", "model"], NAMES)
+    saved = {"started": "2026-01-01 00:00", "runs": [], "wall_seconds": 0}
+    runs = {("pulser", "tt"): run()}
+    crossings.run_set(planned, runs, tmp_path, tmp_path / "runs.json", saved, {"model"}, 2)
+    assert sorted(made) == sorted(pair for pair in planned if pair != ("pulser", "tt"))
+    assert set(runs) == set(planned)
+    assert len(crossings.json.loads((tmp_path / "runs.json").read_text())["runs"]) == len(made)
+
+
+def test_a_failed_runs_folder_is_left_out_of_its_words():
+    assert crossings.plain_summary("ngspice: stop and 1 more; see /work/x/run.log") == "ngspice: stop and 1 more"
+    assert crossings.plain_summary("the run failed (stop; see build/crossings/run.log)") == "the run failed (stop)"
+    assert crossings.plain_summary("gm_r1_code3 = 0.5, range 1 to 2") == "gm_r1_code3 = 0.5, range 1 to 2"
+
+
+def test_lock_points_come_from_the_model_results_beside_the_log(tmp_path):
+    place = tmp_path / "model" / "slow_cold" / "spec" / "model" / "slow_cold"
+    place.mkdir(parents=True)
+    (place / "command.log").write_text("bw_mhz = 3.6\npm_deg = 61.5\n")
+    log = crossings.bench_log(tmp_path / "model" / "slow_cold", "model", "slow_cold")
+    assert crossings.lock_points(log) is None
+    (place / "model_results.json").write_text(crossings.json.dumps({"lock_points": [
+        {"ref_mhz": 96.0, "band": 21, "vtune_v": 0.972, "count": 77, "gm_code": 5, "target_code": 5, "bw_mhz": 4.17,
+         "pm_deg": 61.8, "product_mhz": 4.4}]}))
+    found = crossings.collect({"bench": "model", "corner": "slow_cold", "rc": 0, "version": "bf5a61d1"},
+                              tmp_path / "model" / "slow_cold")
+    assert found["lock_points"] == [{"ref_mhz": 96.0, "band": 21, "vtune_v": 0.972, "count": 77, "gm_code": 5,
+                                     "target_code": 5, "bw_mhz": 4.17, "pm_deg": 61.8}]
+    assert found["figures"] == {"bw_mhz": [3.6], "pm_deg": [61.5]}
+    assert found["version"] == "bf5a61d1" and found["log"] == "model/slow_cold/spec/model/slow_cold/command.log"

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from model.events import Loop, LoopParameters, ParameterError
+from model.events import Loop, LoopParameters, ParameterError, pulse_width_s
 from tb import loop_params
 
 
@@ -40,7 +40,7 @@ def test_sampler_pulse_against_closed_form(error):
     assert math.copysign(1, current) == -math.copysign(1, error)
 
     # nothing flows before the pulse delay, then one d4 period of the ring as it runs
-    width = 4 / loop.frequency()
+    width = pulse_width_s(p, loop.frequency())
     loop.advance(p.pulse_delay_s)
     assert loop.vtune == 1.25
     loop.advance(p.pulse_delay_s + width)
@@ -127,7 +127,87 @@ def test_lock_window_hides_what_acquisition_pumps():
         assert loop.far == expected
 
 
+# SWEEP SOURCES
+
+@pytest.mark.parametrize("up", [True, False])
+def test_sweep_slope_from_current_and_capacitance(up):
+    source = parameters()
+    loop = open_loop(source)
+    p = loop.p
+    loop.set_controls(33, 3, vt_pre=False, fcp_en=False, pfd_en=False, ss_en=False, wide=False, pfd_clr=False,
+                      sweep_up=up, sweep_dn=not up)
+    current = p.sweep_current_a if up else -p.sweep_current_a
+    charge0 = total_charge(loop)
+
+    # After the step across R1 has settled, both nodes slew at I / (C1 + C2).
+    settled = 20 * loop.tau
+    loop.advance(settled)
+    v0, u0 = loop.vtune, loop.vc1
+    span = 300e-9
+    loop.advance(settled + span)
+    slope = current / (p.c1_f + p.c2_f)
+    assert (loop.vtune - v0) / span == pytest.approx(slope, rel=1e-6)
+    assert (loop.vc1 - u0) / span == pytest.approx(slope, rel=1e-6)
+    assert loop.vtune - loop.vc1 == pytest.approx(current * loop.tau / p.c2_f, rel=1e-6)
+    assert total_charge(loop) - charge0 == pytest.approx(current * (settled + span), rel=1e-9)
+    assert loop.swept == pytest.approx(current * (settled + span), rel=1e-9)
+    assert loop.pumped == 0.0
+
+
+def test_sweep_sources_both_on_are_flagged_and_cancel():
+    loop = open_loop(parameters())
+    loop.set_controls(33, 3, vt_pre=False, fcp_en=False, pfd_en=False, ss_en=False, wide=False, pfd_clr=False,
+                      sweep_up=True, sweep_dn=True)
+    loop.advance(100e-9)
+    assert loop.sweep_clashes == 1
+    assert loop.vtune == 1.25
+
+
+def test_sweep_held_by_the_preset():
+    loop = open_loop(parameters())
+    loop.set_controls(33, 3, vt_pre=True, fcp_en=False, pfd_en=False, ss_en=False, wide=False, pfd_clr=False,
+                      sweep_dn=True)
+    loop.advance(100e-9)
+    assert loop.vtune == loop.p.vtune_mid
+    assert loop.swept == 0.0
+
+
 # SAMPLER CHARACTERISTIC
+
+@pytest.mark.parametrize("gain", [0.329, 0.515, 0.569, 0.2])
+def test_calibration_duty_over_a_swept_phase(gain):
+    from model.calibration import expected_duty
+
+    # The ring runs off the ratio by an irrational fraction of a period per sample, so the sampled
+    # phase covers the period evenly.
+    # the comparator reads the hold's own gain when the parameters give one, so it is set to this one
+    source = parameters(sampler_gain_v_per_rad=gain, count_gain_v_per_rad=gain)
+    loop = open_loop(source, phase=0.1)
+    loop.cal = True
+    p = loop.p
+    period = 1.0 / p.ref_hz
+    advance = p.ratio + (math.sqrt(5) - 1) / 2
+    target = advance * p.ref_hz
+    grid = np.linspace(p.vtune_low, p.vtune_high, 4001)
+    loop.vtune = loop.vc1 = float(np.interp(target, [loop.frequency(v) for v in grid], grid))
+    samples = 4096
+    high = 0
+    for n in range(1, samples + 1):
+        loop.advance(n * period)
+        loop.reference_edge()
+        high += loop.ssok
+    assert high / samples == pytest.approx(expected_duty(gain, p.cal_threshold_v), abs=2e-3)
+
+
+def test_window_comparator_without_cal():
+    loop = open_loop(parameters(sampler_gain_v_per_rad=0.2, count_gain_v_per_rad=0.2), phase=1000.2)
+    loop.reference_edge()
+    assert not loop.ssok
+    loop.cal = True
+    loop.reference_edge()
+    assert loop.ssok
+
+
 
 @pytest.mark.parametrize("start, null", [(0.12, 0.0), (-0.3, 0.0), (0.45, 0.0), (0.55, 1.0)])
 def test_sampler_settles_on_nearest_falling_crossing(start, null):
@@ -157,11 +237,12 @@ def test_parameters_round_trip(tmp_path):
     path = tmp_path / "loop.json"
     path.write_text(json.dumps(parameters()))
     loaded = LoopParameters.from_json(path)
-    assert loaded.fcp_a == 0.45e-3
+    assert loaded.fcp_a == parameters()["fcp_a"]
     assert loaded.band_mid_hz.shape == (64,)
 
 
-@pytest.mark.parametrize("key", ["fcp_a", "band_mid_hz", "window_lock_t", "corner", "gm_a_per_v"])
+@pytest.mark.parametrize("key", ["fcp_a", "band_mid_hz", "window_lock_t", "corner", "gm_a_per_v", "cal_threshold_v",
+                                 "sweep_current_a"])
 def test_missing_parameter_fails(key):
     source = parameters()
     del source[key]
@@ -177,6 +258,8 @@ def test_missing_parameter_fails(key):
     ("window_acq_t", [0.3, -0.3]),
     ("ratio", 32.5),
     ("ssok_deg", True),
+    ("gm_a_per_v", [100e-6] * 8),
+    ("sweep_current_a", 0.0),
 ])
 def test_garbled_parameter_fails(key, value):
     source = parameters()
@@ -214,3 +297,26 @@ def test_bench_keeps_the_worst_in_either_order():
         for value in values:
             record.figure("gate_shut_ns", value)
         assert record.figures["gate_shut_ns"] == 41.0
+
+
+# BAND TABLES
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_corner_tables_reach_the_reference_range(corner):
+    source = loop_params.defaults(corner)
+    loaded = LoopParameters.from_dict(source)
+    for ref_hz in (96e6, 104e6):
+        target = loaded.ratio * ref_hz
+        nearest = min(range(1, 63), key=lambda code: abs(loaded.band_mid_hz[code] - target))
+        assert abs(loaded.band_mid_hz[nearest] / target - 1) < 0.01
+    assert (loop_params.CASES / f"bands_{corner}.csv").read_text().startswith("# Generated by tb/band_tables.py")
+
+
+def test_band_table_with_a_missing_code_fails(tmp_path):
+    from tb.band_tables import TableError, read_ring_bands
+
+    lines = (loop_params.CASES / "bands_tt.csv").read_text().splitlines()
+    path = tmp_path / "ring_bands.csv"
+    path.write_text("\n".join(line for line in lines if not line.startswith("17,")) + "\n")
+    with pytest.raises(TableError, match="codes"):
+        read_ring_bands(path)

@@ -54,6 +54,39 @@ def test_missing_or_garbled_bench_figure_fails():
         model_bench.figures("gm3 = nan\n", ["gm3"], "sstx")
 
 
+THRESHOLD_LOG = "normal_a = 0.205\nnormal_b = 0.205\ncal_a = 0.248\ncal_b = 0.248\n"
+SWEEP_LOG = "sweep_up = 8.5e-06\nsweep_dn = -8.4e-06\nsweep_off = 1e-12\n"
+
+
+@pytest.mark.parametrize("log, names, missing", [
+    (THRESHOLD_LOG.replace("cal_b = 0.248\n", ""), ["normal_a", "normal_b", "cal_a", "cal_b"], "cal_b"),
+    (THRESHOLD_LOG.replace("cal_a = 0.248", "cal_a = nan"), ["normal_a", "normal_b", "cal_a", "cal_b"], "cal_a"),
+    (SWEEP_LOG.replace("sweep_dn = -8.4e-06\n", ""), ["sweep_up", "sweep_dn", "sweep_off"], "sweep_dn"),
+    (SWEEP_LOG.replace("8.5e-06", "failed"), ["sweep_up", "sweep_dn", "sweep_off"], "sweep_up"),
+])
+def test_missing_or_garbled_calibration_figure_fails(log, names, missing):
+    with pytest.raises(BenchError, match=missing):
+        model_bench.figures(log, names, "calibration")
+
+
+def test_lock_points_take_the_code_that_the_count_picks():
+    from model import LoopParameters, calibration
+
+    parameters = LoopParameters(gm_a_per_v=[60e-6 * 1.08 ** code for code in range(16)], sampler_gain_v_per_rad=0.5,
+                                cal_threshold_v=0.25)
+    tables = {"CAL_COUNT_MIN": 20, "CAL_COUNT_MAX": 230, "CAL_MIN_CHANGES": 30,
+              "CAL_EDGES": [10 * (k + 1) for k in range(15)], "GM_BASE": list(range(-32, 32))}
+    rows = model_bench.lock_point_figures(parameters, tables)
+    assert len(rows) == 4 and all(row["count"] == 85 for row in rows)
+    for row in rows:
+        assert row["gm_code"] == min(max(row["band"] - 32 + 8, 0), 15)
+    # a count from a gain 2% high or low moves no edge here, so the spread stays
+    assert model_bench.calibrated_spread(parameters, tables, 0.98) == pytest.approx(
+        model_bench.calibrated_spread(parameters, tables, 1.0))
+    assert calibration.count_for(0.5 * 0.9, 0.25) == 96
+    assert model_bench.lock_point_figures(parameters, tables, 0.9)[0]["count"] == 96
+
+
 def test_mid_only_codes_take_the_span_of_the_nearest_full_band():
     middles = {1: 4.4e9, 30: 3.33e9, 37: 3.07e9, 62: 2.4e9}
     ends = {30: (3.20e9, 3.43e9), 37: (2.95e9, 3.17e9)}

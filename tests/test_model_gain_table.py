@@ -1,8 +1,10 @@
+import math
+
 import pytest
 
 from model import LoopParameters, gain_table
 
-GM = [100e-6 * 1.25 ** code for code in range(8)]
+GM = [60e-6 * 1.08 ** code for code in range(16)]
 
 
 def corner(scale, kvco_scale):
@@ -14,26 +16,6 @@ def corner(scale, kvco_scale):
     return LoopParameters(gm_a_per_v=GM, band_low_hz=low, band_mid_hz=mid, band_high_hz=high)
 
 
-def test_a_corner_with_a_steeper_kvco_gets_less_gm_in_proportion():
-    typical = corner(1.0, 1.0)
-    steep = corner(1.27, 2.0)
-    table = gain_table.propose([typical, steep])
-    typical_code = gain_table.picked_band(typical, 3.2e9)
-    steep_code = gain_table.picked_band(steep, 3.2e9)
-    assert steep_code > typical_code
-    steeper = (gain_table.kvco_hz_per_v(steep, steep_code, 1.25) / gain_table.kvco_hz_per_v(typical, typical_code, 1.25))
-    assert steeper > 1.4
-    typical_gm = GM[gain_table.gm_code(table, typical_code)]
-    steep_gm = GM[gain_table.gm_code(table, steep_code)]
-    assert typical_gm / steep_gm == pytest.approx(steeper, rel=0.2)
-    assert gain_table.spread([typical, steep], table) < gain_table.spread([typical, steep], (3,) * 8)
-
-
-def test_the_same_corners_in_either_order_give_the_same_table():
-    typical, steep = corner(1.0, 1.0), corner(1.27, 2.0)
-    assert gain_table.propose([typical, steep]) == gain_table.propose([steep, typical])
-
-
 def test_loop_gain_product_follows_kvco():
     steep = corner(1.0, 2.0)
     flat = corner(1.0, 1.0)
@@ -41,14 +23,22 @@ def test_loop_gain_product_follows_kvco():
         2 * gain_table.loop_gain_product_hz(flat, 33, 1.25, 3, 100e6), rel=0.02)
 
 
-def test_register_defaults_and_the_logic_bench_use_the_model_table():
-    import re
-    from pathlib import Path
+def test_product_is_gm_times_the_unit_product():
+    parameters = corner(1.0, 1.0)
+    kvco = gain_table.kvco_hz_per_v(parameters, 33, 1.25)
+    assert gain_table.loop_gain_product_hz(parameters, 33, 1.25, 7, 100e6) == pytest.approx(
+        GM[7] * gain_table.unit_product_hz(parameters, kvco, 100e6), rel=1e-12)
 
-    root = Path(__file__).resolve().parent.parent
-    rtl = (root / "rtl" / "addax_regs.sv").read_text()
-    fields = re.search(r"GM_DEFAULT\s*=\s*\{([^}]*)\}", rtl).group(1)
-    entries = [int(value) for value in re.findall(r"3'd(\d)", fields)]
-    assert tuple(reversed(entries)) == gain_table.GM_TABLE      # written entry 7 down to 0
-    bench = (root / "tb" / "logic_bench.py").read_text()
-    assert f"GM_TABLE = {gain_table.GM_TABLE}" in bench
+
+def test_lock_points_are_both_ends_of_each_picked_band():
+    points = gain_table.lock_points(corner(1.0, 1.0))
+    assert [ref for ref, _, _ in points] == [96e6, 96e6, 104e6, 104e6]
+    assert points[0][1] == points[1][1] > points[2][1] == points[3][1]
+    assert points[0][2] < points[1][2]
+
+
+def test_spread_of_products_and_a_bad_product_fails():
+    assert gain_table.spread([3.0, 4.5, 3.6]) == pytest.approx(1.5)
+    for bad in ([], [3.0, 0.0], [3.0, math.nan]):
+        with pytest.raises(ValueError):
+            gain_table.spread(bad)

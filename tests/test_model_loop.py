@@ -43,13 +43,13 @@ def test_sampled_loop_tends_to_the_time_invariant_one_at_a_fast_reference():
 
 
 def test_sampled_open_loop_is_the_aliased_time_invariant_one():
-    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 6, pulse_delay_s=0.4e-9)
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 14, pulse_delay_s=0.4e-9)
     f = np.array([2e5, 3e6, 2.2e7, 4.8e7])
     assert np.allclose(sampled.open_loop_z(point, f), sampled.open_loop_aliased(point, f), rtol=2e-4)
 
 
 def test_sampling_costs_margin_at_100_mhz():
-    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 7, pulse_delay_s=0.4e-9)
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 15, pulse_delay_s=0.4e-9)
     _, continuous_margin = continuous.bandwidth_and_margin(point)
     _, sampled_margin = sampled.bandwidth_and_margin(point)
     assert sampled_margin < continuous_margin
@@ -70,7 +70,7 @@ def test_phase_step_follows_the_second_order_closed_form():
 
 
 def test_a_late_reference_pulls_the_ring_forward():
-    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 4)
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 10)
     _, errors = step.phase_step_response(point, 25e-12, cycles=60)
     assert errors[1] < errors[0] and abs(errors[-1]) < 0.05 * 25e-12
     _, negative = step.phase_step_response(point, -25e-12, cycles=60)
@@ -78,14 +78,14 @@ def test_a_late_reference_pulls_the_ring_forward():
 
 
 def test_clamp_slows_a_large_step():
-    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 7)
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 15)
     _, linear = step.phase_step_response(point, 100e-12, cycles=5, linear=True)
     _, clamped = step.phase_step_response(point, 100e-12, cycles=5)
     assert clamped[1] > linear[1]
 
 
 def test_a_measured_sine_curve_steps_as_the_sine_and_a_clipped_one_more_slowly():
-    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 4)
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 10)
     phases = np.linspace(-math.pi, math.pi, 721)[:-1]
     sine = dataclasses.replace(point, sampler_curve=tuple(zip(phases, point.sampler_gain_v_per_rad * np.sin(phases))))
     _, expected = step.phase_step_response(point, 60e-12, cycles=20)
@@ -105,7 +105,7 @@ def test_difference_between_responses_as_a_share_of_the_step():
 
 
 def test_time_domain_step_agrees_with_the_z_domain_loop():
-    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 3, pulse_delay_s=1.6e-9)
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 8, pulse_delay_s=1.6e-9)
     _, errors = step.phase_step_response(point, 20e-12, cycles=50, linear=True)
     response = sampled.impulse_response(point, 50)
     expected = np.empty(50)

@@ -62,6 +62,8 @@ def test_cycle_figures_of_a_known_loop(lag_s):
         assert row["pulse_s"] == pytest.approx(1.25e-9, abs=1e-12)
         assert row["pulse_delay_s"] == pytest.approx(1.0e-9, abs=1e-12)
         assert row["held_v"] == pytest.approx(0.1, abs=1e-3)
+        # the comparator's flop latches the hold as the clock falls, after the synthetic hold's step
+        assert row["held_late_v"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_cycle_without_a_clock_or_a_pulse_fails():
@@ -269,16 +271,53 @@ def test_short_characteristic_holds_its_ends_and_a_whole_one_wraps():
 
 def test_gm_per_code_from_the_currents_either_side():
     found = {}
-    for code in range(8):
-        gm = 120e-6 * 1.08 ** code
+    for code in range(16):
+        gm = 60e-6 * 1.08 ** code
         found |= {f"up{code}": 1e-7 + gm * 0.02, f"down{code}": 1e-7 - gm * 0.02}
-    assert loop_measures.small_signal_gm(found) == pytest.approx([120e-6 * 1.08 ** code for code in range(8)])
+    assert loop_measures.small_signal_gm(found) == pytest.approx([60e-6 * 1.08 ** code for code in range(16)])
     found["up5"], found["down5"] = found["down5"], found["up5"]
     with pytest.raises(BenchError, match="positive"):
         loop_measures.small_signal_gm(found)
-    del found["up3"]
+    del found["up13"]
     with pytest.raises(KeyError):
         loop_measures.small_signal_gm(found)
+
+
+def test_gm_deck_sets_four_bits_for_sixteen_codes():
+    setup = SimpleNamespace(vcc=2.5, head=lambda title: [f"* {title}", ".include h", ".include n"])
+    deck = loop_measures.sstx_gm_deck(setup)
+    assert "xtx vcc 0 ib g0 g1 g2 g3 inp inn hi hi vt sstx" in deck
+    assert deck.count("echo \"up") == 16 and 'echo "down15 = $&current"' in deck
+    code_eight = deck.split('echo "down7 = $&current"')[1].split('echo "up8')[0]
+    assert all(f"alter vg{bit} dc=0\n" in code_eight for bit in range(3)) and "alter vg3 dc=2.5\n" in code_eight
+
+
+def test_threshold_is_the_mean_of_the_two_sides_and_a_lopsided_window_fails():
+    found = {"normal_a": 0.205, "normal_b": 0.207, "cal_a": 0.248, "cal_b": 0.250}
+    assert loop_measures.thresholds(found) == pytest.approx({"threshold_v": 0.206, "cal_threshold_v": 0.249})
+    with pytest.raises(BenchError, match="cal"):
+        loop_measures.thresholds(found | {"cal_b": 0.30})
+    with pytest.raises(BenchError, match="normal"):
+        loop_measures.thresholds(found | {"normal_a": -0.205})
+    with pytest.raises(KeyError):
+        loop_measures.thresholds({key: value for key, value in found.items() if key != "cal_a"})
+
+
+def test_sweep_currents_net_of_the_leak_and_a_dead_source_fails():
+    found = {"sweep_up": 8.6e-6 + 1e-10, "sweep_dn": -8.4e-6 + 1e-10, "sweep_off": 1e-10}
+    currents = loop_measures.sweep_currents(found)
+    assert currents["sweep_up_a"] == pytest.approx(8.6e-6) and currents["sweep_dn_a"] == pytest.approx(8.4e-6)
+    assert currents["sweep_current_a"] == pytest.approx(8.5e-6)
+    with pytest.raises(BenchError, match="sweep_up"):
+        loop_measures.sweep_currents(found | {"sweep_up": 1e-10})
+    with pytest.raises(BenchError, match="sweep_dn"):
+        loop_measures.sweep_currents(found | {"sweep_dn": 8.4e-6})
+
+
+def test_loop_deck_holds_the_sampler_out_of_calibration():
+    setup = SimpleNamespace(vcc=2.5, vdd=1.2, head=lambda title: [f"* {title}", ".include h", ".include n"])
+    deck = loop_measures.loop_deck(setup, 33, 1.25, 0)
+    assert "vcal cal 0 0" in deck and "held_p held_n cal ssok sampler" in deck
 
 
 def test_ring_deck_measures_each_point_in_its_own_segment(tmp_path):
@@ -334,3 +373,32 @@ def test_ramp_start_ramps_every_source_at_a_supply_level():
     assert "vb0 band0 0 pwl(0 0 1n 2.375)" in deck and "vb1 band1 0 0\n" in deck
     assert "vss_en ss_en 0 pwl(0 0 1n 1.14)" in deck and "vtune vtune 0 1.14001" in deck
     assert "pwl" not in loop_measures.loop_deck(setup, 5, 1.14001, 0)
+
+
+def test_calibrated_code_maps_the_count_of_the_measured_threshold(monkeypatch, tmp_path):
+    from model import calibration
+
+    tables = {"CAL_COUNT_MIN": 20, "CAL_COUNT_MAX": 230, "CAL_MIN_CHANGES": 30,
+              "CAL_EDGES": [10 * (k + 1) for k in range(15)], "GM_BASE": [-3] * 64}
+    setup = SimpleNamespace(folder=tmp_path, vcc=2.5, vdd=1.2,
+                            head=lambda title: [f"* {title}", ".include h", ".include n"])
+    log = "normal_a = 0.205\nnormal_b = 0.205\ncal_a = 0.25\ncal_b = 0.25\n"
+    monkeypatch.setattr(loop_measures, "run_ngspice", lambda *arguments: log)
+    # the count reads the gain as the comparator latches it, not the pulse's
+    sampler = {"sampler_gain_v_per_rad": 0.45, "count_gain_v_per_rad": 0.5}
+    code, count, threshold = loop_measures.calibrated_code(setup, 33, sampler, tables)
+    assert count == calibration.count_for(0.5, 0.25) == 85 and code == 8 - 3
+    assert threshold["cal_threshold_v"] == pytest.approx(0.25)
+    monkeypatch.setattr(loop_measures, "run_ngspice", lambda *arguments: log.replace("cal_b = 0.25\n", ""))
+    with pytest.raises(BenchError, match="cal_b"):
+        loop_measures.calibrated_code(setup, 33, sampler, tables)
+
+
+def test_the_first_cycles_of_a_clamp_level_only_settle():
+    log, levels = charge_log(180e-6, (30e-6, 30e-6))
+    first = levels.index(-loop_measures.CHARGE_CLAMP)
+    judged = loop_measures.judged_cycles(levels)
+    assert first not in judged and first + 1 not in judged and first + 2 in judged
+    spoilt = log.replace(f"charge{first} =", f"charge{first} = -1.0e-15\nunused{first} =")
+    found = loop_measures.transconductor(spoilt, levels, parse)
+    assert found["clamp_a"] == pytest.approx((30e-6 * 1.25e-9 - 0.4e-15) / 1.25e-9)

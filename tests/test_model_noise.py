@@ -45,7 +45,7 @@ def test_fold_of_flicker_fm_uses_zeta_three():
 
 
 def test_plateau_sits_under_the_ring_inside_the_loop_and_folding_adds_noise():
-    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 6, pulse_delay_s=1.5e-9)
+    point = OperatingPoint.from_parameters(LoopParameters(), 33, 1.21, 14, pulse_delay_s=1.5e-9)
     noise = white_fm_only()
     f = np.array([2e4, 5e4])
     ring = folding.output_spectra(point, noise, f, 32)["ring"]

@@ -20,7 +20,8 @@ def test_defaults_round_trip_through_the_file(tmp_path):
     assert load(path).to_dict() == good()
 
 
-@pytest.mark.parametrize("key", ["ref_hz", "band_mid_hz", "gm_a_per_v", "c2_f", "window_lock_t", "corner"])
+@pytest.mark.parametrize("key", ["ref_hz", "band_mid_hz", "gm_a_per_v", "c2_f", "window_lock_t", "corner",
+                                 "cal_threshold_v", "sweep_current_a"])
 def test_a_missing_parameter_fails(key):
     source = good()
     del source[key]
@@ -29,7 +30,8 @@ def test_a_missing_parameter_fails(key):
 
 
 @pytest.mark.parametrize("key, value", [
-    ("r1_ohm", "4k"), ("c1_f", math.nan), ("pulse_s", -1.25e-9), ("gm_a_per_v", [1e-4] * 7),
+    ("r1_ohm", "4k"), ("c1_f", math.nan), ("pulse_s", -1.25e-9), ("gm_a_per_v", [1e-4] * 8),
+    ("cal_threshold_v", 0.0), ("sweep_current_a", "8.5u"),
     ("band_low_hz", [1e9] * 63 + ["x"]), ("window_acq_t", [0.3, 0.6]), ("ratio", 32.5), ("sampler_gain_v_per_rad", True),
 ])
 def test_a_garbled_parameter_fails(key, value):
@@ -63,3 +65,13 @@ def test_noise_figures_missing_or_garbled_fail():
             broken[key] = value
         with pytest.raises(ParameterError, match=key):
             noise_from_dict(broken)
+
+
+def test_the_count_reads_its_own_gain_when_one_is_given():
+    source = LoopParameters().to_dict()
+    assert from_dict(source).counted_gain_v_per_rad == source["sampler_gain_v_per_rad"]
+    source["count_gain_v_per_rad"] = 0.42
+    assert from_dict(source).counted_gain_v_per_rad == 0.42
+    source["count_gain_v_per_rad"] = -0.1
+    with pytest.raises(ParameterError, match="count_gain"):
+        from_dict(source)

@@ -1,6 +1,8 @@
 import csv
 import importlib.util
+import math
 import pathlib
+import re
 
 import pytest
 
@@ -272,7 +274,11 @@ def fake_periods(points):
     return [1.0 / (5e9 - 3e7 * point["code"] + 2e8 * (point["vtune"] - 1.25)) for point in points]
 
 
-def run_sweep(monkeypatch, tmp_path, outcomes):
+def fake_kvco(setup, points, stop):
+    return [1.0 / period for period in fake_periods(points)]
+
+
+def run_sweep(monkeypatch, tmp_path, outcomes, kvco=fake_kvco):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt ring vcc vss\n.ends\n")
     for name, value in (("SIGNOFF_HEADER", "header.spice"), ("SIGNOFF_NETLIST", str(netlist)),
@@ -288,6 +294,7 @@ def run_sweep(monkeypatch, tmp_path, outcomes):
         return fake_periods(points), {"iring": -4e-3, "amp": 2.4, "low": 2.1}
 
     monkeypatch.setattr(ring_bench, "run_windows", run_windows)
+    monkeypatch.setattr(ring_bench, "run_kvco", kvco)
     monkeypatch.setattr(ring_bench, "drift", lambda *arguments: ({"drift_code": 0, "drift_f27_ghz": 3.2,
                                                                   "drift_pct": 0.1, "reach_left_pct": 1.0,
                                                                   "drift_margin_pct": 0.9}, {27: (3.2e9, 4e-3)}))
@@ -325,3 +332,195 @@ def test_probed_sweep_is_shorter(monkeypatch, tmp_path):
     code, decks, _ = run_sweep(monkeypatch, tmp_path, outcomes)
     assert code == 0
     assert decks[1][1] < ring_bench.schedule()[1]
+
+
+# KVCO ACROSS THE LOCK WINDOWS
+
+def linear_table(middles, kvco=2e8):
+    """Bands that tune in a straight line, at the sweep's vtunes."""
+    return {code: {round(vtune, 3): middle + kvco * (vtune - 1.25) for vtune in (0.6, 1.15, 1.35, 1.9)}
+            for code, middle in enumerate(middles)}
+
+
+def per_band_of(table):
+    return ring_bench.band_figures(table)[1]
+
+
+def test_kvco_bands_takes_the_bands_near_the_lock_range():
+    # Windows are +-1.8% of the middle, so a middle from 3.018 to 3.389 GHz reaches into 3.072 to 3.328 GHz,
+    # and the selection takes 0.3% more either side.
+    middles = [3.50e9, 3.40e9, 3.39e9, 3.20e9, 3.01e9, 3.00e9, 2.90e9]
+    table = linear_table(middles)
+    grids = ring_bench.kvco_bands(table, per_band_of(table))
+    assert sorted(grids) == [2, 3, 4]
+
+
+def test_kvco_grid_is_aligned_on_the_middle_and_covers_the_window():
+    table = linear_table([3.2e9, 3.1e9])
+    grids = ring_bench.kvco_bands(table, per_band_of(table))
+    # 3.2 GHz at 200 MHz/V: the window is 1.25 +-0.288 V, and the grid runs 0.1 V past it.
+    assert grids[0] == pytest.approx([0.85, 0.95, 1.05, 1.15, 1.25, 1.35, 1.45, 1.55, 1.65])
+
+
+def test_kvco_grid_is_finer_for_a_narrow_window():
+    table = linear_table([3.2e9, 3.1e9], kvco=4e8)
+    grids = ring_bench.kvco_bands(table, per_band_of(table))
+    steps = {round(b - a, 3) for a, b in zip(grids[0], grids[0][1:])}
+    assert steps == {ring_bench.KVCO_FINE_GRID}
+    assert 1.25 in grids[0]
+
+
+def test_kvco_schedule_runs_up_one_band_and_down_the_next():
+    grids = {4: [1.0, 1.1, 1.2], 5: [1.0, 1.1, 1.2]}
+    points, stop = ring_bench.kvco_schedule(grids, {4: 0.3e-9, 5: 0.31e-9})
+    assert [(point["code"], point["vtune"]) for point in points] == [
+        (4, 1.0), (4, 1.1), (4, 1.2), (5, 1.2), (5, 1.1), (5, 1.0)]
+    assert points[0]["start"] - points[0]["switch"] == pytest.approx(ring_bench.KVCO_BAND_SETTLE)
+    assert points[1]["start"] - points[1]["switch"] == pytest.approx(ring_bench.KVCO_SETTLE)
+    assert points[3]["start"] - points[3]["switch"] == pytest.approx(ring_bench.KVCO_BAND_SETTLE)
+    dwell = ring_bench.KVCO_WINDOW_MARGIN * (ring_bench.KVCO_PERIODS + 1) * 0.31e-9
+    assert stop - points[-1]["start"] == pytest.approx(dwell)
+
+
+def curve_of(slopes, middle=3.2e9):
+    """A band on a 0.1 V grid from 0.75 to 1.75 V whose Kvco is slopes[v] between v - 0.05 and v + 0.05."""
+    curve = {1.25: middle}
+    for direction in (1, -1):
+        vtune = 1.25
+        while 0.7 < vtune + direction * 0.1 < 1.8:
+            centre = round(vtune + direction * 0.05, 3)
+            following = round(vtune + direction * 0.1, 3)
+            curve[following] = curve[round(vtune, 3)] + direction * 0.1 * slopes(centre)
+            vtune = following
+    return curve
+
+
+def test_window_kvco_of_a_straight_band():
+    band = ring_bench.window_kvco(curve_of(lambda vtune: 2e8))
+    assert band["low"] == pytest.approx(1.25 - 0.018 * 3.2e9 / 2e8)
+    assert band["high"] == pytest.approx(1.25 + 0.018 * 3.2e9 / 2e8)
+    assert [centre for centre, _ in band["points"]] == pytest.approx([1.0, 1.1, 1.2, 1.3, 1.4, 1.5])
+    assert all(kvco == pytest.approx(2e8) for _, kvco in band["points"])
+
+
+def test_kvco_figures_take_the_worst_judged_band():
+    rising = curve_of(lambda vtune: 1.5e8 + 1e8 * (vtune - 1.0))
+    flat = curve_of(lambda vtune: 2e8, middle=3.1e9)
+    far = curve_of(lambda vtune: 2e8, middle=3.6e9)
+    figures, bands = ring_bench.kvco_figures({0: far, 1: rising, 2: flat})
+    assert not bands[0]["judged"] and bands[1]["judged"] and bands[2]["judged"]
+    assert bands[2]["spread"] == pytest.approx(1.0)
+    low = bands[1]["points"][0][1]
+    high = bands[1]["points"][-1][1]
+    assert figures["kvco_window_spread"] == pytest.approx(high / low)
+    assert figures["kvco_window_bands"] == 2
+    assert figures["kvco_window_max_mhz_per_v"] == pytest.approx(high / 1e6)
+
+
+def test_window_past_the_grid_raises():
+    curve = {vtune: frequency for vtune, frequency in curve_of(lambda vtune: 2e8).items() if vtune >= 1.05}
+    with pytest.raises(ValueError, match="runs past"):
+        ring_bench.window_kvco(curve)
+
+
+def test_narrow_window_with_few_points_raises():
+    with pytest.raises(ValueError, match="Kvco points"):
+        ring_bench.window_kvco(curve_of(lambda vtune: 5e8))
+
+
+def test_no_judged_band_raises():
+    with pytest.raises(ValueError, match="overlaps"):
+        ring_bench.kvco_figures({0: curve_of(lambda vtune: 2e8, middle=3.6e9)})
+
+
+def test_kvco_deck_measures_every_point(tmp_path):
+    deck = tmp_path / "kvco.sp"
+    points, stop = ring_bench.kvco_schedule({3: [1.15, 1.25, 1.35]}, {3: 0.31e-9})
+    ring_bench.write_kvco_deck(deck, "h.spice", "n.spice", 2.5, points, stop)
+    text = deck.read_text()
+    assert "period2 " in text and "period3 " not in text
+    assert f"rise={ring_bench.KVCO_PERIODS + 1} " in text
+    assert tran_stop(deck) == pytest.approx(stop)
+
+
+def test_sweep_prints_the_kvco_spread(monkeypatch, tmp_path, capsys):
+    outcomes = {"ring_probe": None, "ring_sweep": None}
+    code, _, log = run_sweep(monkeypatch, tmp_path, outcomes)
+    assert code == 0
+    printed = capsys.readouterr().out
+    assert "kvco_window_spread = 1.0000" in printed
+    assert "kvco_window_min_mhz_per_v = 200.0000" in printed
+    rows = list(csv.DictReader(open(tmp_path / "ring_kvco.csv")))
+    assert rows and all(row["spread"] == "1.000" for row in rows)
+    assert "kvco across the lock windows" in log.read_text()
+
+
+def test_failed_kvco_fails_the_bench_after_the_drift(monkeypatch, tmp_path, capsys):
+    def broken(setup, points, stop):
+        raise ValueError("ngspice failed, see ring_kvco.log")
+
+    code, _, _ = run_sweep(monkeypatch, tmp_path, {"ring_probe": None, "ring_sweep": None}, kvco=broken)
+    printed = capsys.readouterr().out
+    assert code == 1
+    assert "kvco_window_spread" not in printed
+    assert "drift_margin_pct = " in printed
+
+
+def test_smooth_steps_reach_each_level():
+    lines = ring_bench.smooth_steps(1.15, [(3e-9, 0.1), (6e-9, -0.2), (9e-9, 0.05)])
+    expression = " ".join(line.lstrip("+").strip() for line in lines)[len("v = "):]
+    for moment, level in ((1e-9, 1.15), (4e-9, 1.25), (7e-9, 1.05), (10e-9, 1.10)):
+        value = eval(expression.replace("tanh", "math.tanh"), {"math": math, "time": moment})
+        assert value == pytest.approx(level, abs=1e-6)
+
+
+def test_kvco_decks_split_between_bands_and_start_each_from_zero():
+    grids = {code: [1.05, 1.15, 1.25, 1.35, 1.45] for code in range(20, 32)}
+    points, stop = ring_bench.kvco_schedule(grids, {code: 0.31e-9 for code in grids})
+    decks = ring_bench.kvco_decks(points, stop)
+    assert [len(group) for group, _ in decks] == [45, 15]
+    for group, end in decks:
+        assert group[0]["switch"] == pytest.approx(points[0]["switch"])
+        assert len({point["code"] for point in group}) * 5 == len(group)
+        assert end > group[-1]["start"]
+    first, second = decks
+    assert [point["code"] for point in first[0] + second[0]] == [point["code"] for point in points]
+    assert second[1] - second[0][-1]["start"] == pytest.approx(stop - points[-1]["start"])
+
+
+def stuck_then_running(tmp_path, runs, stuck_names):
+    def run_deck(deck, folder, log_name, temperature=None):
+        runs.append((log_name, "pulse(0 0.3m 1.3700e-10" in pathlib.Path(deck).read_text()))
+        if log_name in stuck_names and len([run for run in runs if run[0] == log_name]) == 1:
+            (tmp_path / log_name).write_text("doAnalyses: TRAN:  Timestep too small; time = 2.4e-07\n")
+            raise ValueError(f"ngspice failed, see {log_name}")
+        text = pathlib.Path(deck).read_text()
+        starts = [float(value) for value in dict.fromkeys(re.findall(r"rise=1 td=(\S+)", text))]
+        return "".join(f"period{index} = 3.1e-10\nlast{index} = {start + 0.3e-9:.9e}\n"
+                       for index, start in enumerate(starts))
+    return run_deck
+
+
+def test_kvco_deck_stuck_on_a_time_step_runs_again_with_the_kick_moved(monkeypatch, tmp_path):
+    grids = {code: [1.05, 1.15, 1.25, 1.35, 1.45] for code in range(20, 32)}
+    points, stop = ring_bench.kvco_schedule(grids, {code: 0.31e-9 for code in grids})
+    runs = []
+    monkeypatch.setattr(ring_bench, "run_deck", stuck_then_running(tmp_path, runs, {"ring_kvco_2.log"}))
+    frequencies = ring_bench.run_kvco(("h.spice", "n.spice", str(tmp_path), 2.5, True), points, stop)
+    assert runs == [("ring_kvco_1.log", False), ("ring_kvco_2.log", False), ("ring_kvco_2.log", True)]
+    assert len(frequencies) == len(points)
+
+
+def test_kvco_deck_failing_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    points, stop = ring_bench.kvco_schedule({3: [1.15, 1.25]}, {3: 0.31e-9})
+    runs = []
+
+    def run_deck(deck, folder, log_name, temperature=None):
+        runs.append(log_name)
+        (tmp_path / log_name).write_text("Error: no such vector\n")
+        raise ValueError(f"ngspice failed, see {log_name}")
+
+    monkeypatch.setattr(ring_bench, "run_deck", run_deck)
+    with pytest.raises(ValueError):
+        ring_bench.run_kvco(("h.spice", "n.spice", str(tmp_path), 2.5, True), points, stop)
+    assert runs == ["ring_kvco_1.log"]

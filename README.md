@@ -18,8 +18,8 @@ Every block is a hand-written SPICE subcircuit on the kit's devices in `cells/`.
 | Part | View | Status |
 |---|---|---|
 | Analog blocks (`cells/`) | schematic with estimated wire loads | every block on transistors; nothing drawn yet |
-| Logic (`rtl/`) | RTL, Icarus | self-checking bench around the model's event-driven loop, reset test; the OpenROAD flow is not written yet |
-| Loop model (`model/`) | Python | time-invariant and sampled loops, folded plateau, jitter by source, phase step, gm table; parameters measured in decks built like the loop |
+| Logic (`rtl/`) | RTL, Icarus, Yosys | self-checking bench around the model's event-driven loop with 12 listed misses, reset test, synthesis on the kit's cells; the OpenROAD flow is not written yet |
+| Loop model (`model/`) | Python | time-invariant and sampled loops, folded plateau, jitter by source, phase step, the loop-gain calibration and its tables; parameters measured in decks built like the loop |
 | Closed loop | schematic | settling run and capture run (phase-domain ring and divider, every other loop block on transistors) and ten-cycle run on transistors alone, all in CI at every corner |
 
 ## Results

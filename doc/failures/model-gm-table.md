@@ -29,3 +29,7 @@ The bootstrapped sampler gives 0.252 V/rad at tt instead of 0.317, so the model 
 ## Third round, after the ring's new tail bias
 
 The ring's tail current now rises with temperature (note ring-drift-temperature), so at the corner temperatures the search picks other bands: 17 and 24 at slow (125 °C), against 9 and 15 before, and 46 and 54 at fast (-40 °C), against 50 to 59. The table's entries follow the band that tells the corner, so in the CI run of 35dc7ec slow used codes 5 and 2 and fast codes 2 and 0, and the loop-gain product spread 2.43:1 at slow and 2.53:1 at fast. Over the same run the model also took the sampler on the running ring and gm from the charge of each pulse (note model-sampler-surroundings), and every corner's proposal asks for code 0 or 2 at every entry. The table is not set again yet, and loop_gain_spread is pending with loop_bandwidth and phase_margin.
+
+## Replaced by the calibration
+
+No table indexed by band can hold the loop in its row, because the band tells the ring's speed but not the sampler's gain, which moves with temperature and supply. `GM_TABLE` and `propose()` are gone. The logic now counts how often the held sample stays inside the calibration threshold while vtune is swept, and maps that count and the band to one of sixteen gm codes through the tables that `model/calibration.py` writes into `rtl/addax_cal_tables.svh`. We generated the tables from development runs of the model bench at each corner, with the transconductor's charge check reported and not applied. Development runs of the bench with those tables put the loop's crossover at 3.62 to 4.78 MHz at tt and 3.90 to 4.80 MHz at fast, with 61.2 and 59.9 degrees of margin at worst and a loop-gain spread of 1.35 and 1.26. At slow, where the codes did not change, the run that fed the tables gave 3.76 to 4.35 MHz, 61.6 degrees and 1.17. The model bench itself stops on that check (the model bench at tt, and the development runs at every corner), because the new transconductor's two cycles at a clamp level differ by 1.0 to 4.7 fC against 2% of the clamp charge (about 0.9 fC). The count itself scatters with the sweep (note model-calibration-count-scatter).

@@ -17,3 +17,5 @@ The varactor is an sg13_hv_pmos (rfmode=1, W 1.3 um, L 0.9 um) with its gate on 
 This departs from the planned lv nmos varactor. The hv_svaricap is still avoided.
 
 A shorter channel (L 0.45 um) gives a sharper step with a dip in Kvco at mid-range. At L 0.9 um, rfmode=0 and rfmode=1 differ by 3% in frequency, so the rf model is kept.
+
+The two sections a node later became four, with channels at vcc and at 0.88, 0.80 and 0.72 of vcc, so that Kvco stays within 1.2:1 across each band's lock window (note ring-kvco-flat-drift).
