@@ -79,12 +79,11 @@ Every figure is from the clean-clone CI run of commit 3286e3b (`.ci/run`, `signo
 
 Every row that is not met, and every part not built yet, is listed with its reason in `signoff/pending`, which `make test` prints. The main points of this round are:
 
-- The settling run's ring and divider are one phase-domain stand-in. A capacitor holds the ring's phase, charged at 2π·f(vtune) from the band fit, and the eight phases, d4, d16, d32 and both FLL windows are functions of that phase, with no XSPICE device. Its pre-run places the stand-in within 0.2 ppm of the band fit and its edges within 0.5 ps of the divider fit deck. The run starts 23 to 30 ps from the settled null and takes 16 to 22 minutes a corner in CI. A step longer than 6 ps moved the settled offset by more than 0.1 ps, so the step stays at 6 ps (doc/settling-step.md).
-- The capture run starts the same deck at the farther acquisition-window edge, where the FLL leaves the phase at the handover, and runs 15 reference cycles. At every corner the phase moves to the centred null with `far` clear and under 0.4 fC of FLL charge a cycle. The whole run from that edge is `make handover` (doc/handover.md).
-- The ten-cycle run starts from the whole deck's DC operating point with a kick and C1 at the preset, places the reference 24 to 27 ns in at 100 MHz, and its band fit is taken on the ring as the deck has it (bias cell, gate and divider loads), within 0.13% of the deck's own ring at every corner. At slow the whole deck still shows no acquisition window at the PFD's gates, because the cml2cmos turns the divider's narrow window into a runt there, so that run places its reference on the cml2cmos output's window. The settling and capture runs, whose divider is fitted, see it at every corner.
-- The model's phase detector, gm and clamp come from a sampling deck built like the loop and a 10 ns transconductor charge deck. The sampler works at 0.33 to 0.57 V/rad there. With the gm table that predates this, the loop runs at 9.4 to 13.0 MHz against the 3 to 6 MHz row, which the loop-gain calibration of the next step must bring back.
-- With the ring started at 32 times the reference, the ten-cycle run removes its 26 ps step in ten cycles at every corner, and the model's phase step, with the small drift that remains, agrees with it within 10.5 to 13.6% (`model_agreement`, met for the first time).
-- The ring, div32, pfd, window and sampler benches were shortened without moving their figures (doc/ring-bench-time.md, doc/block-bench-time.md). Every run now fits its budget in CI, and the whole CI takes under 30 minutes.
+- The loop gain is calibrated on the chip (doc/calibration.md). During the search's last two windows the FLL pump's two 8.7 µA sweep sources trace a ±75 mV triangle on vtune about mid, the sampler's window comparator reads the hold against a bandgap-referenced 250 mV (`cal`), and the logic counts its duty over 256 reference edges. The register block maps the count and the band to one of 16 transconductor codes in steps of about 8% (50 to 160 µS at tt), from tables that `model/calibration.py` generates from the model bench's corners.
+- With the calibration, every lock point at every corner meets the bandwidth, margin and spread rows at the mean count. The count itself scatters by up to two gain steps over the offsets and start phases that the search can leave, and at those counts the loop runs from 2.9 to 6.5 MHz at tt and fast. That scatter stands pending as two project rows.
+- The ring's four varactor sections a side hold Kvco within 1.15:1 across every band's lock window at every corner (1.47, 1.37 and 2.04:1 before), with every band row still met.
+- The logic has its repairs: two rising-edge synchroniser stages, the short `lor` limit in every attempt, a gap rule for the search's count window, `lor` in every state with a sticky `cal_fail` bit, budgets counted in reference toggles, and registered outputs with the register port's reset from `rst_n` alone. A Yosys synthesis on the kit's cells runs in `make test` (1730 cells and 358 flops on the typical library, no latch and no falling-edge flop). The logic bench runs each corner's own band table and blocks and has 466 checks, 12 of them listed misses (`tb/listed_misses.txt`).
+- The planted circuit fault is back on a model row: a lost decimal point in the transconductor's degeneration takes `loop_bandwidth` to 1.3 MHz at tt.
 
 Each run's wall time in that CI run, set-up included, with eight runs at a time on 8 cores. Every run is inside its budget. Under a heavier load (the CI of ecb2001, beside development runs) the model bench took 689 s at slow and the window bench 195 s at fast, over their budgets.
 
@@ -120,7 +119,7 @@ Two commands on a fresh machine:
 | `make lock` | The main job: the closed loop at the typical corner, as the settling run (phase-domain ring and divider, every other loop block on transistors), with its figures (`build/runs/lock_tt`) |
 | `make test` | What CI runs: the pytest tests, `signoff run` on `signoff/addax.toml` at every corner, each run's wall time against its budget, and the pending list |
 
-`make ring` runs the band sweep at tt, `make handover` the settling run at tt from the farther acquisition-window edge to the end (about 40 minutes), `make loop-behavioural` the development loop with behavioural blocks, `make crossings` each block's shortest bench at the specification's crossings (outside CI, recorded in `doc/crossings.md`), and `make plots` redraws the figures in `doc/plots`.
+`make ring` runs the band sweep at tt, `make handover` the settling run at tt from the farther acquisition-window edge to the end (about 40 minutes), `make loop-behavioural` the development loop with behavioural blocks, `make crossings` each block's shortest bench at the specification's crossings and the calibrated loop's model bench at slow_cold and fast_hot_low (outside CI, recorded in `doc/crossings.md`), and `make plots` redraws the figures in `doc/plots`.
 
 ## Tools
 

@@ -27,10 +27,24 @@ The logic counts during the search's last two windows, which it spends anyway, s
 
 ## Results
 
-RESULTS_TABLE
+The model bench at each corner (development runs on the files of 8f9369f) takes the count from the hold's gain as the comparator latches it, maps it with the committed tables, and judges each lock point at both ends of the lock window at 96 and 104 MHz.
+
+| Corner | Count | Codes (96, 104 MHz) | Kvco at the lock points (MHz/V) | Bandwidth (MHz) | Margin (°) | Loop-gain spread |
+|---|---|---|---|---|---|---|
+| tt | 77 | 5, 3 | 161 to 239 | 3.62 to 4.78 | 61.2 to 61.8 | 1.35 |
+| slow | 132 | 12, 11 | 176 to 211 | 3.76 to 4.35 | 61.6 to 62.0 | 1.17 |
+| fast | 66 | 5, 3 | 159 to 228 | 3.90 to 4.81 | 59.9 to 61.0 | 1.26 |
+
+Every lock point meets the 3 to 6 MHz and 55° rows, and the spread over each corner's lock points is within the 1.6 row. The model's Kvco spreads 1.35:1 across band 36's lock window at tt, where the ring bench, whose ring runs from an ideal 50 µA, gives at most 1.15:1 across any window. That difference is not explained yet.
 
 ## Precision
 
 The count of 256 samples scatters with the frequency offset and start phase that the search leaves. The model bench prints, at every lock point, the range of counts that the sweep gives over those offsets and phases and the bandwidth at each end, and the rows `loop_bandwidth_swept_low` and `loop_bandwidth_swept_high` judge them. The rows `loop_bandwidth` and `phase_margin` take the mean count (note model-calibration-count-scatter).
 
-PRECISION_TEXT
+| Corner | Counts over offsets and starts | Bandwidth at those counts (MHz) |
+|---|---|---|
+| tt | 53 to 107 | 2.90 to 6.44 |
+| slow | 99 to 164 | 3.21 to 5.02 |
+| fast | 42 to 95 | 2.95 to 6.51 |
+
+At tt and fast the threshold sits near half the gain, where one 8% step moves the count by only 6 to 7 of 256, so the count's own scatter reaches two steps. The two swept rows therefore stand pending. A threshold near 0.8 of the gain, or a count four times as long, brought the 90% error at tt under one step in a development run of the count model. The first needs a threshold that follows the corner, and the second six more windows of cold start, so both change the interface between the logic and the circuits.

@@ -10,4 +10,4 @@ Not found. The pulser alone with a 30 fF load and the transconductor alone both 
 
 ## Fix
 
-The model bench's pulse deck now ramps vcc, vdd and the enable from zero in 1 ns and runs the transient with `uic`, reading the second and third pulses. At fast this gives a width of 1.31 ns, the same as with the 30 fF load. The pulser bench still fails at fast and needs the same change or a fix in the pair.
+The model bench's pulse deck now ramps vcc, vdd and the enable from zero in 1 ns and runs the transient with `uic`, reading the second and third pulses. At fast this gives a width of 1.31 ns, the same as with the 30 fF load. The pulser bench later took the same ramped start, with every input that drives a base ramping with the supplies, and runs at fast (note crossings-pulser-width-and-cold-start).
