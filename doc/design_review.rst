@@ -239,7 +239,7 @@ The loop at every corner, the model and the logic were read again with a clean-c
      - The agreement row and the spread budget did not close together, and the ten-cycle run started at 59.6 ps, where the transconductor slews on its clamp.
      - major
      - The ten-cycle run starts 20 to 30 ps from the null. Its old 60 ps start was the reference source's own lag to its mid-supply crossing, which the placement now takes off (note transistor-start-error-source-lag). The spread is aimed at 1.39:1 with the calibration.
-     - ``transistor_start`` (at least 20 ps) and ``model_agreement`` at every corner; ``loop_gain_spread`` stays pending with K3.
+     - ``transistor_start`` (at least 20 ps) and ``model_agreement`` at every corner, met in the CI of 3286e3b and pending since the calibration's cells, with which the whole deck has no operating point (note transistor-operating-point-calibration-cells); ``loop_gain_spread`` at every corner.
    * - K5
      - gm per code at slow stepped 1.5 to 4.8% where tt stepped up to 36%, because the charge deck's 7.05 ns reference was not a whole number of d4 periods, and Kvco came from a quadratic across the varactor's steps.
      - major
