@@ -411,6 +411,14 @@ def crossing_slope(time_axis, value, edges):
     return float(np.mean(np.abs(slopes)))
 
 
+def paired_crossings(a, b, period, what):
+    """Crossings of the two kicked copies, the last one dropped where only one copy crosses before the stop."""
+    count = min(a.size, b.size)
+    if count == 0 or max(a.size, b.size) - count > 1 or abs(a[count - 1] - b[count - 1]) > period / 8:
+        raise BenchError(f"the two kicked copies have different {what} counts")
+    return a[:count], b[:count]
+
+
 def measure_ring(setup):
     folder = setup["folder"]
 
@@ -440,16 +448,11 @@ def measure_ring(setup):
     pushed, pulled = [], []
     for phase in range(4):
         for edge in ("rise", "fall"):
-            found = []
-            for copy in ("a", "b"):
-                difference = data[f"v(p{phase}_{copy})"] - data[f"v(n{phase}_{copy})"]
-                found.append(waves.crossings(time_axis, difference, edge=edge))
-            count = min(found[0].size, found[1].size)
-            if max(found[0].size, found[1].size) - count > 1 or found[0][count - 1:count].size == 0 or \
-                    abs(found[0][count - 1] - found[1][count - 1]) > period / 8:
-                raise BenchError("the two kicked copies have different edge counts")
-            pushed.append(found[0][:count])
-            pulled.append(found[1][:count])
+            found = [waves.crossings(time_axis, data[f"v(p{phase}_{copy})"] - data[f"v(n{phase}_{copy})"], edge=edge)
+                     for copy in ("a", "b")]
+            a, b = paired_crossings(*found, period, "edge")
+            pushed.append(a)
+            pulled.append(b)
     pushed = np.concatenate(pushed)
     pulled = np.concatenate(pulled)
     order = np.argsort(pulled)
@@ -459,11 +462,7 @@ def measure_ring(setup):
     shifts = steps / 2
 
     # Phase of each kick on the copies' mean p0 edge, and the node capacitance from the voltage step
-    edges_a, edges_b = node_edges(data, "a", "p0"), node_edges(data, "b", "p0")
-    if abs(edges_a.size - edges_b.size) > 1:
-        raise BenchError("the two kicked copies have different p0 edge counts")
-    count = min(edges_a.size, edges_b.size)
-    edges_a, edges_b = edges_a[:count], edges_b[:count]
+    edges_a, edges_b = paired_crossings(node_edges(data, "a", "p0"), node_edges(data, "b", "p0"), period, "p0 edge")
     middle_edges = 0.5 * (edges_a + edges_b)
     difference = data["v(p0_a)"] - data["v(p0_b)"]
     phases, jumps = [], []
