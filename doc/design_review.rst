@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6, and the first loop and the changed plan were read again (L1 to L7, C1 to C5). The loop at every corner, with its model and logic, was read a third time (K, G, T and H items), and the plan changed after it once more (D1 to D5). Every fix below is in the design, and no requirement was eased.
+The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6, and the first loop and the changed plan were read again (L1 to L7, C1 to C5). The loop at every corner, with its model and logic, was read a third time (K, G, T and H items), and the plan changed after it once more (D1 to D6). Every fix below is in the design, and no requirement was eased.
 
 A run named here is a bench of ``signoff/addax.toml``. Where the covering run isn't built yet, the entry says so, and the item stands in ``signoff/pending``.
 
@@ -334,3 +334,8 @@ Review of the plan changed after that review
      - major
      - One loop-like sampling deck replaces the four runs of the sampler on the running ring, and the ten-cycle run's comparison takes its parameters from the same short decks through one call.
      - ``.ci/run`` wall times per bench and corner.
+   * - D6
+     - The results tables did not say which bandwidth they give, and the closed loop's -3 dB point lies above the crossover.
+     - minor
+     - Their labels name the unity-gain crossover of the sampled open loop.
+     - The README's results table; the calibration note.

@@ -46,10 +46,10 @@ Every figure is from the clean-clone CI run of commit f83c7bb (`.ci/run`, `signo
 | phase detector (fC/rad) |  | 52.8 | 52.5 | 63.1 | model bench, charge per cycle at the gm code in use |
 | Kvco at the lock points (MHz/V) |  | 161 | 176 | 159 | model bench, least, ring with the bias cell at vtune ±50 mV |
 |  |  | 239 | 211 | 228 | model bench, greatest |
-| loop_bandwidth (MHz) | 3 to 6 | 3.62 | 3.76 | 3.90 | model bench, model (sampled form, lock point nearest a limit) |
+| loop_bandwidth (MHz, unity-gain crossover of the sampled open loop) | 3 to 6 | 3.62 | 3.76 | 3.90 | model bench, model (sampled form, lock point nearest a limit) |
 |  |  | 4.78 | 4.35 | 4.80 | model bench, model (greatest over the lock points) |
-| loop_bandwidth_swept_low (MHz, project row) | at least 3 | 2.90 | 3.21 | 2.95 | model bench, model at the least swept count |
-| loop_bandwidth_swept_high (MHz, project row) | at most 6 | 6.44 | 5.02 | 6.51 | model bench, model at the greatest swept count |
+| loop_bandwidth_swept_low (MHz, unity-gain crossover of the sampled open loop, project row) | at least 3 | 2.90 | 3.21 | 2.95 | model bench, model at the least swept count |
+| loop_bandwidth_swept_high (MHz, unity-gain crossover of the sampled open loop, project row) | at most 6 | 6.44 | 5.02 | 6.51 | model bench, model at the greatest swept count |
 | phase_margin (deg) | at least 55 | 61.2 | 61.6 | 59.9 | model bench, model |
 | loop_gain_spread (project row) | at most 1.6 | 1.35 | 1.17 | 1.26 | model bench, model |
 | cold_start (µs) | at most 20 | 12.0 | 12.1 | 11.9 | model bench, logic RTL around the model's event loop |

@@ -29,7 +29,7 @@ The logic counts during the search's last two windows, which it spends anyway, s
 
 The model bench at each corner (development runs on the files of 8f9369f) takes the count from the hold's gain as the comparator latches it, maps it with the committed tables, and judges each lock point at both ends of the lock window at 96 and 104 MHz.
 
-| Corner | Count | Codes (96, 104 MHz) | Kvco at the lock points (MHz/V) | Bandwidth (MHz) | Margin (°) | Loop-gain spread |
+| Corner | Count | Codes (96, 104 MHz) | Kvco at the lock points (MHz/V) | Bandwidth (MHz, unity-gain crossover of the sampled open loop) | Margin (°) | Loop-gain spread |
 |---|---|---|---|---|---|---|
 | tt | 77 | 5, 3 | 161 to 239 | 3.62 to 4.78 | 61.2 to 61.8 | 1.35 |
 | slow | 132 | 12, 11 | 176 to 211 | 3.76 to 4.35 | 61.6 to 62.0 | 1.17 |
@@ -41,7 +41,7 @@ Every lock point meets the 3 to 6 MHz and 55° rows, and the spread over each co
 
 The count of 256 samples scatters with the frequency offset and start phase that the search leaves. The model bench prints, at every lock point, the range of counts that the sweep gives over those offsets and phases and the bandwidth at each end, and the rows `loop_bandwidth_swept_low` and `loop_bandwidth_swept_high` judge them. The rows `loop_bandwidth` and `phase_margin` take the mean count (note model-calibration-count-scatter).
 
-| Corner | Counts over offsets and starts | Bandwidth at those counts (MHz) |
+| Corner | Counts over offsets and starts | Bandwidth at those counts (MHz, unity-gain crossover of the sampled open loop) |
 |---|---|---|
 | tt | 53 to 107 | 2.90 to 6.44 |
 | slow | 99 to 164 | 3.21 to 5.02 |
