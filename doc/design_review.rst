@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6, and the first loop and the changed plan were read again (L1 to L7, C1 to C5). The loop at every corner, with its model and logic, was read a third time (K, G, T and H items), and the plan changed after it once more (D1 to D6). Every fix below is in the design, and no requirement was eased.
+The plan was read before any design work by reviewers who had no part in it, with only the requirements and the plan. They worked concrete cases by reading and arithmetic, with no simulation, and reported only faults that they could show. A second reading of the plan later added the cases S1 to S6, and the first loop and the changed plan were read again (L1 to L7, C1 to C5). The loop at every corner, with its model and logic, was read a third time (K, G, T and H items), and the plan changed after it once more (D1 to D5). A reading of the results tables added D6. Every fix below is in the design or its documents, and no requirement was eased.
 
 A run named here is a bench of ``signoff/addax.toml``. Where the covering run isn't built yet, the entry says so, and the item stands in ``signoff/pending``.
 
